@@ -1,0 +1,54 @@
+* Timer timeout bench
+
+.include cells/timer.sp
+
+* Supply and enable
+vin vin_src 0 {vdd}
+rin vin_src VIN 0.5
+ven en_src 0 pwl(0 0 2n 0 2.1n {vdd})
+xen_drv en_src en_b VIN 0 timer_inv
+xen_buf en_b EN VIN 0 timer_inv
+
+* Hold the outputs at the latch's metastable level
+* The bench stands in for a comparator that never decides. While CLK is
+* high both outputs sit at the metastable level through the latch's
+* output resistance; once CLK falls, a reset switch like the latch's own
+* pulls them to 0, so the timer must wait for a real reset.
+vmeta meta_src 0 {0.36*vdd}
+rop meta_src OUTP 5k
+rom meta_src OUTM 5k
+xclk_in CLK clk_b VIN 0 timer_inv4
+xrp OUTP clk_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrm OUTM clk_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cop OUTP 0 5f
+com OUTM 0 5f
+
+* Load the outputs with their next stages
+xdut OUTP OUTM EN CLK UP CLK_CTL RST_N VIN 0 timer
+cclk CLK 0 8f
+cup UP 0 20f
+cctl CLK_CTL 0 5f
+crst RST_N 0 5f
+
+.csparam half={vdd/2}
+
+.control
+set num_threads=1
+tran 5p 30n
+
+* Measure the third cycle after enable
+meas tran t_rise when v(CLK)=half rise=3
+meas tran t_fall when v(CLK)=half fall=3
+meas tran t_next when v(CLK)=half rise=4
+meas tran t_out when v(OUTP)=0.2 fall=3
+meas tran ctl_peak max v(CLK_CTL) from=$&t_rise to=$&t_next
+let timeout_ns = (t_fall - t_rise)*1e9
+let clk_low_ns = (t_next - t_fall)*1e9
+let out_reset_ns = (t_out - t_fall)*1e9
+let ctl_peak_mv = ctl_peak*1e3
+echo "timeout_ns = $&timeout_ns"
+echo "clk_low_ns = $&clk_low_ns"
+echo "out_reset_ns = $&out_reset_ns"
+echo "ctl_peak_mv = $&ctl_peak_mv"
+.endc
+.end
