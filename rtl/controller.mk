@@ -1,0 +1,68 @@
+# Loop controller build, timing and cosimulation
+
+CONTROLLER_BUILD := build/controller
+CONTROLLER_KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CONTROLLER_SPICE_KIT := $(CONTROLLER_KIT)/spice/sky130_fd_sc_hd.spice
+CONTROLLER_LIB = $(CONTROLLER_KIT)/lib/sky130_fd_sc_hd__$(1).lib
+CONTROLLER_CORNERS := tt_025C_1v80 ss_n40C_1v60 ff_100C_1v95
+CONTROLLER_RTL := rtl/ldo_controller.sv
+CONTROLLER_STA := $(foreach c,$(CONTROLLER_CORNERS),$(CONTROLLER_BUILD)/sta_$(c).txt)
+
+.PHONY: controller controller-sta controller-cosim-check controller-test cosim-smoke
+
+# Synthesise to kit cells and write the cell netlist
+controller: $(CONTROLLER_BUILD)/ldo_controller_cells.sp $(CONTROLLER_BUILD)/ldo_controller_cosim.so
+
+$(CONTROLLER_BUILD)/ldo_controller.v $(CONTROLLER_BUILD)/ldo_controller.json &: $(CONTROLLER_RTL) rtl/controller_synth.tcl
+	mkdir -p $(CONTROLLER_BUILD)
+	TMPDIR=/tmp CONTROLLER_LIBERTY=$(call CONTROLLER_LIB,tt_025C_1v80) CONTROLLER_OUT=$(CONTROLLER_BUILD) \
+	  yosys -q -l $(CONTROLLER_BUILD)/yosys.log -c rtl/controller_synth.tcl
+
+$(CONTROLLER_BUILD)/ldo_controller_cells.sp: $(CONTROLLER_BUILD)/ldo_controller.json rtl/controller_spice.py
+	python3 rtl/controller_spice.py $< $(CONTROLLER_SPICE_KIT) $@
+
+# Build the Verilator library for d_cosim
+# vlnggen names its output after a .v argument; with .sv sources it writes
+# ".so" and "_obj_dir", so the library is renamed and checked here.
+$(CONTROLLER_BUILD)/ldo_controller_cosim.so: $(CONTROLLER_RTL) rtl/ldo_controller_cosim.sv
+	mkdir -p $(CONTROLLER_BUILD)
+	rm -rf $(CONTROLLER_BUILD)/.so $(CONTROLLER_BUILD)/_obj_dir $@
+	cd $(CONTROLLER_BUILD) && ngspice -- vlnggen --top-module ldo_controller_cosim \
+	  ../../rtl/ldo_controller.sv ../../rtl/ldo_controller_cosim.sv > vlnggen.log 2>&1
+	test -s $(CONTROLLER_BUILD)/.so || { tail -20 $(CONTROLLER_BUILD)/vlnggen.log; exit 1; }
+	mv $(CONTROLLER_BUILD)/.so $@
+
+# Time the netlist at each Liberty corner
+controller-sta: $(CONTROLLER_STA) $(CONTROLLER_BUILD)/controller_cosim.inc
+
+$(CONTROLLER_BUILD)/sta_%.txt: $(CONTROLLER_BUILD)/ldo_controller.v rtl/controller_sta.tcl rtl/controller_buffer.v
+	CONTROLLER_LIBERTY=$(call CONTROLLER_LIB,$*) CONTROLLER_NETLIST=$< CONTROLLER_BUFFER=rtl/controller_buffer.v \
+	  sta -no_splash -exit rtl/controller_sta.tcl > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	! grep -qE '^(Error|Warning)' $@.tmp || { grep -E '^(Error|Warning)' $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+$(CONTROLLER_BUILD)/controller_cosim.inc: $(CONTROLLER_STA) $(CONTROLLER_BUILD)/ldo_controller.json rtl/controller_cosim.py rtl/controller_spice.py
+	python3 rtl/controller_cosim.py $(CONTROLLER_BUILD)/ldo_controller.json $(CONTROLLER_SPICE_KIT) \
+	  $(call CONTROLLER_LIB,tt_025C_1v80) $(CONTROLLER_STA) $@
+
+# Check the committed wrapper against a fresh run
+controller-cosim-check: $(CONTROLLER_BUILD)/controller_cosim.inc
+	diff -u rtl/controller_cosim.inc $<
+
+# Run the self-checking bench
+controller-test: $(CONTROLLER_RTL) tests/ctl/ldo_controller_tb.sv
+	mkdir -p $(CONTROLLER_BUILD)/tb
+	verilator --binary --timing --top-module ldo_controller_tb -Mdir $(CONTROLLER_BUILD)/tb -o ldo_controller_tb \
+	  $(CONTROLLER_RTL) tests/ctl/ldo_controller_tb.sv > $(CONTROLLER_BUILD)/tb/build.log 2>&1 \
+	  || { tail -20 $(CONTROLLER_BUILD)/tb/build.log; exit 1; }
+	$(CONTROLLER_BUILD)/tb/ldo_controller_tb > $(CONTROLLER_BUILD)/tb/run.log; status=$$?; \
+	  grep FAIL $(CONTROLLER_BUILD)/tb/run.log; tail -1 $(CONTROLLER_BUILD)/tb/run.log; \
+	  test $$status -eq 0 && tail -1 $(CONTROLLER_BUILD)/tb/run.log | grep -qE '^[1-9][0-9]* passed, 0 failed$$'
+
+# Run the cosimulation smoke deck at tt
+cosim-smoke: controller-cosim-check $(CONTROLLER_BUILD)/ldo_controller_cosim.so tests/ctl/cosim_smoke.sp
+	sed 's#$$ROOT#$(CURDIR)#' rtl/controller_cosim.inc > $(CONTROLLER_BUILD)/controller_cosim_run.inc
+	ngspice -b tests/ctl/cosim_smoke.sp > $(CONTROLLER_BUILD)/cosim_smoke.log 2>&1; status=$$?; \
+	  grep -E '^(code_|climb|fall|clock_to_therm)' $(CONTROLLER_BUILD)/cosim_smoke.log | grep ' = '; \
+	  tail -3 $(CONTROLLER_BUILD)/cosim_smoke.log; \
+	  test $$status -eq 0 && grep -q '^cosim_smoke PASS' $(CONTROLLER_BUILD)/cosim_smoke.log

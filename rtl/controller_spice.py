@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""Controller netlist to kit-cell SPICE"""
+
+import json
+import re
+import sys
+
+# Estimate wire load per net
+WIRE_BASE_FF = 1.0
+WIRE_PER_SINK_FF = 0.7
+
+# Name the ports as the level above does
+SUPPLY_PINS = {"VGND": "VGND", "VNB": "VGND", "VPB": "VPWR", "VPWR": "VPWR"}
+PORT_NAMES = {"clk": "CLK_CTL", "rst_n": "RST_N", "up": "UP"}
+THERM_BITS = 32
+
+
+def fail(message):
+    print(f"controller_spice: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def kit_pin_orders(spice_path):
+    """Read each kit cell's pin order from the kit SPICE file."""
+    orders = {}
+    current = None
+    try:
+        lines = open(spice_path).read().splitlines()
+    except OSError as error:
+        fail(f"cannot read {spice_path}: {error}")
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1]
+            orders[current] = [w for w in words[2:] if "=" not in w]
+        elif words and words[0] == "+" and current is not None:
+            orders[current] += [w for w in words[1:] if "=" not in w]
+        else:
+            current = None
+    if not orders:
+        fail(f"no .subckt found in {spice_path}")
+    return orders
+
+
+def port_name(name, index, width):
+    """Map an RTL port bit to its SPICE port name."""
+    base = re.sub(r"\[\d+\]$", "", name)
+    match = re.search(r"\[(\d+)\]$", name)
+    if match:
+        index = int(match.group(1))
+    elif width == 1 and base == "therm":
+        fail(f"therm bit without index: {name}")
+    if base == "therm":
+        return f"THERM{index}"
+    if base in PORT_NAMES and width == 1:
+        return PORT_NAMES[base]
+    fail(f"unexpected port {name}")
+
+
+def load_design(json_path, top="ldo_controller"):
+    """Read the yosys JSON netlist: ports, cells and net names."""
+    try:
+        design = json.load(open(json_path))
+        module = design["modules"][top]
+    except (OSError, ValueError, KeyError) as error:
+        fail(f"cannot read module {top} from {json_path}: {error}")
+    names = {}
+    directions = {}
+    for name, port in module["ports"].items():
+        width = len(port["bits"])
+        for index, bit in enumerate(port["bits"]):
+            if not isinstance(bit, int):
+                fail(f"port {name} is tied to constant {bit}")
+            names[bit] = port_name(name, index, width)
+            directions[names[bit]] = port["direction"]
+    expected = {"CLK_CTL", "RST_N", "UP"} | {f"THERM{i}" for i in range(THERM_BITS)}
+    if set(names.values()) != expected:
+        fail(f"ports differ from {sorted(expected)}: {sorted(names.values())}")
+    return module, names, directions
+
+
+def net_of(bit, names):
+    if not isinstance(bit, int):
+        fail(f"constant {bit} on a cell pin; tie cells should have removed it")
+    return names.get(bit, f"n{bit}")
+
+
+def connections(module, names, orders):
+    """List each instance with its nets in kit pin order."""
+    instances = []
+    for index, (cell_name, cell) in enumerate(sorted(module["cells"].items())):
+        kind = cell["type"]
+        if not kind.startswith("sky130_fd_sc_hd__"):
+            fail(f"cell {cell_name} is {kind}, not a sky130_fd_sc_hd cell")
+        if kind not in orders:
+            fail(f"cell {kind} has no SPICE model in the kit")
+        nets = []
+        for pin in orders[kind]:
+            if pin in SUPPLY_PINS:
+                nets.append(SUPPLY_PINS[pin])
+            elif pin in cell["connections"]:
+                bits = cell["connections"][pin]
+                if len(bits) != 1:
+                    fail(f"pin {pin} of {cell_name} has {len(bits)} bits")
+                nets.append(net_of(bits[0], names))
+            else:
+                fail(f"pin {pin} of {kind} is not connected in {cell_name}")
+        extra = set(cell["connections"]) - set(orders[kind])
+        if extra:
+            fail(f"pins {sorted(extra)} of {cell_name} are not in the kit model of {kind}")
+        instances.append((f"X{index}", kind, nets, cell))
+    return instances
+
+
+def sinks_by_net(module, names):
+    """Count the input pins on each net, with their cell type and pin."""
+    sinks = {}
+    for cell in module["cells"].values():
+        for pin, bits in cell["connections"].items():
+            if cell["port_directions"][pin] == "input":
+                sinks.setdefault(net_of(bits[0], names), []).append((cell["type"], pin))
+    return sinks
+
+
+def wire_load_ff(sink_count):
+    return WIRE_BASE_FF + WIRE_PER_SINK_FF * sink_count
+
+
+def write_cells(module, names, orders, out_path):
+    instances = connections(module, names, orders)
+    sinks = sinks_by_net(module, names)
+    nets = sorted({n for _, _, ns, _ in instances for n in ns} - set(SUPPLY_PINS.values()))
+    ports = ["CLK_CTL", "RST_N", "UP"] + [f"THERM{i}" for i in range(THERM_BITS)] + ["VPWR", "VGND"]
+    lines = [
+        "* Loop controller as kit cells",
+        "* Generated by rtl/controller_spice.py from build/controller/ldo_controller.json",
+        "* (yosys, rtl/controller_synth.tcl); do not edit. The kit's cell subcircuits are",
+        "* supplied by the deck.",
+        "",
+        ".subckt ldo_controller_cells " + " ".join(ports),
+        "",
+        "* Place the synthesised cells",
+    ]
+    for instance, kind, pins, _ in instances:
+        lines.append(f"{instance} {' '.join(pins)} {kind}")
+    lines += [
+        "",
+        f"* Estimate wire load: {WIRE_BASE_FF} fF + {WIRE_PER_SINK_FF} fF a sink pin",
+    ]
+    for net in nets:
+        lines.append(f"Cwire_{net} {net} VGND {wire_load_ff(len(sinks.get(net, []))):.2f}f")
+    lines += ["", ".ends ldo_controller_cells", ""]
+    open(out_path, "w").write("\n".join(lines))
+    print(f"controller_spice: {len(instances)} cells, {len(nets)} nets -> {out_path}")
+
+
+def main(argv):
+    if len(argv) != 4:
+        fail("usage: controller_spice.py NETLIST.json KIT.spice OUT.sp")
+    module, names, _ = load_design(argv[1])
+    orders = kit_pin_orders(argv[2])
+    write_cells(module, names, orders, argv[3])
+
+
+if __name__ == "__main__":
+    main(sys.argv)
