@@ -1,0 +1,211 @@
+* Comparator decision bench
+
+.include cells/comparator.sp
+.include cells/timer.sp
+
+.param center = 1.4
+.param span = 60m
+.param tramp = 200n
+.param tstart = 60n
+
+* Supply each block behind its own 0.5 Ohm
+vsup vdd_src 0 {vdd}
+vcmp vdd_src vin_cmp_r 0
+rcmp vin_cmp_r vin_cmp 0.5
+rtim vdd_src vin_tim 0.5
+
+* Hold VREF behind 5 kOhm
+vref ref_src 0 1.4
+rref ref_src inp 5k
+
+* Drive VOUT onto 300 pF
+* The level ramps from center-span/2 to center+span/2 after tstart,
+* once VREF's 12.5 ns kickback recovery has settled into its steady cycle.
+vlevel level 0 pwl(0 {center-span/2} {tstart} {center-span/2} {tstart+tramp} {center+span/2})
+rlevel level inm 20
+cout inm 0 300p
+
+* Enable through a kit inverter
+ven en_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+xen en_src 0 0 vin_tim vin_tim en sky130_fd_sc_hd__inv_2
+
+* Compare
+xcmp clk inp inm outp outm vin_cmp 0 comparator
+
+* Clock the comparator from the timer
+xtimer outp outm en clk up clk_ctl rst_n vin_tim 0 timer
+
+* Load the timer's outputs with their next stages
+cup up 0 20f
+cctl clk_ctl 0 5f
+crst rst_n 0 5f
+
+.control
+save v(clk) v(outp) v(outm) v(xtimer.done_n) v(inm) v(inp) v(vdd_src) i(vcmp)
+
+* Find the trip point on a coarse ramp, about 0.5 mV a decision at tt
+tran 5p 265n 0 10p
+let supply = v(vdd_src)[0]
+let half = supply/2
+set supply_v = "$&supply"
+set half_v = "$&half"
+let t_flip = -1
+meas tran t_flip when v(outm)=$&half rise=1 from=60n
+if t_flip < 0
+  echo "ERROR: no OUTM decision on the coarse ramp"
+  quit 1
+end
+let t_edge = -1
+meas tran t_edge when v(clk)=$&half rise=last to=$&t_flip
+if t_edge < 0
+  echo "ERROR: no clock edge before the first OUTM decision"
+  quit 1
+end
+let trip_coarse = -1
+meas tran trip_coarse find v(inm) at=$&t_edge
+if trip_coarse < 0
+  echo "ERROR: INM not read on the coarse ramp"
+  quit 1
+end
+echo "coarse trip at INM = $&trip_coarse V"
+
+* Refine on a ramp of 3 mV about it, 0.05 mV a decision at tt
+alterparam center = $&trip_coarse
+alterparam span = 3m
+alterparam tramp = 100n
+reset
+tran 5p 165n 0 10p
+let half = $half_v
+let t_flip = -1
+meas tran t_flip when v(outm)=$&half rise=1 from=60n
+if t_flip < 0
+  echo "ERROR: no OUTM decision on the fine ramp"
+  quit 1
+end
+let t_after = -1
+meas tran t_after when v(clk)=$&half rise=last to=$&t_flip
+let t_search = t_after - 50p
+let t_before = -1
+meas tran t_before when v(clk)=$&half rise=last to=$&t_search
+if t_before < 60n
+  echo "ERROR: no OUTP decision before the flip on the fine ramp"
+  quit 1
+end
+let inm_after = -1
+let inm_before = -1
+meas tran inm_after find v(inm) at=$&t_after
+meas tran inm_before find v(inm) at=$&t_before
+if inm_after < 0
+  echo "ERROR: INM not read after the flip"
+  quit 1
+end
+if inm_before < 0
+  echo "ERROR: INM not read before the flip"
+  quit 1
+end
+let trip = (inm_after + inm_before)/2
+let trip_mv = (trip - 1.4)*1e3
+let resolution_mv = (inm_after - inm_before)*1e3
+echo "trip resolution = $&resolution_mv mV"
+set trip_v = "$&trip"
+set trip_mv_v = "$&trip_mv"
+
+* Read the balanced level as the peak of the losing output near the trip
+let losing = (v(outp) + v(outm))/2 - abs(v(outp) - v(outm))/2
+let vmeta = -1
+meas tran vmeta max losing from=60n to=160n
+if vmeta < 0
+  echo "ERROR: balanced level not read"
+  quit 1
+end
+let vmeta_mv = vmeta*1e3
+set vmeta_mv_v = "$&vmeta_mv"
+
+* Time eight evaluations from 60 ns at trip + 1 mV and trip - 1 mV
+set t_decide_v = "-1"
+foreach side 1 -1
+  let level = $trip_v + $side*1m
+  alterparam center = $&level
+  alterparam span = 0
+  reset
+  tran 5p 100n 0 10p
+  let half = $half_v
+  let supply = $supply_v
+  let sum_decide = 0
+  let sum_fall = 0
+  let sum_reset = 0
+  let sum_rearm = 0
+  let t_first = -1
+  meas tran t_first when v(clk)=$&half rise=1 from=60n
+  if t_first < 0
+    echo "ERROR: no clock edge after 60 ns"
+    quit 1
+  end
+  let t_rise = t_first
+  let k = 1
+  while k <= 8
+    let t_done = -1
+    meas tran t_done when v(xtimer.done_n)=$&half fall=1 from=$&t_rise
+    if t_done < 0
+      echo "ERROR: no completion after a clock edge"
+      quit 1
+    end
+    let t_low = -1
+    meas tran t_low when v(clk)=$&half fall=1 from=$&t_done
+    if t_low < 0
+      echo "ERROR: clock did not fall after completion"
+      quit 1
+    end
+    let t_clear = -1
+    meas tran t_clear when v(xtimer.done_n)=$&half rise=1 from=$&t_low
+    if t_clear < 0
+      echo "ERROR: completion did not clear after the clock fell"
+      quit 1
+    end
+    let t_next = -1
+    meas tran t_next when v(clk)=$&half rise=1 from=$&t_clear
+    if t_next < 0
+      echo "ERROR: no rearm after the completion cleared"
+      quit 1
+    end
+    let sum_decide = sum_decide + t_done - t_rise
+    let sum_fall = sum_fall + t_low - t_done
+    let sum_reset = sum_reset + t_clear - t_low
+    let sum_rearm = sum_rearm + t_next - t_clear
+    let t_rise = t_next
+    let k = k + 1
+  end
+  let t_last = t_rise
+  let charge = -1
+  meas tran charge integ i(vcmp) from=$&t_first to=$&t_last
+  if charge <= 0
+    echo "ERROR: comparator supply charge not read"
+    quit 1
+  end
+  let e_side = charge*supply/8*1e15
+  let decide_side = sum_decide/8*1e9
+  let fall_side = sum_fall/8*1e9
+  let reset_side = sum_reset/8*1e9
+  let rearm_side = sum_rearm/8*1e9
+  echo "side $side: decide $&decide_side, fall $&fall_side, reset $&reset_side, rearm $&rearm_side ns, energy $&e_side fJ"
+  let best = $t_decide_v
+  if decide_side > best
+    set t_decide_v = "$&decide_side"
+    set t_fall_v = "$&fall_side"
+    set t_reset_v = "$&reset_side"
+    set t_rearm_v = "$&rearm_side"
+    set e_v = "$&e_side"
+  end
+end
+
+* Print the figures
+echo "trip_mv = $trip_mv_v"
+echo "t_decide_ns = $t_decide_v"
+echo "t_fall_ns = $t_fall_v"
+echo "t_reset_ns = $t_reset_v"
+echo "t_rearm_ns = $t_rearm_v"
+echo "vmeta_mv = $vmeta_mv_v"
+echo "e_fj = $e_v"
+.endc
+
+.end
