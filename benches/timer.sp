@@ -41,14 +41,14 @@ meas tran t_rise when v(CLK)=half rise=3
 meas tran t_fall when v(CLK)=half fall=3
 meas tran t_next when v(CLK)=half rise=4
 meas tran t_out when v(OUTP)=0.2 fall=3
-meas tran ctl_peak max v(CLK_CTL) from=$&t_rise to=$&t_next
+meas tran ctl_swing pp v(CLK_CTL) from=$&t_rise to=$&t_next
 let timeout_ns = (t_fall - t_rise)*1e9
 let clk_low_ns = (t_next - t_fall)*1e9
 let out_reset_ns = (t_out - t_fall)*1e9
-let ctl_peak_mv = ctl_peak*1e3
+let ctl_swing_mv = ctl_swing*1e3
 echo "timeout_ns = $&timeout_ns"
 echo "clk_low_ns = $&clk_low_ns"
 echo "out_reset_ns = $&out_reset_ns"
-echo "ctl_peak_mv = $&ctl_peak_mv"
+echo "ctl_swing_mv = $&ctl_swing_mv"
 .endc
 .end

@@ -36,11 +36,13 @@ Xunit29 G29 VIN VOUT power_array_unit
 Xunit30 G30 VIN VOUT power_array_unit
 Xunit31 G31 VIN VOUT power_array_unit
 
-* Proportional units, Kp = 3
-* Add or remove Xprop lines to change Kp. Each is equal to an integral unit.
+* Proportional units, Kp = 4
+* Each is equal to an integral unit. Four gave the least ripple of one to
+* five at tt and 2 mA (scripts/kp_sweep.sh).
 Xprop0 GP VIN VOUT power_array_unit
 Xprop1 GP VIN VOUT power_array_unit
 Xprop2 GP VIN VOUT power_array_unit
+Xprop3 GP VIN VOUT power_array_unit
 
 * Wire estimates
 * The array has no VSS pin and its straps run over its own n-well, so these go to VIN.

@@ -92,7 +92,7 @@ xup4 up_d UP VIN VSS timer_inv4
 * The series switch opens during the reset, so no crowbar current
 * flows. It sits on the VIN side, where its full VSG keeps it well on.
 xfp fs rrst VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfr fs ramp_f VSS sky130_fd_pr__res_high_po w=0.35 l=16
+xfr fs ramp_f VSS sky130_fd_pr__res_high_po w=0.35 l=20
 xfc ramp_f VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * reset switch empties the ramp within the comparator's reset
 xfn ramp_f rrst VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -118,8 +118,11 @@ xto2 tap_t to tob VIN VSS timer_nor2
 xto3 to to_n VIN VSS timer_inv
 
 * Reset the ramp on a decision, a timeout or while disabled
-* the NAND of the three active-low conditions is the active-high reset
-xrr dn to_n eni rrst VIN VSS timer_nand3
+* A decision resets the floor ramp only until CLK falls, so the floor
+* runs while the comparator resets instead of after it. The NAND of the
+* three active-low conditions is the active-high reset.
+xrd done CLK dec_n VIN VSS timer_nand2
+xrr dec_n to_n eni rrst VIN VSS timer_nand3
 
 * Rearm the comparator clock
 * Reset-dominant latch in one complex gate: any of DONE_N, TO_N or EN low
@@ -145,15 +148,18 @@ xtm2 dn tm eni tmb VIN VSS timer_nand3
 xtm3 tm tm_n VIN VSS timer_inv
 
 * Clock the controller
-* Rises with the floor tap, a whole floor after the comparator has reset,
-* so UP has settled long before; falls once the next decision has reset
-* the ramp. Set and reset can never be asserted together.
-xcs tap_f tm_n cs_n VIN VSS timer_nand2
-xcr tapf_n dn cr_n VIN VSS timer_nand2
+* Rises once the comparator has reset after a decision (CLK low, DONE_N
+* high), so UP has been stable for a whole reset; falls at the next
+* decision, so the high time holds the rearm and a decision. Set needs
+* DONE_N high and reset needs it low, so they are never asserted together.
+* The timeout mask blocks the set, so a timeout gives no edge and the next
+* decision gives exactly one.
+xcs clkb dn tm_n cs_n VIN VSS timer_nand3
 xcl1 cs_n ccb cc VIN VSS timer_nand2
-xcl2 cr_n cc ccb VIN VSS timer_nand2
+xcl2 dn cc ccb VIN VSS timer_nand2
 xcb1 cc ccd VIN VSS timer_inv
-xcb2 ccd CLK_CTL VIN VSS timer_inv2
+* drives the controller's clock gates, about 40 fF
+xcb2 ccd CLK_CTL VIN VSS timer_inv4
 
 * Estimate wire loads
 cw1 done_n VSS 1f
@@ -169,6 +175,7 @@ cw9 tapf_n VSS 3f
 cw10 tap_t VSS 1f
 cw11 to_n VSS 2f
 cw12 rrst VSS 2f
+cw21 dec_n VSS 1f
 cw13 clkb VSS 1f
 cw14 tm_n VSS 1f
 cw15 cc VSS 1f

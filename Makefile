@@ -1,0 +1,39 @@
+# imara-rail build and checks
+
+SHELL := /bin/bash
+export TMPDIR := /tmp
+
+include rtl/controller.mk
+
+GENERATORS := scripts/cout_gen.py scripts/driver_row_gen.py
+
+.PHONY: all cells main test measure-test kp-sweep clean
+
+all: main
+
+# Regenerate the typed-out netlists and check them against the committed ones
+cells:
+	mkdir -p build/cells
+	python3 scripts/cout_gen.py build/cells/cout.sp
+	python3 scripts/driver_row_gen.py build/cells/driver_row.sp
+	diff -u cells/cout.sp build/cells/cout.sp
+	diff -u cells/driver_row.sp build/cells/driver_row.sp
+
+# Run the whole circuit at tt
+main: cells controller
+	signoff sim signoff/ldo.toml steady --corner tt --at iload=2m --samples 0
+
+# Test the project's own measurement code
+measure-test:
+	python3 tests/test_measure.py
+
+# Build everything, run the own tests, then sign off
+test: cells controller controller-test controller-cosim-check measure-test
+	signoff run signoff/ldo.toml
+
+# Sweep the proportional path (recorded in doc/design_review.rst, not in CI)
+kp-sweep: cells controller
+	scripts/kp_sweep.sh
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,61 @@
+* Steady-load loop bench
+
+.param t_en=2n
+.include benches/harness.inc
+
+* Run the controller
+.include rtl/controller_cosim.inc
+xctl CLK_CTL RST_N UP THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 THERM31 VIN 0 controller_cosim
+
+* Load the rail
+* The load starts at its final value; VOUT starts 50 mV below VREF.
+iload VOUT 0 {iload}
+.ic v(VOUT)=1.35
+
+.control
+set num_threads=1
+save v(VIN) v(VREF) v(VOUT) v(xldo.CLK) v(THERM0) v(THERM1) v(THERM2) v(THERM3) v(THERM4) v(THERM5) v(THERM6) v(THERM7) v(THERM8) v(THERM9) v(THERM10) v(THERM11) v(THERM12) v(THERM13) v(THERM14) v(THERM15) v(THERM16) v(THERM17) v(THERM18) v(THERM19) v(THERM20) v(THERM21) v(THERM22) v(THERM23) v(THERM24) v(THERM25) v(THERM26) v(THERM27) v(THERM28) v(THERM29) v(THERM30) v(THERM31)
+tran 20p 400n
+
+* Write the waveforms for the measurement
+let vin = v(VIN)
+let vref = v(VREF)
+let vout = v(VOUT)
+let clk = v(xldo.CLK)
+let therm0 = v(THERM0)
+let therm1 = v(THERM1)
+let therm2 = v(THERM2)
+let therm3 = v(THERM3)
+let therm4 = v(THERM4)
+let therm5 = v(THERM5)
+let therm6 = v(THERM6)
+let therm7 = v(THERM7)
+let therm8 = v(THERM8)
+let therm9 = v(THERM9)
+let therm10 = v(THERM10)
+let therm11 = v(THERM11)
+let therm12 = v(THERM12)
+let therm13 = v(THERM13)
+let therm14 = v(THERM14)
+let therm15 = v(THERM15)
+let therm16 = v(THERM16)
+let therm17 = v(THERM17)
+let therm18 = v(THERM18)
+let therm19 = v(THERM19)
+let therm20 = v(THERM20)
+let therm21 = v(THERM21)
+let therm22 = v(THERM22)
+let therm23 = v(THERM23)
+let therm24 = v(THERM24)
+let therm25 = v(THERM25)
+let therm26 = v(THERM26)
+let therm27 = v(THERM27)
+let therm28 = v(THERM28)
+let therm29 = v(THERM29)
+let therm30 = v(THERM30)
+let therm31 = v(THERM31)
+set wr_singlescale
+set wr_vecnames
+wrdata steady.txt vin vref vout clk therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31
+.endc
+.end

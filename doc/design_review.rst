@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand arithmetic. Each finding below gives its
+failing case, its severity, the fix taken in the circuit or logic, and the test or run that covers
+it. A second round of findings (S1 to S4) came later from a reading of the plan against the
+specification. Figures quoted here are schematic figures from the runs named in the last column;
+the results table in the README gives the signed-off values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Steady 2 mA, every corner: the code and the 300 pF form two integrators with about one
+       period of latency, giving a 50 to 240 mV limit cycle, and at ff_hot the code clamps at 0.
+     - blocks ripple and stability
+     - Proportional path: three units equal to the array's, switched by the UP latch through the
+       driver row at every decision. The count comes from a sweep (``make kp-sweep``).
+     - ``steady`` at 0.5, 2 and 4 mA at each corner, started 50 mV below VREF, printing ripple and
+       code span over whole limit cycles; ``make kp-sweep`` at tt
+   * - R2
+     - Kickback from the comparator's tail draws 3 to 4 fC from the 5 kOhm VREF source at every
+       clock, reading VREF low by 16 to 60 mV.
+     - risks regulation and vout_error
+     - 2.5 pF of MIM on the comparator's VREF input inside the cell.
+     - ``comparator`` prints the trip point with the loop's source impedances; ``steady``
+       vout_err_mv at 0.5 and 4 mA
+   * - R3
+     - ss_cold: at large overdrive the controller clock interval can be shorter than the
+       register path of a counter; cosimulation checks no setup.
+     - risks regulation, undershoot, start-up
+     - Thermometer shift register, one mux level a bit; the timer spaces controller clocks by a
+       whole loop period (see S2).
+     - ``make ss-cells-step`` (step run at ss_cold with the controller as cell transistors), not
+       part of CI; STA of the controller in ``rtl/controller.mk``
+   * - R4
+     - tt: clocking 32 flops a cycle costs 1.5 pJ.
+     - risks input_current
+     - Flops clocked by groups of four, only where neighbouring bits differ.
+     - ``quiescent`` with the controller as cell transistors on its own supply source, printing
+       ictl_ua
+   * - R5
+     - A decision just after the timeout makes a runt controller clock.
+     - product fault
+     - The timeout latch masks the controller clock until the next real decision; the controller
+       clock is a latch set by the floor tap, so its high time is a decision plus a reset.
+     - ``timer`` prints ctl_peak_mv (controller clock held low through timeouts); the stepped
+       timeout sweep across a 1 mV decision is not built yet (pending)
+   * - R6
+     - ss_cold: kit-like gates make the rearm about 1.8 ns and the period 2.7 ns.
+     - risks loop_period
+     - Skewed custom gates; rearm through a reset-dominant latch in one complex gate.
+     - ``comparator`` prints t_fall_ns, t_reset_ns and t_rearm_ns; ``steady`` period_ns at every
+       corner
+   * - R7
+     - tt: the loop runs at about 1.05 ns and input current exceeds 400 uA.
+     - blocks input_current
+     - Period floor from an RC ramp in the timer, started when the comparator has reset.
+     - ``quiescent`` prints period_ns beside iq_ua
+   * - R8
+     - ss_cold: the undershoot depends on the limit cycle's phase at the step.
+     - risks undershoot
+     - Proportional path (R1); three steps spaced off the limit-cycle period, worst reported.
+     - ``step`` at each corner
+   * - R9
+     - A timer bench with equal inputs decides after about 1.2 ns and never times out.
+     - blocks timeout
+     - The bench drives OUTP and OUTM at the metastable level through the latch's output
+       resistance and pulls them to 0 after CLK falls, as the latch's reset does.
+     - ``timer`` at every corner, printing timeout_ns and clk_low_ns; a missing rearm fails
+   * - R10
+     - tt, 1 mA: the 300 pF's charge change over the window reads as 40 to 90 uA.
+     - risks input_current
+     - Window over whole limit cycles; C times the change of VOUT over the window is removed.
+     - ``quiescent`` (dq_ua printed); ``tests/test_measure.py`` has a known-answer case
+   * - S1
+     - UP changes at the same moment as the controller clock edge that samples it, so the shift
+       register can split at a group edge and freeze.
+     - product fault
+     - The controller clock rises at the floor tap, a whole reset and floor after the decision
+       that set UP, and samples that decision; UP holds until the next decision, at least one
+       decision time after the edge. Every group with unequal neighbouring bits is clocked.
+     - ``steady`` and ``step`` (code span, one unit a clock); UP setup checked against STA in
+       ``rtl/controller.mk``
+   * - S2
+     - The floor timed from CLK rise does not bound the interval between controller clocks.
+     - risks regulation at ss_cold
+     - The floor ramp starts after the comparator has reset and the controller clock rises with
+       its tap, so the interval between controller clocks is a whole loop period: the floor plus
+       the shortest decision and reset.
+     - ``steady`` period_ns at ss_cold; ``comparator`` step delays
+   * - S3
+     - After a timeout the timer cannot sense the comparator's reset and rearms after a runt low
+       time; a bench with outputs held at the metastable level rewards that.
+     - risks regulation
+     - A timeout resets the floor ramp, so CLK stays low for a whole floor, several times the
+       comparator's reset time. The timer bench lets the outputs fall after CLK does and prints
+       the low time.
+     - ``timer`` clk_low_ns against ``comparator`` t_reset_ns
+   * - S4
+     - The controller's energy was added up wrongly; input current and ripple cannot both be met
+       at the planned period.
+     - risks input_current and ripple
+     - Controller energy taken from the transistor-level run, not the plan's sum.
+     - ``quiescent`` ictl_ua and iq_ua

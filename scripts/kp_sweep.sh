@@ -1,0 +1,37 @@
+#!/usr/bin/env bash
+# Proportional-path sweep
+set -euo pipefail
+root=$(pwd)
+corner=${KP_CORNER:-tt}
+load=${KP_LOAD:-2m}
+out=build/kp_sweep
+rm -rf "$out"
+mkdir -p "$out"
+
+# Run one copy of the project for each count of proportional units
+for kp in ${KP_COUNTS:-1 2 3 4 5}; do
+  copy="$out/kp$kp"
+  mkdir -p "$copy/build"
+  cp -r cells benches rtl signoff "$copy/"
+  cp -r build/controller "$copy/build/"
+  python3 - "$copy/cells/power_array.sp" "$kp" <<'PY'
+import re, sys
+path, kp = sys.argv[1], int(sys.argv[2])
+text = open(path).read()
+lines = [l for l in text.split("\n") if not re.match(r"Xprop\d+ ", l)]
+at = next(i for i, l in enumerate(lines) if l.startswith("* Proportional units"))
+lines[at + 2:at + 2] = [f"Xprop{i} GP VIN VOUT power_array_unit" for i in range(kp)]
+open(path, "w").write("\n".join(lines))
+PY
+  (cd "$copy" && signoff sim signoff/ldo.toml steady --corner "$corner" --at "iload=$load" --samples 0 \
+     > sweep.log 2>&1; echo "kp $kp exit $?" >> sweep.log) &
+done
+wait
+
+# Collect the figures
+echo "kp_sweep: corner $corner, load $load (schematic)"
+for kp in ${KP_COUNTS:-1 2 3 4 5}; do
+  post=$(ls "$out/kp$kp"/build/signoff/ldo.sim.steady/spec/steady/*/post.log 2>/dev/null | head -1)
+  if [ -z "$post" ]; then echo "kp $kp: no result"; tail -3 "$out/kp$kp/sweep.log"; continue; fi
+  echo "kp $kp: $(grep -E '^(vout_err_mv|ripple_mv|period_ns|code_span)' "$post" | tr '\n' ' ')"
+done
