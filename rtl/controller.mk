@@ -8,7 +8,7 @@ CONTROLLER_CORNERS := tt_025C_1v80 ss_n40C_1v60 ff_100C_1v95
 CONTROLLER_RTL := rtl/ldo_controller.sv
 CONTROLLER_STA := $(foreach c,$(CONTROLLER_CORNERS),$(CONTROLLER_BUILD)/sta_$(c).txt)
 
-.PHONY: controller controller-sta controller-cosim-check controller-test cosim-smoke
+.PHONY: controller controller-sta controller-cosim-check controller-test controller-equivalence cosim-smoke cells-smoke
 
 # Synthesise to kit cells and write the cell netlist
 controller: $(CONTROLLER_BUILD)/ldo_controller_cells.sp $(CONTROLLER_BUILD)/ldo_controller_cosim.so
@@ -59,6 +59,21 @@ controller-test: $(CONTROLLER_RTL) tests/ctl/ldo_controller_tb.sv
 	  grep FAIL $(CONTROLLER_BUILD)/tb/run.log; tail -1 $(CONTROLLER_BUILD)/tb/run.log; \
 	  test $$status -eq 0 && tail -1 $(CONTROLLER_BUILD)/tb/run.log | grep -qE '^[1-9][0-9]* passed, 0 failed$$'
 
+# Compare the RTL with the synthesised netlist on the kit's cell models
+# The netlist's module is renamed so that both can be elaborated together.
+CONTROLLER_VERILOG_KIT := $(CONTROLLER_KIT)/verilog
+controller-equivalence: $(CONTROLLER_BUILD)/ldo_controller.v $(CONTROLLER_RTL) tests/ctl/ldo_controller_equivalence_tb.sv
+	mkdir -p $(CONTROLLER_BUILD)/equivalence
+	sed 's/^module ldo_controller(/module ldo_controller_netlist(/' $< > $(CONTROLLER_BUILD)/equivalence/netlist.v
+	grep -q '^module ldo_controller_netlist(' $(CONTROLLER_BUILD)/equivalence/netlist.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -o $(CONTROLLER_BUILD)/equivalence/run \
+	  $(CONTROLLER_VERILOG_KIT)/primitives.v $(CONTROLLER_VERILOG_KIT)/sky130_fd_sc_hd.v \
+	  $(CONTROLLER_BUILD)/equivalence/netlist.v $(CONTROLLER_RTL) tests/ctl/ldo_controller_equivalence_tb.sv \
+	  > $(CONTROLLER_BUILD)/equivalence/build.log 2>&1 || { tail -20 $(CONTROLLER_BUILD)/equivalence/build.log; exit 1; }
+	vvp -n $(CONTROLLER_BUILD)/equivalence/run > $(CONTROLLER_BUILD)/equivalence/run.log; status=$$?; \
+	  grep -E '^FAIL|^[0-9]+ passed' $(CONTROLLER_BUILD)/equivalence/run.log; \
+	  test $$status -eq 0 && grep -qE '^[1-9][0-9]* passed, 0 failed$$' $(CONTROLLER_BUILD)/equivalence/run.log
+
 # Run the cosimulation smoke deck at tt
 cosim-smoke: controller-cosim-check $(CONTROLLER_BUILD)/ldo_controller_cosim.so tests/ctl/cosim_smoke.sp
 	sed 's#$$ROOT#$(CURDIR)#' rtl/controller_cosim.inc > $(CONTROLLER_BUILD)/controller_cosim_run.inc
@@ -66,3 +81,10 @@ cosim-smoke: controller-cosim-check $(CONTROLLER_BUILD)/ldo_controller_cosim.so 
 	  grep -E '^(code_|climb|fall|clock_to_therm)' $(CONTROLLER_BUILD)/cosim_smoke.log | grep ' = '; \
 	  tail -3 $(CONTROLLER_BUILD)/cosim_smoke.log; \
 	  test $$status -eq 0 && grep -q '^cosim_smoke PASS' $(CONTROLLER_BUILD)/cosim_smoke.log
+
+# Run the kit-cell netlist at tt: climb, limit cycle, every THERM checked
+cells-smoke: $(CONTROLLER_BUILD)/ldo_controller_cells.sp tests/ctl/cells_smoke.sp
+	ngspice -b tests/ctl/cells_smoke.sp > $(CONTROLLER_BUILD)/cells_smoke.log 2>&1; status=$$?; \
+	  grep -E '^cells_smoke: |^(ictl_ua|checked|misses) = ' $(CONTROLLER_BUILD)/cells_smoke.log; \
+	  tail -3 $(CONTROLLER_BUILD)/cells_smoke.log; \
+	  test $$status -eq 0 && grep -q '^cells_smoke PASS' $(CONTROLLER_BUILD)/cells_smoke.log

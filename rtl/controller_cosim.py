@@ -55,7 +55,7 @@ def generate(json_path, kit_spice, liberty, sta_paths, out_path):
         "* (build/controller/sta_*.txt, `make controller-sta`); do not edit.",
         "",
         "* Figures per Liberty corner, ns (latest and earliest clock to THERM, THERM edges,",
-        "* flop-mux-flop, flop-enable-gate, UP setup, narrowest clock pulse, wrapper buffer)",
+        "* flop-mux-flop, flop-enable-gate (allowed two periods), UP setup, narrowest clock pulse, wrapper buffer)",
     ]
     for corner, library, _ in CORNERS:
         f = figures[corner]

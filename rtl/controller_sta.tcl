@@ -51,8 +51,13 @@ set slack [worst_slack [find_timing_paths -path_delay max -from [all_registers -
 print_figure register_path_ns [expr {$period - $slack}]
 
 # Time flop to enable to clock gate
+# The enable looks a cycle ahead (rtl/ldo_controller.sv). Settled within one
+# period it clocks only the groups near the boundary; settling later clocks
+# idle groups too, which costs energy only. The code stays right while two
+# successive intervals hold the path.
 set slack [worst_slack [find_timing_paths -path_delay max -to [get_pins -hierarchical */GATE]]]
 print_figure gate_path_ns [expr {$period - $slack}]
+print_figure gate_interval_ns [expr {($period - $slack) / 2}]
 
 # Time UP ahead of the clock
 set slack [worst_slack [find_timing_paths -path_delay max -from [get_ports up]]]

@@ -13,71 +13,149 @@ module ldo_controller (
   localparam int GroupSize = 4;
   localparam int Groups = Bits / GroupSize;
 
-  // Odd bits are stored inverted. Each stored bit is then an inverting mux
-  // (mux2i) of its neighbours' stored bits, with no inverter between flops.
-  localparam logic [Bits-1:0] Inverted = 32'hAAAA_AAAA;
-
-  logic [Bits-1:0]   state;
-  logic [Bits-1:0]   next_state;
-  logic [Bits+1:0]   extended;
-  logic [Bits+1:0]   stored_extended;
+  // Every bit is stored true in a reset flop with both outputs. A bit's next
+  // value is an inverting mux (mux2i) of its neighbours' inverted outputs, so
+  // one gate stands between flops and no flop is a set flop.
+  logic [Bits-1:0]   q;
+  logic [Bits-1:0]   q_n;
+  logic [Bits-1:0]   d;
+  logic [Bits+1:0]   q_n_extended;
   logic [Groups-1:0] enable;
   logic [Groups-1:0] group_clock;
 
-  // Decode stored polarity
-  assign therm = state ^ Inverted;
+  assign therm = q;
 
   // Add virtual bits -1 = 1 and 32 = 0
-  assign extended = {1'b0, therm, 1'b1};
+  // One kit tie cell gives both constants to the end muxes.
+  logic tie_high;
+  logic tie_low;
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__conb_1 tie (.HI(tie_high), .LO(tie_low));
+`else
+  assign tie_high = 1'b1;
+  assign tie_low = 1'b0;
+`endif
+
+  assign q_n_extended = {tie_high, q_n, tie_low};
 
   // Shift one unit up or down
+  // Bit i takes bit i-1 going up and bit i+1 going down; the ends take the
+  // virtual bits, which saturates the code at 0 and 32.
   for (genvar i = 0; i < Bits; i++) begin : step
-    assign next_state[i] = (up ? extended[i] : extended[i + 2]) ^ Inverted[i];
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__mux2i_1 select (
+      .A0(q_n_extended[i + 2]),
+      .A1(q_n_extended[i]),
+      .S (up),
+      .Y (d[i])
+    );
+`else
+    assign d[i] = !(up ? q_n_extended[i] : q_n_extended[i + 2]);
+`endif
   end
 
-  // Enable groups next to a boundary
-  // Some pair of neighbours in the window (the group and one bit either side)
-  // differs exactly when the window is neither all ones nor all zeros. Taken
-  // from the stored bits (virtual bits stored as 0), that is two gate levels;
-  // a chain of XORs into a wide OR made the enable the controller's longest path.
-  assign stored_extended = {1'b0, state, 1'b0};
-
+  // Enable groups near a boundary
+  // A group is clocked unless its window, the group and two bits either
+  // side, is all ones or all zeros. One bit either side would do for the
+  // next edge; the second makes the enable a cycle early. A code moves at
+  // most one unit an edge, so a group whose narrow window differs after an
+  // edge had a differing wide window before it: its enable is already high,
+  // and a single-bit move holds it high without a glitch (each half below
+  // sees only the true or only the inverted outputs). The enable therefore
+  // has two periods to settle, and a late fall clocks a group whose bits all
+  // equal their neighbours, which reloads the same code. This holds for any
+  // code, not only a thermometer one.
   for (genvar g = 0; g < Groups; g++) begin : boundary
     localparam int Low = GroupSize * g;
-    logic [2:0] even;
-    logic [2:0] odd;
-    assign even = {stored_extended[Low + 5], stored_extended[Low + 3], stored_extended[Low + 1]};
-    assign odd = {stored_extended[Low + 4], stored_extended[Low + 2], stored_extended[Low]};
-    assign enable[g] = !((&even && !(|odd)) || (!(|even) && &odd));
+    logic lower_ones;
+    logic upper_ones;
+    logic lower_zeros;
+    logic upper_zeros;
+
+    // The end groups hold virtual bits, so one of their conditions is
+    // constant and their halves are three bits.
+    if (g == 0) begin : first
+`ifdef SYNTHESIS
+      sky130_fd_sc_hd__nor3_1 lower (.A(q_n[0]), .B(q_n[1]), .C(q_n[2]), .Y(lower_ones));
+      sky130_fd_sc_hd__nor3_1 upper (.A(q_n[3]), .B(q_n[4]), .C(q_n[5]), .Y(upper_ones));
+      sky130_fd_sc_hd__nand2_1 either (.A(lower_ones), .B(upper_ones), .Y(enable[g]));
+`else
+      assign lower_ones = !(q_n[0] || q_n[1] || q_n[2]);
+      assign upper_ones = !(q_n[3] || q_n[4] || q_n[5]);
+      assign enable[g] = !(lower_ones && upper_ones);
+`endif
+    end else if (g == Groups - 1) begin : last
+`ifdef SYNTHESIS
+      sky130_fd_sc_hd__nor3_1 lower (.A(q[Low - 2]), .B(q[Low - 1]), .C(q[Low]), .Y(lower_zeros));
+      sky130_fd_sc_hd__nor3_1 upper (.A(q[Low + 1]), .B(q[Low + 2]), .C(q[Low + 3]), .Y(upper_zeros));
+      sky130_fd_sc_hd__nand2_1 either (.A(lower_zeros), .B(upper_zeros), .Y(enable[g]));
+`else
+      assign lower_zeros = !(q[Low - 2] || q[Low - 1] || q[Low]);
+      assign upper_zeros = !(q[Low + 1] || q[Low + 2] || q[Low + 3]);
+      assign enable[g] = !(lower_zeros && upper_zeros);
+`endif
+    end else begin : middle
+`ifdef SYNTHESIS
+      sky130_fd_sc_hd__nor4_1 lower_one (
+        .A(q_n[Low - 2]), .B(q_n[Low - 1]), .C(q_n[Low]), .D(q_n[Low + 1]), .Y(lower_ones));
+      sky130_fd_sc_hd__nor4_1 upper_one (
+        .A(q_n[Low + 2]), .B(q_n[Low + 3]), .C(q_n[Low + 4]), .D(q_n[Low + 5]), .Y(upper_ones));
+      sky130_fd_sc_hd__nor4_1 lower_zero (
+        .A(q[Low - 2]), .B(q[Low - 1]), .C(q[Low]), .D(q[Low + 1]), .Y(lower_zeros));
+      sky130_fd_sc_hd__nor4_1 upper_zero (
+        .A(q[Low + 2]), .B(q[Low + 3]), .C(q[Low + 4]), .D(q[Low + 5]), .Y(upper_zeros));
+      sky130_fd_sc_hd__a22oi_1 neither (
+        .A1(lower_ones), .A2(upper_ones),
+        .B1(lower_zeros), .B2(upper_zeros), .Y(enable[g]));
+`else
+      assign lower_ones = !(|q_n[Low - 2 +: 4]);
+      assign upper_ones = !(|q_n[Low + 2 +: 4]);
+      assign lower_zeros = !(|q[Low - 2 +: 4]);
+      assign upper_zeros = !(|q[Low + 2 +: 4]);
+      assign enable[g] = !((lower_ones && upper_ones) || (lower_zeros && upper_zeros));
+`endif
+    end
   end
 
   // Gate and register each group
   for (genvar g = 0; g < Groups; g++) begin : group
     localparam int Low = GroupSize * g;
-    logic [GroupSize-1:0] stored;
 
-    // Synthesis instantiates the kit's latch clock gate; simulators
-    // (Verilator, Icarus) take the equivalent latch and AND below.
+    // Synthesis places the kit's latch clock gate and flops; simulators
+    // (Verilator, Icarus) take the equivalent latch, AND and flops below.
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    sky130_fd_sc_hd__dlclkp_2 clock_gate (
       .CLK (clk),
       .GATE(enable[g]),
       .GCLK(group_clock[g])
     );
+
+    for (genvar b = Low; b < Low + GroupSize; b++) begin : bit_flop
+      sky130_fd_sc_hd__dfrbp_1 flop (
+        .CLK    (group_clock[g]),
+        .D      (d[b]),
+        .RESET_B(rst_n),
+        .Q      (q[b]),
+        .Q_N    (q_n[b])
+      );
+    end
 `else
     logic enable_latched;
+    logic [GroupSize-1:0] stored;
 
     always_latch
       if (!clk) enable_latched = enable[g];
 
     assign group_clock[g] = clk & enable_latched;
-`endif
 
     always_ff @(posedge group_clock[g] or negedge rst_n)
-      if (!rst_n) stored <= Inverted[Low +: GroupSize];
-      else        stored <= next_state[Low +: GroupSize];
+      if (!rst_n) stored <= '0;
+      else        stored <= d[Low +: GroupSize];
 
-    assign state[Low +: GroupSize] = stored;
+    assign q[Low +: GroupSize] = stored;
+    assign q_n[Low +: GroupSize] = ~stored;
+`endif
   end
 
 endmodule

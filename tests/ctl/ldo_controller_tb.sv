@@ -80,11 +80,10 @@ module ldo_controller_tb;
   endtask
 
   // Load a code into the flops, as a bad clock edge could leave it
-  // (odd bits are stored inverted)
   task automatic load(input logic [31:0] code);
     @(posedge clk);
     #1;
-    stored_pattern = code ^ 32'hAAAA_AAAA;
+    stored_pattern = code;
     force dut.group[0].stored = stored_pattern[3:0];
     force dut.group[1].stored = stored_pattern[7:4];
     force dut.group[2].stored = stored_pattern[11:8];
@@ -138,6 +137,19 @@ module ldo_controller_tb;
       if (!agrees || ones(therm) != (k[0] ? 16 : 17) || !is_thermometer(therm)) alternating_ok = 1'b0;
     end
     check("alternating up and down moves by exactly one", alternating_ok, $sformatf("therm %b", therm));
+
+    // Clock at most two groups an edge at a thermometer code
+    // (a boundary lies in the wide windows of at most two groups)
+    begin
+      int most;
+      most = 0;
+      for (int k = 0; k < 40; k++) begin
+        clock(k < 16 ? 1'b0 : 1'b1, agrees);
+        most = $countones(dut.group_clock) > most ? $countones(dut.group_clock) : most;
+      end
+      check("at most two groups clocked an edge", most >= 1 && most <= 2, $sformatf("%0d groups", most));
+      run("8 downs to mid code", 8, 0, 16);
+    end
 
     // Alternate at both ends
     run("16 ups to full scale", 16, 1, 32);
