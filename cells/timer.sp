@@ -141,22 +141,21 @@ xan5 an3 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=1 ps=
 xclk clkb CLK VIN VSS timer_inv4
 
 * Mask the controller clock after a timeout
-* Set by the timeout, cleared by the next decision; set wins, so a
-* decision that lands on the timeout leaves the code where it is.
+* Set by the timeout, cleared when CLK next rises, so a late decision
+* that lands while CLK is forced low cannot clock the controller.
 xtm1 to_n tmb tm VIN VSS timer_nand2
-xtm2 dn tm eni tmb VIN VSS timer_nand3
+xtm2 clkb tm eni tmb VIN VSS timer_nand3
 xtm3 tm tm_n VIN VSS timer_inv
 
 * Clock the controller
-* Rises once the comparator has reset after a decision (CLK low, DONE_N
-* high), so UP has been stable for a whole reset; falls at the next
-* decision, so the high time holds the rearm and a decision. Set needs
-* DONE_N high and reset needs it low, so they are never asserted together.
-* The timeout mask blocks the set, so a timeout gives no edge and the next
-* decision gives exactly one.
-xcs clkb dn tm_n cs_n VIN VSS timer_nand3
-xcl1 cs_n ccb cc VIN VSS timer_nand2
-xcl2 dn cc ccb VIN VSS timer_nand2
+* CLK_CTL follows DONE_N: it falls at a decision and rises once the
+* comparator has reset, so it samples a UP that has been stable for a
+* whole reset. Set (no decision) and reset (a decision, unmasked) are
+* never asserted together. While the timeout mask is set a decision
+* cannot pull it low, so a timeout gives no edge.
+xcr done tm_n cr_n VIN VSS timer_nand2
+xcl1 done ccb cc VIN VSS timer_nand2
+xcl2 cr_n cc ccb VIN VSS timer_nand2
 xcb1 cc ccd VIN VSS timer_inv
 * drives the controller's clock gates, about 40 fF
 xcb2 ccd CLK_CTL VIN VSS timer_inv4

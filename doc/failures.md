@@ -27,3 +27,20 @@ VSG was only the ramp's distance from VIN, about 0.8 V, close to the PMOS thresh
 the switch set the current: 5.2 ns at ss_cold against 2.6 ns at tt. Both ramps now have their switch
 on the VIN side with a full VSG. Timeout after the fix: 1.85 / 2.88 / 1.42 ns (tt / ss_cold /
 ff_hot, timer bench, schematic) with the earlier resistor length.
+
+## Loop period 2.97 ns at ss_cold
+With the floor ramp started only after the comparator had reset, the period was the sum of the
+decision, the clock's fall, the comparator's reset and the floor: 2.97 ns at ss_cold and 2 mA,
+against 2.5 ns. A decision now resets the floor ramp only until CLK falls, so the floor runs while
+the comparator resets, and the clock rises at the later of the floor tap and the reset. The period
+became 2.29 ns at ss_cold and 1.45 ns at tt (steady, schematic).
+
+## Ripple above 20 mV at tt and ff_hot
+At tt and 2 mA the first loop had a 30.7 mV limit cycle with the code swinging over five units. A
+unit carries about 0.7 mA at tt against 0.25 mA at ss_cold, and a decision reached the code only
+about 1.6 ns later, most of it the controller's clock-to-output delay. A sweep of the proportional
+path (one to five units) gave 74, 61, 31, 27 and 30 mV, so four units are used. Sampling UP as
+soon as the comparator has reset, instead of at the floor tap, cut 0.7 ns of latency but did not
+lower the ripple by itself; with the shorter period it became 24.3 mV at tt, while ss_cold rose from
+16.2 to 29.6 mV because the integral path's latency grew to about 1.3 periods. The row is still
+open.
