@@ -308,11 +308,61 @@ def startup(table, options):
     return [("t_reg_ns", (settled - on) * 1e9)]
 
 
+def logic_edges(table, name, a, b):
+    t = table["time"]
+    level = table[name] - table["vin"] / 2
+    rises = rising_crossings(t, level)
+    falls = falling_crossings(t, level)
+    inside = lambda edges: edges[(edges >= a) & (edges <= b)]
+    return inside(rises), inside(falls)
+
+
+def clocking(table, options):
+    t = table["time"]
+    a, b = run_window(t, options.start)
+    logic_supply(table, a, b)
+
+    rises, falls = logic_edges(table, "clk_ctl", a, b)
+    if len(rises) < 2:
+        raise MeasureError(f"clk_ctl rises {len(rises)} times in the window, too few for an interval")
+    highs = [f - r for r in rises for f in falls[falls > r][:1]]
+    lows = [r - f for f in falls for r in rises[rises > f][:1]]
+    if not highs or not lows:
+        raise MeasureError("clk_ctl has no whole high and low pulse in the window")
+
+    # Pair each controller clock edge with the UP edges around it
+    up_rises, up_falls = logic_edges(table, "up", a, b)
+    up_edges = np.sort(np.concatenate((up_rises, up_falls)))
+    if len(up_edges) == 0:
+        raise MeasureError("up never changes in the window, so its setup and hold are unknown")
+    setups = []
+    holds = []
+    for k, edge in enumerate(rises):
+        before = up_edges[up_edges < edge]
+        after = up_edges[up_edges > edge]
+        earlier = rises[k - 1] if k > 0 else a
+        if len(before) and before[-1] > earlier:
+            setups.append(edge - before[-1])
+        if len(after):
+            holds.append(after[0] - edge)
+    if not setups or not holds:
+        raise MeasureError("no clk_ctl edge has a up change on both sides in the window")
+
+    return [
+        ("ctl_interval_min_ns", float(np.min(np.diff(rises))) * 1e9),
+        ("ctl_high_min_ns", float(min(highs)) * 1e9),
+        ("ctl_low_min_ns", float(min(lows)) * 1e9),
+        ("up_setup_min_ns", float(min(setups)) * 1e9),
+        ("up_hold_min_ns", float(min(holds)) * 1e9),
+    ]
+
+
 BENCHES = {
     "steady": (steady, ["time", "vin", "vref", "vout", "clk"] + [f"therm{k}" for k in range(32)]),
     "quiescent": (quiescent, ["time", "vin", "vref", "vout", "clk", "iin", "ictl", "iload"]),
     "step": (step, ["time", "vin", "vout", "iload"]),
     "startup": (startup, ["time", "vin", "vref", "vout", "en"]),
+    "clocking": (clocking, ["time", "vin", "up", "clk_ctl"]),
 }
 
 
@@ -334,7 +384,7 @@ def parse(argv):
     for name in BENCHES:
         parsers[name] = benches.add_parser(name)
         parsers[name].add_argument("--file", help="table to read in place of $SIGNOFF_DIR/BENCH.txt")
-    for name in ("steady", "quiescent"):
+    for name in ("steady", "quiescent", "clocking"):
         parsers[name].add_argument("--start", type=float, default=300e-9, metavar="SECONDS",
                                    help="start of the steady window (default 300e-9)")
     parsers["quiescent"].add_argument("--cap", type=positive, default=300e-12, metavar="FARADS",

@@ -14,7 +14,7 @@ iload VOUT 0 {iload}
 
 .control
 set num_threads=1
-save v(VIN) v(VREF) v(VOUT) v(xldo.CLK) v(THERM0) v(THERM1) v(THERM2) v(THERM3) v(THERM4) v(THERM5) v(THERM6) v(THERM7) v(THERM8) v(THERM9) v(THERM10) v(THERM11) v(THERM12) v(THERM13) v(THERM14) v(THERM15) v(THERM16) v(THERM17) v(THERM18) v(THERM19) v(THERM20) v(THERM21) v(THERM22) v(THERM23) v(THERM24) v(THERM25) v(THERM26) v(THERM27) v(THERM28) v(THERM29) v(THERM30) v(THERM31)
+save v(VIN) v(VREF) v(VOUT) v(xldo.CLK) v(UP) v(CLK_CTL) v(THERM0) v(THERM1) v(THERM2) v(THERM3) v(THERM4) v(THERM5) v(THERM6) v(THERM7) v(THERM8) v(THERM9) v(THERM10) v(THERM11) v(THERM12) v(THERM13) v(THERM14) v(THERM15) v(THERM16) v(THERM17) v(THERM18) v(THERM19) v(THERM20) v(THERM21) v(THERM22) v(THERM23) v(THERM24) v(THERM25) v(THERM26) v(THERM27) v(THERM28) v(THERM29) v(THERM30) v(THERM31)
 tran 20p 400n
 
 * Write the waveforms for the measurement
@@ -57,5 +57,10 @@ let therm31 = v(THERM31)
 set wr_singlescale
 set wr_vecnames
 wrdata steady.txt vin vref vout clk therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31
+
+* Write the controller clock and UP for their timing
+let up = v(UP)
+let clk_ctl = v(CLK_CTL)
+wrdata clocking.txt vin up clk_ctl
 .endc
 .end

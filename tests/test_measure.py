@@ -317,6 +317,44 @@ def startup_cases():
     write_table("startup_no_en.txt", columns)
 
 
+# Build controller clock cases
+
+def logic_points(edges, end, vin, start_high=False, edge=0.02 * NS):
+    """Logic waveform that crosses vin/2 exactly at each of the given times."""
+    level = vin if start_high else 0.0
+    points = [(0.0, level)]
+    for time in edges:
+        points += [(time - edge / 2, level), (time + edge / 2, vin - level)]
+        level = vin - level
+    points.append((end, level))
+    return points
+
+
+def clocking_table(intervals, highs, setups, end=20 * NS, up=True):
+    vin = 1.8
+    rises = list(10 * NS + np.concatenate(([0.0], np.cumsum(intervals))) )
+    ctl_edges = sorted(rises + [r + h for r, h in zip(rises, highs)])
+    up_edges = [r - s for r, s in zip(rises, setups)] if up else []
+    ctl = logic_points(ctl_edges, end, vin)
+    up_wave = logic_points(up_edges, end, vin)
+    grid = make_grid(ctl, up_wave, extra=np.linspace(0, end, 201))
+    return {"time": grid, "vin": np.full(grid.size, vin), "up": pwl(grid, up_wave),
+            "clk_ctl": pwl(grid, ctl)}
+
+
+def clocking_cases():
+    intervals = [2.0 * NS, 1.4 * NS, 1.8 * NS, 1.8 * NS]
+    highs = [1.2 * NS, 0.6 * NS, 0.9 * NS, 0.9 * NS, 1.0 * NS]
+    setups = [0.8 * NS, 0.5 * NS, 0.3 * NS, 0.45 * NS, 0.6 * NS]
+    write_table("clocking_forward.txt", clocking_table(intervals, highs, setups))
+    write_table("clocking_reversed.txt", clocking_table(intervals[::-1], highs[::-1], setups[::-1]))
+    write_table("clocking_up_constant.txt", clocking_table(intervals, highs, setups, up=False))
+    write_table("clocking_one_edge.txt", clocking_table([], highs[:1], setups[:1]))
+    columns = clocking_table(intervals, highs, setups)
+    del columns["clk_ctl"]
+    write_table("clocking_no_clk_ctl.txt", columns)
+
+
 # Build garbled tables
 
 def garbled_cases():
@@ -449,6 +487,7 @@ def main():
     quiescent_cases()
     step_cases()
     startup_cases()
+    clocking_cases()
     garbled_cases()
 
     # Check ten whole cycles of a 30 mV sawtooth centred 20 mV above the mean of VREF
@@ -505,6 +544,22 @@ def main():
     expect_failure("startup settles too late", "startup", case("startup_late.txt"), "shorter than --hold")
     expect_failure("startup enable never rises", "startup", case("startup_no_enable.txt"), "not exactly once")
     expect_failure("startup missing en", "startup", case("startup_no_en.txt"), "no column en")
+
+    # Check controller clock edges at 10, 12, 13.4, 15.2 and 17 ns, then the same pulses reversed
+    expect("clocking shortest pulses", "clocking", case("clocking_forward.txt") + ["--start", "5e-9"],
+           {"ctl_interval_min_ns": (1.4, 1e-4), "ctl_high_min_ns": (0.6, 1e-4),
+            "ctl_low_min_ns": (0.8, 1e-4), "up_setup_min_ns": (0.3, 1e-4),
+            "up_hold_min_ns": (1.1, 1e-4)})
+    expect("clocking shortest pulses reversed", "clocking", case("clocking_reversed.txt") + ["--start", "5e-9"],
+           {"ctl_interval_min_ns": (1.4, 1e-4), "ctl_high_min_ns": (0.6, 1e-4),
+            "ctl_low_min_ns": (0.5, 1e-4), "up_setup_min_ns": (0.3, 1e-4),
+            "up_hold_min_ns": (0.9, 1e-4)})
+    expect_failure("clocking up constant", "clocking", case("clocking_up_constant.txt") + ["--start", "5e-9"],
+                   "up never changes")
+    expect_failure("clocking one controller clock", "clocking", case("clocking_one_edge.txt") + ["--start", "5e-9"],
+                   "too few")
+    expect_failure("clocking missing clk_ctl", "clocking", case("clocking_no_clk_ctl.txt"),
+                   "no column clk_ctl")
 
     # Reject garbled and missing inputs
     for name, message in [("garbled_token.txt", "not a number"), ("garbled_truncated.txt", "fields"),
