@@ -28,7 +28,7 @@ measure-test:
 	python3 tests/test_measure.py
 
 # Build everything, run the own tests, then sign off
-test: cells controller controller-test controller-cosim-check measure-test
+test: cells controller controller-test controller-equivalence controller-cosim-check measure-test
 	signoff run signoff/ldo.toml
 
 # Sweep the proportional path (recorded in doc/design_review.rst, not in CI)

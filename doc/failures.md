@@ -44,3 +44,50 @@ soon as the comparator has reset, instead of at the floor tap, cut 0.7 ns of lat
 lower the ripple by itself; with the shorter period it became 24.3 mV at tt, while ss_cold rose from
 16.2 to 29.6 mV because the integral path's latency grew to about 1.3 periods. The row is still
 open.
+
+## Comparator: decisions flipping over a 6 mV band
+The first comparator had a preamplifier gain of about 3 (a 4 um tail), so the kickback dip on VREF
+and the latch's own imbalance decided, the trip point was -8 mV, and decisions flipped back and
+forth over 6 mV with a trip that moved between identical runs. A 0.8 um tail keeps the input pair
+at low overdrive and raises the gain into the Di nodes; the bench's largest time step was cut to
+10 ps. The trip point is now within 0.5 mV at every corner.
+
+## Comparator: slow decisions with the balanced level held low
+Holding the latch's balanced level below the completion NOR's threshold (about 0.69 V against
+0.94 V at tt) with standard NMOS left the latch pair at about 15 uA, and 1 mV decisions took 1.2 to
+1.8 ns at ss_cold. The latch pair is now the low-threshold nfet_01v8_lvt, which gives more gm at the
+same level: 1.06 ns at ss_cold.
+
+## Comparator bench: measuring before VREF had settled
+VREF recovers through 5 kOhm and 2.5 pF with a 12.5 ns time constant, and the first bench's fine
+ramp began during that recovery, so its first evaluation already flipped and the run failed. Every
+ramp and timed evaluation now starts at 60 ns.
+
+## Controller: enable path 3.65 ns at ss
+Odd bits were stored inverted so that each bit was one inverting mux, which needed set flops
+(dfstp_1, 1.42 ns clock to Q at ss_n40C_1v60), and the group enable went through several gate
+levels: 3.65 ns from a flop to the clock gate's GATE pin against a loop period of about 2.3 ns at
+ss_cold. Every bit is now stored true in a dfrbp_1, each D is a mux2i of the neighbours' Q_N, and
+the enable is two gate levels. Even then the exact window needed 2.5 to 2.6 ns, so a group's window
+now reaches two bits either side: the code moves one unit a clock, so any group that needs the next
+clock already has a non-uniform window one clock ahead, and the path has two periods.
+
+## Controller: node names merged with ports
+SPICE names ignore case, so the cosimulation wrapper's internal nodes rst_n, up and therm* merged
+with its ports RST_N, UP and THERM*, and the code stuck at 32 in the smoke run. Internal nodes are
+now named logic_*.
+
+## Controller: tie cell with an open pin
+Yosys's hilomap made two conb_1 cells with one pin used each, which the netlist converter rejects.
+One conb_1 in the RTL now gives both constants.
+
+## Controller: energy above its budget
+The transistor-level controller draws 187 uA at tt with a 1.75 ns clock and a toggling code, about
+590 fJ a cycle against the 450 fJ budget: eight clock gates are clocked every cycle (about 320 fJ)
+plus about seven flops. Not fixed; it is the largest single item of the input current.
+
+## Measurement: the capacitor correction is zero on whole cycles
+A window that starts and ends on rising crossings of the same mean level has VOUT equal at both
+ends, so C times the change of VOUT is zero by construction. The correction stays in the quiescent
+measurement, and the option --window span measures over the whole run so that a test can check the
+correction itself.
