@@ -2,40 +2,43 @@
 
 .subckt comparator CLK INP INM OUTP OUTM VIN VSS
 
-* Buffer the clock
-* first stage about 5 fF at the pin; CLKB comes one stage after the pin,
-* so the latch tail is on before the preamplifier starts
+* Buffer the latch clock
+* The preamplifier takes CLK at the pin and the latch tail waits one
+* inverter for CLKB, so the latch tail is not yet on while the Di
+* pull-downs still hold both outputs at 0. Starting the tail with the
+* preamplifier burned about a third of each decision's energy in that
+* fight. The pin carries about 6 fF of gate.
 xcb_p clkb CLK VIN VIN sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xcb_n clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-* drives the preamplifier tail and both precharge gates
-xci_p clki clkb VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xci_n clki clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Preamplify
 * Narrow tail limits the pair's current, so the pair runs at a low
 * overdrive and its gm/Id sets the gain into the Di nodes.
-xtail tail clki VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 * WL = 2 um2 holds the offset to 12 mV at 3 sigma; L = 0.5 keeps the
 * overlap and junction on the Di nodes small
 xinp di_p INP tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinm di_m INM tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* precharge Di back to VIN within the reset
-xpre_p di_p clki VIN VIN sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpre_m di_m clki VIN VIN sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* smallest precharge that still resets Di ahead of the outputs; its
+* overlap couples the CLK edge onto Di
+xpre_p di_p CLK VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre_m di_m CLK VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Latch
 * The balanced level must stay below the completion NOR's threshold, so
 * the low-threshold NMOS pair is as strong as the tail and PMOS pair
 * together; it also keeps gm high at that low level when slow and cold.
+* The pairs are no wider than the timer's input load needs, since the
+* balanced state's current through both sides sets most of the energy.
 xltail top clkb VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlp_p OUTP OUTM top VIN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlp_m OUTM OUTP top VIN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xln_p OUTP OUTM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xln_m OUTM OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlp_p OUTP OUTM top VIN sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xlp_m OUTM OUTP top VIN sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xln_p OUTP OUTM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xln_m OUTM OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * Di-driven pull-downs hold the outputs at 0 in reset and pass the
-* preamplified difference into the latch
-xdi_p OUTP di_p VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdi_m OUTM di_m VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* preamplified difference into the latch; narrow, as they load Di
+xdi_p OUTP di_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdi_m OUTM di_m VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Hold VREF against kickback
 * 2 x 625 um2 gives 2.5 pF nominal and 2.2 pF at the low capacitor corner
@@ -43,8 +46,8 @@ xref1 INP VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xref2 INP VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * Estimate wire loads
+cw_clk CLK VSS 1.5f
 cw_clkb clkb VSS 1.5f
-cw_clki clki VSS 2f
 cw_tail tail VSS 1f
 cw_dip di_p VSS 1f
 cw_dim di_m VSS 1f
