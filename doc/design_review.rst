@@ -35,10 +35,13 @@ the results table in the README gives the signed-off values.
      - ss_cold: at large overdrive the controller clock interval can be shorter than the
        register path of a counter; cosimulation checks no setup.
      - risks regulation, undershoot, start-up
-     - Thermometer shift register, one mux level a bit; the timer spaces controller clocks by a
-       whole loop period (see S2).
-     - ``make ss-cells-step`` (step run at ss_cold with the controller as cell transistors), not
-       part of CI; STA of the controller in ``rtl/controller.mk``
+     - Thermometer shift register of reset flops with both outputs, one mux2i level a bit; a
+       group's enable looks two bits either side, so its path has two clocks; the timer spaces
+       controller clocks by a whole loop period (see S2).
+     - OpenSTA at every Liberty corner (``make controller-sta``) against the shortest controller
+       clock interval and pulses that ``steady`` prints (ctl_interval_min_ns, ctl_high_min_ns,
+       ctl_low_min_ns); ``make cells-smoke`` runs the cell netlist as transistors. The step run at
+       ss_cold with the controller as cell transistors is not built yet (pending)
    * - R4
      - tt: clocking 32 flops a cycle costs 1.5 pJ.
      - risks input_current
@@ -48,10 +51,13 @@ the results table in the README gives the signed-off values.
    * - R5
      - A decision just after the timeout makes a runt controller clock.
      - product fault
-     - The timeout latch masks the controller clock until the next real decision; the controller
-       clock is a latch set by the floor tap, so its high time is a decision plus a reset.
-     - ``timer`` prints ctl_peak_mv (controller clock held low through timeouts); the stepped
-       timeout sweep across a 1 mV decision is not built yet (pending)
+     - A timeout mask, set by the timeout and cleared only when CLK next rises, keeps a late
+       decision from pulling the controller clock low while CLK is forced low; the controller
+       clock falls at a decision and rises after the comparator's reset, so each pulse holds a
+       whole reset (low) and a rearm plus a decision (high).
+     - ``timer`` prints ctl_swing_mv (no controller clock edge through repeated timeouts);
+       ``steady`` prints the narrowest controller clock pulses; the stepped timeout sweep across
+       a 1 mV decision is not built yet (pending)
    * - R6
      - ss_cold: kit-like gates make the rearm about 1.8 ns and the period 2.7 ns.
      - risks loop_period
@@ -61,7 +67,8 @@ the results table in the README gives the signed-off values.
    * - R7
      - tt: the loop runs at about 1.05 ns and input current exceeds 400 uA.
      - blocks input_current
-     - Period floor from an RC ramp in the timer, started when the comparator has reset.
+     - Period floor from an RC ramp in the timer, restarted when CLK falls, so it runs while the
+       comparator resets; an RC delay to an inverter threshold hardly moves with VIN.
      - ``quiescent`` prints period_ns beside iq_ua
    * - R8
      - ss_cold: the undershoot depends on the limit cycle's phase at the step.
@@ -83,18 +90,19 @@ the results table in the README gives the signed-off values.
      - UP changes at the same moment as the controller clock edge that samples it, so the shift
        register can split at a group edge and freeze.
      - product fault
-     - The controller clock rises at the floor tap, a whole reset and floor after the decision
-       that set UP, and samples that decision; UP holds until the next decision, at least one
-       decision time after the edge. Every group with unequal neighbouring bits is clocked.
-     - ``steady`` and ``step`` (code span, one unit a clock); UP setup checked against STA in
-       ``rtl/controller.mk``
+     - The controller clock rises only once the comparator has reset after the decision that set
+       UP, and samples that decision; UP then holds until the next decision, a rearm and a
+       decision later. Every group whose window has unequal bits is clocked.
+     - ``steady`` prints up_setup_min_ns and up_hold_min_ns against the STA's UP setup
+       (``make controller-sta``)
    * - S2
      - The floor timed from CLK rise does not bound the interval between controller clocks.
      - risks regulation at ss_cold
-     - The floor ramp starts after the comparator has reset and the controller clock rises with
-       its tap, so the interval between controller clocks is a whole loop period: the floor plus
-       the shortest decision and reset.
-     - ``steady`` period_ns at ss_cold; ``comparator`` step delays
+     - Each controller clock edge follows a decision's reset, and the floor ramp restarts when
+       CLK falls after that decision, so the interval between two edges is at least the clock's
+       fall, the floor and the next decision, whatever the previous decision took. ``steady``
+       prints the shortest interval seen.
+     - ``steady`` ctl_interval_min_ns at every corner against the STA path
    * - S3
      - After a timeout the timer cannot sense the comparator's reset and rearms after a runt low
        time; a bench with outputs held at the metastable level rewards that.
