@@ -10,6 +10,7 @@ set buffer $::env(CONTROLLER_BUFFER)
 # the pulse-width slack. Input edges are a kit-cell edge; each THERM output
 # drives one driver-row inverter (2 um / 1 um, about 8 fF).
 set period 2.0
+set low_pulse 0.7
 set input_slew 0.15
 set therm_load 0.008
 set wire_base 0.001
@@ -47,21 +48,44 @@ foreach net [get_nets *] {
 set_load -pin_load $therm_load [all_outputs]
 
 # Time flop to mux to flop
-set slack [worst_slack [find_timing_paths -path_delay max -from [all_registers -clock_pins] -to [all_registers -data_pins]]]
+# Only the neighbour inputs of the muxes carry this one-period path; the
+# selects are timed below.
+set muxes [get_cells -filter "ref_name == sky130_fd_sc_hd__mux2i_1" *]
+set neighbour_pins [get_pins -of_objects $muxes -filter "lib_pin_name =~ A*"]
+set slack [worst_slack [find_timing_paths -path_delay max -from [all_registers -clock_pins] \
+  -through $neighbour_pins -to [all_registers -data_pins]]]
 print_figure register_path_ns [expr {$period - $slack}]
 
-# Time flop to enable to clock gate
+# Time flop to enable to clock gates
 # The enable looks a cycle ahead (rtl/ldo_controller.sv). Settled within one
 # period it clocks only the groups near the boundary; settling later clocks
 # idle groups too, which costs energy only. The code stays right while two
-# successive intervals hold the path.
+# successive intervals hold the path. Both the half and the group gaters'
+# GATE pins end it.
 set slack [worst_slack [find_timing_paths -path_delay max -to [get_pins -hierarchical */GATE]]]
 print_figure gate_path_ns [expr {$period - $slack}]
 print_figure gate_interval_ns [expr {($period - $slack) / 2}]
 
-# Time UP ahead of the clock
+# Time flop to enable to UP copy to flop
+# The same enable gates each group's copy of UP, with the same two intervals
+set copy_enable_pins [get_pins -of_objects [get_cells -filter "ref_name == sky130_fd_sc_hd__nand2_1" copy*] \
+  -filter "lib_pin_name == A"]
+set slack [worst_slack [find_timing_paths -path_delay max -from [all_registers -clock_pins] \
+  -through $copy_enable_pins -to [all_registers -data_pins]]]
+print_figure select_path_ns [expr {$period - $slack}]
+print_figure select_interval_ns [expr {($period - $slack) / 2}]
+
+# Time UP about the clock
+# The hold figure is how long UP must stay after the clock's rise
 set slack [worst_slack [find_timing_paths -path_delay max -from [get_ports up]]]
 print_figure up_setup_ns [expr {$period - $slack}]
+set slack [worst_slack [find_timing_paths -path_delay min -from [get_ports up]]]
+print_figure up_hold_ns [expr {-$slack}]
+
+# Check hold between flops
+set slack [worst_slack [find_timing_paths -path_delay min -from [all_registers -clock_pins] \
+  -to [all_registers -data_pins]]]
+print_figure register_hold_slack_ns $slack
 
 # Time the reset release ahead of the clock
 set slack [worst_slack [find_timing_paths -path_delay max -from [get_ports rst_n]]]
@@ -83,7 +107,14 @@ foreach port [get_ports therm*] {
 print_figure therm_rise_ns $rise
 print_figure therm_fall_ns $fall
 
-# Check the narrowest clock pulse
+# Check the narrowest clock pulses
+# First a high pulse of half the period, then the narrowest low pulse of
+# 0.7 ns; the clock's delay through two gaters stretches one phase and
+# shrinks the other.
+report_check_types -min_pulse_width -verbose
+create_clock -name clk -period $period -waveform [list 0 [expr {$period - $low_pulse}]] [get_ports clk]
+set_propagated_clock [all_clocks]
+puts [format "Pulse check with a %.2f ns low phase" $low_pulse]
 report_check_types -min_pulse_width -verbose
 
 # Time the output buffer of the cosimulation wrapper

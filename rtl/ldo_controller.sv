@@ -12,6 +12,8 @@ module ldo_controller (
   localparam int Bits = 32;
   localparam int GroupSize = 4;
   localparam int Groups = Bits / GroupSize;
+  localparam int Halves = 2;
+  localparam int HalfGroups = Groups / Halves;
 
   // Every bit is stored true in a reset flop with both outputs. A bit's next
   // value is an inverting mux (mux2i) of its neighbours' inverted outputs, so
@@ -21,7 +23,10 @@ module ldo_controller (
   logic [Bits-1:0]   d;
   logic [Bits+1:0]   q_n_extended;
   logic [Groups-1:0] enable;
+  logic [Groups-1:0] select_n;
   logic [Groups-1:0] group_clock;
+  logic [Halves-1:0] half_enable;
+  logic [Halves-1:0] half_clock;
 
   assign therm = q;
 
@@ -41,17 +46,18 @@ module ldo_controller (
 
   // Shift one unit up or down
   // Bit i takes bit i-1 going up and bit i+1 going down; the ends take the
-  // virtual bits, which saturates the code at 0 and 32.
+  // virtual bits, which saturates the code at 0 and 32. The select is the
+  // group's inverted copy of UP (below), so A0 is the up neighbour.
   for (genvar i = 0; i < Bits; i++) begin : step
 `ifdef SYNTHESIS
     sky130_fd_sc_hd__mux2i_1 select (
-      .A0(q_n_extended[i + 2]),
-      .A1(q_n_extended[i]),
-      .S (up),
+      .A0(q_n_extended[i]),
+      .A1(q_n_extended[i + 2]),
+      .S (select_n[i / GroupSize]),
       .Y (d[i])
     );
 `else
-    assign d[i] = !(up ? q_n_extended[i] : q_n_extended[i + 2]);
+    assign d[i] = !(select_n[i / GroupSize] ? q_n_extended[i + 2] : q_n_extended[i]);
 `endif
   end
 
@@ -118,15 +124,68 @@ module ldo_controller (
     end
   end
 
+  // Copy UP to each enabled group
+  // Only an enabled group's four selects follow UP; a disabled group's copy
+  // rests high. The copy needs no latch: a group whose bits can move at an
+  // edge (its window one bit either side differs) has had its enable high
+  // and glitch-free since the edge before, and UP is stable about the edge,
+  // so its copy is too. In any other group both mux inputs equal the bit, so
+  // its select does not matter. The enable reaches the select in two periods
+  // like the clock gate's, and UP loads one gate input a group.
+  for (genvar g = 0; g < Groups; g++) begin : copy
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__nand2_1 up_copy (.A(enable[g]), .B(up), .Y(select_n[g]));
+`else
+    assign select_n[g] = !(up && enable[g]);
+`endif
+  end
+
+  // Enable each half
+  // A half is clocked when any of its groups is enabled, so a group's gater
+  // is clocked only while its half is: six gaters a clock instead of eight
+  // while the boundary stays in one half. The OR adds two gates to the
+  // enable's two-period path.
+  for (genvar h = 0; h < Halves; h++) begin : half_gate
+    localparam int First = HalfGroups * h;
+`ifdef SYNTHESIS
+    logic lower_idle;
+    logic upper_idle;
+
+    // Take the OR as NOR2 and NAND2; or4_1 would cost 1.5 ns at ss
+    sky130_fd_sc_hd__nor2_1 lower (.A(enable[First]), .B(enable[First + 1]), .Y(lower_idle));
+    sky130_fd_sc_hd__nor2_1 upper (.A(enable[First + 2]), .B(enable[First + 3]), .Y(upper_idle));
+    sky130_fd_sc_hd__nand2_1 any (.A(lower_idle), .B(upper_idle), .Y(half_enable[h]));
+    sky130_fd_sc_hd__dlclkp_2 clock_gate (
+      .CLK (clk),
+      .GATE(half_enable[h]),
+      .GCLK(half_clock[h])
+    );
+`else
+    logic enable_latched;
+
+    assign half_enable[h] = |enable[First +: HalfGroups];
+
+    always_latch
+      if (!clk) enable_latched = half_enable[h];
+
+    assign half_clock[h] = clk & enable_latched;
+`endif
+  end
+
   // Gate and register each group
   for (genvar g = 0; g < Groups; g++) begin : group
     localparam int Low = GroupSize * g;
+    localparam int Half = g / HalfGroups;
 
     // Synthesis places the kit's latch clock gate and flops; simulators
     // (Verilator, Icarus) take the equivalent latch, AND and flops below.
+    // Both gater levels are dlclkp_2: a dlclkp_4 above them shrinks a 0.7 ns
+    // low clock phase to 0.60 ns at the flops at ss, below their 0.63 ns.
+    // The second gater delays THERM by about 0.45 ns at ss and gives UP's
+    // copy its setup.
 `ifdef SYNTHESIS
     sky130_fd_sc_hd__dlclkp_2 clock_gate (
-      .CLK (clk),
+      .CLK (half_clock[Half]),
       .GATE(enable[g]),
       .GCLK(group_clock[g])
     );
@@ -145,9 +204,9 @@ module ldo_controller (
     logic [GroupSize-1:0] stored;
 
     always_latch
-      if (!clk) enable_latched = enable[g];
+      if (!half_clock[Half]) enable_latched = enable[g];
 
-    assign group_clock[g] = clk & enable_latched;
+    assign group_clock[g] = half_clock[Half] & enable_latched;
 
     always_ff @(posedge group_clock[g] or negedge rst_n)
       if (!rst_n) stored <= '0;

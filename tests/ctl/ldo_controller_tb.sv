@@ -17,6 +17,25 @@ module ldo_controller_tb;
 
   always #5 clk = ~clk;
 
+  // Count half clock pulses and UP copy moves
+  int          half_pulses[2] = '{0, 0};
+  int          copy_moves[8] = '{0, 0, 0, 0, 0, 0, 0, 0};
+  logic [7:0]  last_copy = 8'hFF;
+
+  always @(posedge dut.half_clock[0]) half_pulses[0]++;
+  always @(posedge dut.half_clock[1]) half_pulses[1]++;
+
+  always @(dut.select_n) begin
+    for (int g = 0; g < 8; g++)
+      if (dut.select_n[g] !== last_copy[g]) copy_moves[g]++;
+    last_copy = dut.select_n;
+  end
+
+  task automatic clear_counts();
+    half_pulses = '{0, 0};
+    copy_moves = '{0, 0, 0, 0, 0, 0, 0, 0};
+  endtask
+
   // Reference: the ungated shift register
   function automatic logic [31:0] shifted(input logic [31:0] code, input logic step_up);
     return step_up ? {code[30:0], 1'b1} : {1'b0, code[31:1]};
@@ -149,6 +168,36 @@ module ldo_controller_tb;
       end
       check("at most two groups clocked an edge", most >= 1 && most <= 2, $sformatf("%0d groups", most));
       run("8 downs to mid code", 8, 0, 16);
+    end
+
+    // Alternate about code 12: only groups 2 and 3 and the lower half move
+    // (their windows hold bits 6 to 17; groups 1 and 4 see bits 2 to 9 all
+    // ones and 14 to 21 all zeros)
+    begin
+      bit still;
+      run("4 downs to code 12", 4, 0, 12);
+      clear_counts();
+      for (int k = 0; k < 20; k++) clock(~k[0], agrees);
+      still = 1'b1;
+      for (int g = 0; g < 8; g++)
+        if (g != 2 && g != 3 && copy_moves[g] != 0) still = 1'b0;
+      check("UP copies away from the boundary stay still", still,
+            $sformatf("moves %p", copy_moves));
+      check("UP copies of groups 2 and 3 follow UP", copy_moves[2] >= 19 && copy_moves[3] >= 19,
+            $sformatf("moves %p", copy_moves));
+      check("only the lower half is clocked about code 12", half_pulses[0] == 20 && half_pulses[1] == 0,
+            $sformatf("half pulses %p", half_pulses));
+      run("4 ups back to mid code", 4, 1, 16);
+    end
+
+    // Alternate about code 24: only the upper half is clocked
+    begin
+      run("8 ups to code 24", 8, 1, 24);
+      clear_counts();
+      for (int k = 0; k < 20; k++) clock(~k[0], agrees);
+      check("only the upper half is clocked about code 24", half_pulses[0] == 0 && half_pulses[1] == 20,
+            $sformatf("half pulses %p", half_pulses));
+      run("8 downs back to mid code", 8, 0, 16);
     end
 
     // Alternate at both ends
