@@ -91,3 +91,10 @@ A window that starts and ends on rising crossings of the same mean level has VOU
 ends, so C times the change of VOUT is zero by construction. The correction stays in the quiescent
 measurement, and the option --window span measures over the whole run so that a test can check the
 correction itself.
+
+## Timer: stopping the floor ramp at its tap
+A second series switch, gated by the floor tap, was tried to stop the floor ramp near VIN/2 instead
+of charging it to VIN every cycle. It saved only about 6 fJ a cycle, and because the switch starts
+to turn off as the ramp approaches the tap, the ramp slowed exactly where it crosses: the loop
+period at ss_cold rose from 2.31 to 2.48 to 2.58 ns (2 mA, steady, schematic) depending on the
+switch width. The switch was removed.
