@@ -7,7 +7,7 @@ include rtl/controller.mk
 
 GENERATORS := scripts/cout_gen.py scripts/driver_row_gen.py
 
-.PHONY: all cells main test measure-test kp-sweep clean
+.PHONY: all cells main test measure-test kp-sweep ss-cells-step clean
 
 all: main
 
@@ -34,6 +34,10 @@ test: cells controller controller-test controller-equivalence controller-cosim-c
 # Sweep the proportional path (recorded in doc/design_review.rst, not in CI)
 kp-sweep: cells controller
 	scripts/kp_sweep.sh
+
+# Step the load at ss_cold with the controller as cell transistors (not in CI)
+ss-cells-step: cells controller
+	scripts/ss_cells_step.sh
 
 clean:
 	rm -rf build spec

@@ -4,7 +4,7 @@ set -euo pipefail
 root=$(pwd)
 corner=${KP_CORNER:-tt}
 load=${KP_LOAD:-2m}
-out=build/kp_sweep
+out=build/kp_sweep_${corner}
 rm -rf "$out"
 mkdir -p "$out"
 

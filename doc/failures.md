@@ -82,9 +82,21 @@ Yosys's hilomap made two conb_1 cells with one pin used each, which the netlist 
 One conb_1 in the RTL now gives both constants.
 
 ## Controller: energy above its budget
-The transistor-level controller draws 187 uA at tt with a 1.75 ns clock and a toggling code, about
-590 fJ a cycle against the 450 fJ budget: eight clock gates are clocked every cycle (about 320 fJ)
-plus about seven flops. Not fixed; it is the largest single item of the input current.
+The first transistor-level controller drew 187 uA at tt with a 1.75 ns clock and a toggling code,
+about 590 fJ a cycle against the 450 fJ budget, and its inputs loaded the timer with 172 fF on UP
+(32 mux selects, toggling at almost every decision) and 40 fF on CLK_CTL (eight clock gates clocked
+every cycle). Each group's mux selects now take a copy of UP through a NAND with the group's enable,
+and a gater for each half clocks its four group gaters. The loads fell to 25 fF on UP and 11 fF on
+CLK_CTL and the controller's own current to 178 uA.
+
+## Controller: half enable too slow
+An or4_1 for the half enable took 1.47 ns at ss_n40C_1v60, which put the path to the half gater's
+GATE at 4.85 ns against its two-clock budget of 4.0 ns. A NOR2 and a NAND2 give 3.82 ns.
+
+## Controller: low pulse shrunk by two gaters
+With a dlclkp_4 above a dlclkp_2 the two gaters' fall delays added up, and a 0.7 ns low phase
+reached the flops as 0.60 ns at ss, below their 0.63 ns minimum. Both levels are now dlclkp_2
+(0.71 ns against 0.63 ns).
 
 ## Measurement: the capacitor correction is zero on whole cycles
 A window that starts and ends on rising crossings of the same mean level has VOUT equal at both
