@@ -148,17 +148,20 @@ xtm2 clkb tm eni tmb VIN VSS timer_nand3
 xtm3 tm tm_n VIN VSS timer_inv
 
 * Clock the controller
-* CLK_CTL follows DONE_N: it falls at a decision and rises once the
-* comparator has reset, so it samples a UP that has been stable for a
-* whole reset. Set (no decision) and reset (a decision, unmasked) are
-* never asserted together. While the timeout mask is set a decision
-* cannot pull it low, so a timeout gives no edge.
+* CLK_CTL falls at a decision and rises with the floor tap, a whole floor
+* after CLK has fallen, so its low phase is never shorter than the floor
+* even when a timeout cuts the comparator's reset short, and UP has been
+* stable for a whole floor at the rising edge. Set (floor reached, no
+* decision) and reset (a decision, unmasked) are never asserted together.
+* While the timeout mask is set a decision cannot pull it low, so a
+* timeout gives no edge.
+xcs tap_f dn cs_n VIN VSS timer_nand2
 xcr done tm_n cr_n VIN VSS timer_nand2
-xcl1 done ccb cc VIN VSS timer_nand2
+xcl1 cs_n ccb cc VIN VSS timer_nand2
 xcl2 cr_n cc ccb VIN VSS timer_nand2
 xcb1 cc ccd VIN VSS timer_inv
-* drives the controller's clock gates, about 40 fF
-xcb2 ccd CLK_CTL VIN VSS timer_inv4
+* drives the controller's clock gates, about 11 fF
+xcb2 ccd CLK_CTL VIN VSS timer_inv2
 
 * Estimate wire loads
 cw1 done_n VSS 1f
