@@ -7,7 +7,7 @@ include rtl/controller.mk
 
 GENERATORS := scripts/cout_gen.py scripts/driver_row_gen.py
 
-.PHONY: all cells main test measure-test kp-sweep ss-cells-step clean
+.PHONY: all cells main test measure-test kp-sweep ss-cells-step timeout-sweep clean
 
 all: main
 
@@ -26,6 +26,7 @@ main: cells controller
 # Test the project's own measurement code
 measure-test:
 	python3 tests/test_measure.py
+	python3 tests/test_timeout_sweep.py
 
 # Build everything, run the own tests, then sign off
 test: cells controller controller-test controller-equivalence controller-cosim-check measure-test
@@ -38,6 +39,11 @@ kp-sweep: cells controller
 # Step the load at ss_cold with the controller as cell transistors (not in CI)
 ss-cells-step: cells controller
 	scripts/ss_cells_step.sh
+
+# Step a decision across the timer's timeout at tt (not in CI)
+timeout-sweep: controller
+	python3 tests/test_timeout_sweep.py
+	python3 benches/timeout_sweep.py --out build/timeout_sweep
 
 clean:
 	rm -rf build spec

@@ -52,12 +52,17 @@ the results table in the README gives the signed-off values.
      - A decision just after the timeout makes a runt controller clock.
      - product fault
      - A timeout mask, set by the timeout and cleared only when CLK next rises, keeps a late
-       decision from pulling the controller clock low while CLK is forced low; the controller
-       clock falls at a decision and rises after the comparator's reset, so each pulse holds a
-       whole reset (low) and a rearm plus a decision (high).
-     - ``timer`` prints ctl_swing_mv (no controller clock edge through repeated timeouts);
-       ``steady`` prints the narrowest controller clock pulses; the stepped timeout sweep across
-       a 1 mV decision is not built yet (pending)
+       decision from pulling the controller clock low while CLK is forced low. The controller
+       clock falls at a decision and rises with the floor tap, so its low phase holds the clock's
+       fall and a whole floor even when a timeout cuts the comparator's reset short, and its high
+       phase holds a decision. A first version that rose at the comparator's reset gave low
+       phases of 0.234 ns at tt in the timeout sweep and 0.66 ns at ss_cold in ``steady``,
+       against the flops' 0.21 and 0.63 ns.
+     - ``make timeout-sweep`` (tt, not in CI): a decision stepped across the timeout in 20 ps
+       steps with the controller as cell transistors, printing the narrowest pulses and the
+       largest code change per controller clock; ``timer`` prints ctl_swing_mv (no controller
+       clock edge through repeated timeouts); ``steady`` prints the narrowest controller clock
+       pulses at every corner
    * - R6
      - ss_cold: kit-like gates make the rearm about 1.8 ns and the period 2.7 ns.
      - risks loop_period
@@ -90,18 +95,18 @@ the results table in the README gives the signed-off values.
      - UP changes at the same moment as the controller clock edge that samples it, so the shift
        register can split at a group edge and freeze.
      - product fault
-     - The controller clock rises only once the comparator has reset after the decision that set
-       UP, and samples that decision; UP then holds until the next decision, a rearm and a
-       decision later. Every group whose window has unequal bits is clocked.
+     - The controller clock rises with the floor tap after the decision that set UP, and samples
+       that decision; UP then holds until the next decision, at least one decision time later.
+       Every group whose window has unequal bits is clocked.
      - ``steady`` prints up_setup_min_ns and up_hold_min_ns against the STA's UP setup
        (``make controller-sta``)
    * - S2
      - The floor timed from CLK rise does not bound the interval between controller clocks.
      - risks regulation at ss_cold
-     - Each controller clock edge follows a decision's reset, and the floor ramp restarts when
-       CLK falls after that decision, so the interval between two edges is at least the clock's
-       fall, the floor and the next decision, whatever the previous decision took. ``steady``
-       prints the shortest interval seen.
+     - Each controller clock edge comes with the floor tap, and the floor ramp restarts when CLK
+       falls after a decision, so the interval between two edges is at least one decision,
+       the clock's fall and the floor, however long the decision before it took. ``steady`` prints the
+       shortest interval seen.
      - ``steady`` ctl_interval_min_ns at every corner against the STA path
    * - S3
      - After a timeout the timer cannot sense the comparator's reset and rearms after a runt low

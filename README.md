@@ -48,9 +48,9 @@ RESULTS_TABLE
 
 The comparator's OUTP is high when VOUT is below VREF, and UP = 1 turns one more unit on at the
 next controller clock. EN low holds the clock low, clears the UP latch and resets the controller
-to code 0. CLK_CTL rises once the comparator has reset after a decision and falls at the next
-decision, so it samples a UP that has been stable for a whole reset, and a timeout gives no
-controller clock.
+to code 0. CLK_CTL falls at a decision and rises with the period floor's tap, so it samples a UP
+that has been stable for a whole floor, its low phase is never shorter than the floor, and a
+timeout gives no controller clock.
 
 ## Using the project
 
