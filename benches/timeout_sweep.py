@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import MeasureError, read_table  # noqa: E402
+from measure import MeasureError, positive, read_table  # noqa: E402
 
 DECK = "benches/timeout_sweep.sp"
 BITS = 32
@@ -268,13 +268,6 @@ def check_table(options):
     summary = summarise([result])
     print_summary(summary)
     return summary
-
-
-def positive(text):
-    value = float(text)
-    if not value > 0:
-        raise argparse.ArgumentTypeError(f"{text} is not positive")
-    return value
 
 
 def parse(argv):
