@@ -58,9 +58,11 @@ the results table in the README gives the signed-off values.
        phase holds a decision. A first version that rose at the comparator's reset gave low
        phases of 0.234 ns at tt in the timeout sweep and 0.66 ns at ss_cold in ``steady``,
        against the flops' 0.21 and 0.63 ns.
-     - ``make timeout-sweep`` (tt, not in CI): a decision stepped across the timeout in 20 ps
-       steps with the controller as cell transistors, printing the narrowest pulses and the
-       largest code change per controller clock; ``timer`` prints ctl_swing_mv (no controller
+     - ``make timeout-sweep`` (tt, not in CI): a decision stepped from 300 ps before to 300 ps
+       after the timeout in 20 ps steps with the controller as cell transistors. Last run:
+       decisions up to 200 ps before the timeout move the code by one unit, later ones are
+       masked, narrowest controller clock low phase 0.857 ns, high 2.113 ns, largest code change
+       per clock 1, no THERM between the rails; ``timer`` prints ctl_swing_mv (no controller
        clock edge through repeated timeouts); ``steady`` prints the narrowest controller clock
        pulses at every corner
    * - R6

@@ -110,3 +110,11 @@ of charging it to VIN every cycle. It saved only about 6 fJ a cycle, and because
 to turn off as the ramp approaches the tap, the ramp slowed exactly where it crosses: the loop
 period at ss_cold rose from 2.31 to 2.48 to 2.58 ns (2 mA, steady, schematic) depending on the
 switch width. The switch was removed.
+
+## Timer: controller clock low phase cut short by a timeout
+With CLK_CTL rising as soon as the comparator had reset, a decision landing up to 200 ps before the
+timeout still counted, but the forced fall of CLK reset the comparator early and the controller
+clock's low phase shrank to 0.234 ns at tt (timeout sweep), against the flops' 0.209 ns; at ss_cold
+the normal low phase was 0.66 ns against 0.63 ns. CLK_CTL now rises with the floor tap, so its low
+phase always holds the floor: 0.857 ns at the narrowest in the same sweep, 1.03 ns at ss_cold in
+the steady bench.
