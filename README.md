@@ -32,7 +32,43 @@ reference takes too long.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one `make test` run on a clean clone of commit 69b9788
+(2026-12-25, 23 min on 8 cores; `SIGNOFF OPEN`, because every row that fails is listed in
+signoff/pending). All figures are schematic: the blocks are simulated from their SPICE netlists
+with estimated wire loads and no extracted layout. The controller is cosimulated, except in the
+input-current row, where it runs as the kit's cell transistors.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| decision_time, 1 mV either sign | at most 1.2 ns | 0.417 | 1.005 | 0.330 | met |
+| timeout | at most 4 ns | 2.050 | 3.171 | 1.577 | met |
+| regulation_tt, mean VOUT - VREF at 2 mA | within 40 mV | -1.35 | | | met |
+| regulation, 2 mA | within 40 mV | -1.35 | -0.91 | 2.72 | met |
+| loop_period, 2 mA | at most 2.5 ns | 1.417 | 2.362 | 1.067 | met |
+| ripple, 2 mA | at most 20 mV | 16.1 | 16.6 | 31.6 | missed at ff_hot (pending) |
+| vout_error, 0.5 / 4 mA | within 40 mV | 2.39 / -0.74 | 1.83 / -1.47 | 6.33 / 2.15 | met |
+| vout_error_mismatch, ten seeds, 0.5 / 4 mA | within 40 mV | -5.0 to 19.5 / -7.9 to 17.1 | | | met |
+| stability, 0.5 / 4 mA | at most 40 mV | 10.5 / 20.0 | 9.6 / 8.7 | 13.6 / 15.7 | met |
+| input_current, 1 mA | at most 400 uA | 475.8 | | | missed (pending) |
+| undershoot, 1 to 4 mA in 1 ns, worst of three | at most 220 mV | 37.5 | 99.7 | 26.2 | met |
+| undershoot_stretch | at most 160 mV | 37.5 | 99.7 | 26.2 | met (stretch) |
+| recovery_stretch | at most 60 ns | 38.6 | 40.6 | 19.3 | met (stretch) |
+| startup, 1 mA, from VOUT = 0 | at most 1000 ns | 135.1 | 148.6 | 133.4 | met |
+| model_agreement, ctl_bench, ctl_reset, ctl_route, ctl_setup/hold_slow/fast | | | | | not built yet (pending) |
+
+Other figures of the same run:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| comparator trip point, mV | -0.16 | -0.37 | 0.49 |
+| comparator energy a decision, fJ | 253 | 185 | 354 |
+| completion to CLK falling / CLK falling to reset / reset to CLK rising, ns | 0.265 / 0.242 / 0.489 | 0.401 / 0.383 / 0.740 | 0.208 / 0.179 / 0.375 |
+| CLK low after a timeout, ns | 1.06 | 1.62 | 0.80 |
+| shortest controller clock interval at 2 mA, ns | 1.365 | 2.160 | 1.025 |
+| narrowest controller clock high / low at 2 mA, ns | 0.710 / 0.655 | 1.129 / 1.030 | 0.532 / 0.491 |
+| UP setup / hold at the controller clock at 2 mA, ns | 0.707 / 0.626 | 1.133 / 1.076 | 0.522 / 0.482 |
+
+At tt and 1 mA the loop period is 1.389 ns and the controller draws 127.1 uA of the 475.8 uA.
 
 ## Blocks
 
