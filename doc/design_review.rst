@@ -5,7 +5,7 @@ The plan was reviewed before design by reading and hand arithmetic. Each finding
 failing case, its severity, the fix taken in the circuit or logic, and the test or run that covers
 it. A second round of findings (S1 to S4) came later from a reading of the plan against the
 specification. Figures quoted here are schematic figures from the runs named in the last column;
-the results table in the README gives the signed-off values.
+the results table in the README gives the figures of the last ``make test`` run.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,10 @@ the results table in the README gives the signed-off values.
      - Steady 2 mA, every corner: the code and the 300 pF form two integrators with about one
        period of latency, giving a 50 to 240 mV limit cycle, and at ff_hot the code clamps at 0.
      - blocks ripple and stability
-     - Proportional path: three units equal to the array's, switched by the UP latch through the
-       driver row at every decision. The count comes from a sweep (``make kp-sweep``).
+     - Proportional path: four units equal to the array's, switched by the UP latch through the
+       driver row at every decision. The count comes from sweeps of one to six units
+       (``make kp-sweep``, figures in doc/attempts.md). Ripple at 2 mA is still 31.6 mV at ff_hot
+       (pending).
      - ``steady`` at 0.5, 2 and 4 mA at each corner, started 50 mV below VREF, printing ripple and
        code span over whole limit cycles; ``make kp-sweep`` at tt
    * - R2
@@ -29,8 +31,8 @@ the results table in the README gives the signed-off values.
        clock, reading VREF low by 16 to 60 mV.
      - risks regulation and vout_error
      - 2.5 pF of MIM on the comparator's VREF input inside the cell.
-     - ``comparator`` prints the trip point with the loop's source impedances; ``steady``
-       vout_err_mv at 0.5 and 4 mA
+     - ``comparator`` prints the trip point with the loop's source impedances (-0.16 / -0.37 /
+       0.49 mV at tt / ss_cold / ff_hot); ``steady`` vout_err_mv at 0.5 and 4 mA
    * - R3
      - ss_cold: at large overdrive the controller clock interval can be shorter than the
        register path of a counter; cosimulation checks no setup.
@@ -78,7 +80,7 @@ the results table in the README gives the signed-off values.
      - blocks input_current
      - Period floor from an RC ramp in the timer, restarted when CLK falls, so it runs while the
        comparator resets; an RC delay to an inverter threshold hardly moves with VIN.
-     - ``quiescent`` prints period_ns beside iq_ua
+     - ``quiescent`` prints period_ns beside iq_ua (1.39 ns, 475.8 uA: still open, pending)
    * - R8
      - ss_cold: the undershoot depends on the limit cycle's phase at the step.
      - risks undershoot
