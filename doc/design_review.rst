@@ -66,7 +66,8 @@ the results table in the README gives the figures of the last ``make test`` run.
        after the timeout in 20 ps steps with the controller as cell transistors. Last run:
        decisions up to 200 ps before the timeout move the code by one unit, later ones are
        masked, narrowest controller clock low phase 0.857 ns, high 2.113 ns, largest code change
-       per clock 1, no THERM between the rails; ``timer`` prints ctl_swing_mv (no controller
+       per clock 1, no THERM between the rails; rows ctl_pulse_low and ctl_pulse_high hold the
+       narrowest pulses at ss_cold to 1.3 times the flops' 0.63 ns; ``timer`` prints ctl_swing_mv (no controller
        clock edge through repeated timeouts); ``steady`` prints the narrowest controller clock
        pulses at every corner
    * - R6
@@ -104,8 +105,8 @@ the results table in the README gives the figures of the last ``make test`` run.
      - The controller clock rises with the floor tap after the decision that set UP, and samples
        that decision; UP then holds until the next decision, at least one decision time later.
        Every group whose window has unequal bits is clocked.
-     - ``steady`` prints up_setup_min_ns and up_hold_min_ns against the STA's UP setup
-       (``make controller-sta``)
+     - Rows ctl_up_setup and ctl_up_hold of signoff/ldo.toml hold ``steady``'s up_setup_min_ns and
+       up_hold_min_ns at every corner to the controller's UP setup and hold at ss_n40C_1v60
    * - S2
      - The floor timed from CLK rise does not bound the interval between controller clocks.
      - risks regulation at ss_cold
@@ -113,7 +114,8 @@ the results table in the README gives the figures of the last ``make test`` run.
        falls after a decision, so the interval between two edges is at least one decision,
        the clock's fall and the floor, however long the decision before it took. ``steady`` prints the
        shortest interval seen.
-     - ``steady`` ctl_interval_min_ns at every corner against the STA path
+     - Row ctl_interval holds ``steady``'s ctl_interval_min_ns at ss_cold to the controller's
+       register path at ss_n40C_1v60 (1.729 ns)
    * - S3
      - After a timeout the timer cannot sense the comparator's reset and rearms after a runt low
        time; a bench with outputs held at the metastable level rewards that.
@@ -121,7 +123,8 @@ the results table in the README gives the figures of the last ``make test`` run.
      - A timeout resets the floor ramp, so CLK stays low for a whole floor, several times the
        comparator's reset time. The timer bench lets the outputs fall after CLK does and prints
        the low time.
-     - ``timer`` clk_low_ns against ``comparator`` t_reset_ns
+     - Row rearm_after_timeout holds ``timer``'s clk_low_ns at every corner to 0.5 ns, 1.3 times
+       the comparator's slowest reset (``comparator`` t_reset_ns, 0.38 ns at ss_cold)
    * - S4
      - The controller's energy was added up wrongly; input current and ripple cannot both be met
        at the planned period.

@@ -56,6 +56,18 @@ input-current row, where it runs as the kit's cell transistors.
 | startup, 1 mA, from VOUT = 0 | at most 1000 ns | 135.1 | 148.6 | 133.4 | met |
 | model_agreement, ctl_bench, ctl_reset, ctl_route, ctl_setup/hold_slow/fast | | | | | not built yet (pending) |
 
+The project's own rows on the controller's clocking were added to signoff/ldo.toml after that run,
+with no change to the design, and each was checked with `signoff sim` on its bench at its corners
+(same figures as the run above):
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| ctl_up_setup, UP before the controller clock | at least 0.361 ns | 0.707 | 1.133 | 0.522 | met |
+| ctl_up_hold, UP after the controller clock | at least 0.154 ns | 0.626 | 1.076 | 0.482 | met |
+| ctl_interval, shortest controller clock interval | at least 1.729 ns | | 2.160 | | met |
+| ctl_pulse_low / ctl_pulse_high, narrowest controller clock phases | at least 0.82 ns | | 1.030 / 1.129 | | met |
+| rearm_after_timeout, CLK low after a timeout | at least 0.5 ns | 1.059 | 1.625 | 0.801 | met |
+
 Other figures of the same run:
 
 | figure | tt | ss_cold | ff_hot |
