@@ -32,8 +32,8 @@ reference takes too long.
 
 ## Results
 
-Every figure below is from one `make test` run on a clean clone of commit 69b9788
-(2026-12-25, 23 min on 8 cores; `SIGNOFF OPEN`, because every row that fails is listed in
+Every figure below is from one `make test` run on a clean clone of commit 99c5938
+(2026-12-25, 24 min on 8 cores; `SIGNOFF OPEN`, because every row that fails is listed in
 signoff/pending). All figures are schematic: the blocks are simulated from their SPICE netlists
 with estimated wire loads and no extracted layout. The controller is cosimulated, except in the
 input-current row, where it runs as the kit's cell transistors.
@@ -56,9 +56,7 @@ input-current row, where it runs as the kit's cell transistors.
 | startup, 1 mA, from VOUT = 0 | at most 1000 ns | 135.1 | 148.6 | 133.4 | met |
 | model_agreement, ctl_bench, ctl_reset, ctl_route, ctl_setup/hold_slow/fast | | | | | not built yet (pending) |
 
-The project's own rows on the controller's clocking were added to signoff/ldo.toml after that run,
-with no change to the design, and each was checked with `signoff sim` on its bench at its corners
-(same figures as the run above):
+The project adds its own rows on the controller's clocking and the rearm after a timeout:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
