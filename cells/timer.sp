@@ -87,7 +87,7 @@ xup4 up_d UP VIN VSS timer_inv4
 * Run the floor stage
 * An RC ramp to an inverter threshold near VIN/2 takes about 0.7 RC at
 * any supply, so the floor moves only with the kit's resistor and
-* capacitor corners. 16 kOhm on the MIM, the switch and the resistor's
+* capacitor corners. About 19 kOhm on the MIM, the switch and the resistor's
 * own capacitance gives about 0.45 ns of ramp at tt.
 * The series switch opens during the reset, so no crowbar current
 * flows. It sits on the VIN side, where its full VSG keeps it well on.
