@@ -119,4 +119,5 @@ from OpenSTA at the bench's corner (rtl/controller_cosim.inc, generated); the qu
 the controller synthesised to the kit's cells as transistors.
 
 Design notes are in doc/design_review.rst (review findings and the runs that cover them) and
-doc/failures.md (design failures met and their fixes).
+doc/failures.md (design failures met and their fixes); doc/attempts.md records the attempts on the
+rows that are still open.
