@@ -5,8 +5,6 @@ export TMPDIR := /tmp
 
 include rtl/controller.mk
 
-GENERATORS := scripts/cout_gen.py scripts/driver_row_gen.py
-
 .PHONY: all cells main test measure-test kp-sweep ss-cells-step timeout-sweep clean
 
 all: main
@@ -32,7 +30,7 @@ measure-test:
 test: cells controller controller-test controller-equivalence controller-cosim-check measure-test
 	signoff run signoff/ldo.toml
 
-# Sweep the proportional path (recorded in doc/design_review.rst, not in CI)
+# Sweep the proportional path (recorded in doc/attempts.md, not in CI)
 kp-sweep: cells controller
 	scripts/kp_sweep.sh
 

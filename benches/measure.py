@@ -151,10 +151,17 @@ def whole_cycles(t, vout, start):
     return float(crossings[0]), float(crossings[-1]), len(crossings) - 1
 
 
-def clock_period(table, a, b):
+def logic_edges(table, name, a, b):
     t = table["time"]
-    edges = rising_crossings(t, table["clk"] - table["vin"] / 2)
-    edges = edges[(edges >= a) & (edges <= b)]
+    level = table[name] - table["vin"] / 2
+    rises = rising_crossings(t, level)
+    falls = falling_crossings(t, level)
+    inside = lambda edges: edges[(edges >= a) & (edges <= b)]
+    return inside(rises), inside(falls)
+
+
+def clock_period(table, a, b):
+    edges, _ = logic_edges(table, "clk", a, b)
     if len(edges) < 2:
         raise MeasureError(f"clk rises {len(edges)} times in the window, too few for a period")
     return float(edges[-1] - edges[0]) / (len(edges) - 1)
@@ -306,15 +313,6 @@ def startup(table, options):
                            f"shorter than --hold {options.hold * 1e9:.3f} ns")
 
     return [("t_reg_ns", (settled - on) * 1e9)]
-
-
-def logic_edges(table, name, a, b):
-    t = table["time"]
-    level = table[name] - table["vin"] / 2
-    rises = rising_crossings(t, level)
-    falls = falling_crossings(t, level)
-    inside = lambda edges: edges[(edges >= a) & (edges <= b)]
-    return inside(rises), inside(falls)
 
 
 def clocking(table, options):
