@@ -50,9 +50,9 @@ controller-cosim-check: $(CONTROLLER_BUILD)/controller_cosim.inc
 	diff -u rtl/controller_cosim.inc $<
 
 # Run the self-checking bench
-controller-test: $(CONTROLLER_RTL) tests/ctl/ldo_controller_tb.sv
+controller-test: $(CONTROLLER_RTL) tests/ctl/ldo_controller_tb.sv tests/ctl/check.svh
 	mkdir -p $(CONTROLLER_BUILD)/tb
-	verilator --binary --timing --top-module ldo_controller_tb -Mdir $(CONTROLLER_BUILD)/tb -o ldo_controller_tb \
+	verilator --binary --timing -Itests/ctl --top-module ldo_controller_tb -Mdir $(CONTROLLER_BUILD)/tb -o ldo_controller_tb \
 	  $(CONTROLLER_RTL) tests/ctl/ldo_controller_tb.sv > $(CONTROLLER_BUILD)/tb/build.log 2>&1 \
 	  || { tail -20 $(CONTROLLER_BUILD)/tb/build.log; exit 1; }
 	$(CONTROLLER_BUILD)/tb/ldo_controller_tb > $(CONTROLLER_BUILD)/tb/run.log; status=$$?; \
@@ -62,11 +62,11 @@ controller-test: $(CONTROLLER_RTL) tests/ctl/ldo_controller_tb.sv
 # Compare the RTL with the synthesised netlist on the kit's cell models
 # The netlist's module is renamed so that both can be elaborated together.
 CONTROLLER_VERILOG_KIT := $(CONTROLLER_KIT)/verilog
-controller-equivalence: $(CONTROLLER_BUILD)/ldo_controller.v $(CONTROLLER_RTL) tests/ctl/ldo_controller_equivalence_tb.sv
+controller-equivalence: $(CONTROLLER_BUILD)/ldo_controller.v $(CONTROLLER_RTL) tests/ctl/ldo_controller_equivalence_tb.sv tests/ctl/check.svh
 	mkdir -p $(CONTROLLER_BUILD)/equivalence
 	sed 's/^module ldo_controller(/module ldo_controller_netlist(/' $< > $(CONTROLLER_BUILD)/equivalence/netlist.v
 	grep -q '^module ldo_controller_netlist(' $(CONTROLLER_BUILD)/equivalence/netlist.v
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -o $(CONTROLLER_BUILD)/equivalence/run \
+	iverilog -g2012 -Itests/ctl -DFUNCTIONAL -DUNIT_DELAY=#0 -o $(CONTROLLER_BUILD)/equivalence/run \
 	  $(CONTROLLER_VERILOG_KIT)/primitives.v $(CONTROLLER_VERILOG_KIT)/sky130_fd_sc_hd.v \
 	  $(CONTROLLER_BUILD)/equivalence/netlist.v $(CONTROLLER_RTL) tests/ctl/ldo_controller_equivalence_tb.sv \
 	  > $(CONTROLLER_BUILD)/equivalence/build.log 2>&1 || { tail -20 $(CONTROLLER_BUILD)/equivalence/build.log; exit 1; }

@@ -9,8 +9,7 @@ module ldo_controller_equivalence_tb;
   logic        up = 1'b1;
   logic [31:0] rtl_therm;
   logic [31:0] netlist_therm;
-  int          passed = 0;
-  int          failed = 0;
+  `include "check.svh"
   int          misses = 0;
   int          ups = 0;
   int unsigned seed = 3;
@@ -33,15 +32,6 @@ module ldo_controller_equivalence_tb;
 
   always #5 clk = ~clk;
 
-  task automatic check(input string name, input bit ok, input string detail);
-    if (ok) begin
-      passed++;
-      $display("PASS %s", name);
-    end else begin
-      failed++;
-      $display("FAIL %s: %s", name, detail);
-    end
-  endtask
 
   initial begin
     // Release the reset between edges

@@ -10,8 +10,7 @@ module ldo_controller_tb;
   logic [31:0] therm;
   logic [31:0] expected;
   logic [31:0] stored_pattern;
-  int          passed = 0;
-  int          failed = 0;
+  `include "check.svh"
 
   ldo_controller dut (.clk, .rst_n, .up, .therm);
 
@@ -49,15 +48,6 @@ module ldo_controller_tb;
     return (code & (code + 32'd1)) == 32'd0;
   endfunction
 
-  task automatic check(input string name, input bit ok, input string detail);
-    if (ok) begin
-      passed++;
-      $display("PASS %s", name);
-    end else begin
-      failed++;
-      $display("FAIL %s: %s", name, detail);
-    end
-  endtask
 
   // Clock once, then compare with the reference
   task automatic clock(input logic step_up, output bit agrees);

@@ -1,0 +1,15 @@
+// Controller bench checks
+
+  int passed = 0;
+  int failed = 0;
+
+  // Count and print one check
+  task automatic check(input string name, input bit ok, input string detail);
+    if (ok) begin
+      passed++;
+      $display("PASS %s", name);
+    end else begin
+      failed++;
+      $display("FAIL %s: %s", name, detail);
+    end
+  endtask
