@@ -24,11 +24,13 @@ cop OUTP 0 5f
 com OUTM 0 5f
 
 * Load the outputs with their next stages
+* The controller's inputs load UP with 25 fF, CLK_CTL with 11 fF and RST_N
+* with 137 fF.
 xdut OUTP OUTM EN CLK UP CLK_CTL RST_N VIN 0 timer
 cclk CLK 0 8f
-cup UP 0 20f
-cctl CLK_CTL 0 5f
-crst RST_N 0 5f
+cup UP 0 25f
+cctl CLK_CTL 0 11f
+crst RST_N 0 137f
 
 .csparam half={vdd/2}
 
