@@ -13,8 +13,10 @@ xcb_n clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 p
 
 * Preamplify
 * Narrow tail limits the pair's current, so the pair runs at a low
-* overdrive and its gm/Id sets the gain into the Di nodes.
-xtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* overdrive and its gm/Id sets the gain into the Di nodes. The layout
+* draws one 0.42 um finger, the narrowest the kit allows, in each mirrored
+* half, so the tail is 0.84 um rather than 0.8 um.
+xtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * WL = 2 um2 holds the offset to 12 mV at 3 sigma; L = 0.5 keeps the
 * overlap and junction on the Di nodes small
 xinp di_p INP tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -45,13 +47,4 @@ xdi_m OUTM di_m VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 xref1 INP VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xref2 INP VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* Estimate wire loads
-cw_clk CLK VSS 1.5f
-cw_clkb clkb VSS 1.5f
-cw_tail tail VSS 1f
-cw_dip di_p VSS 1f
-cw_dim di_m VSS 1f
-cw_top top VSS 1f
-cw_outp OUTP VSS 1.5f
-cw_outm OUTM VSS 1.5f
 .ends comparator
