@@ -5,7 +5,9 @@ export TMPDIR := /tmp
 
 include rtl/controller.mk
 
-.PHONY: all cells main test measure-test kp-sweep ss-cells-step timeout-sweep clean
+PYTHON_EXE ?= python3
+
+.PHONY: all cells main test measure-test kp-sweep ss-cells-step timeout-sweep layout layout-plot clean
 
 all: main
 
@@ -42,6 +44,15 @@ ss-cells-step: cells controller
 timeout-sweep: controller
 	python3 tests/test_timeout_sweep.py
 	python3 benches/timeout_sweep.py --out build/timeout_sweep
+
+# Draw every laid-out block into build/layout (never committed)
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/comparator.py build/layout/comparator.gds
+
+# Plot the comparator's layout for the documentation (not in CI)
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/comparator.gds doc/plots/comparator_layout.png
 
 clean:
 	rm -rf build spec

@@ -37,6 +37,12 @@ xlp_p OUTP OUTM top VIN sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 p
 xlp_m OUTM OUTP top VIN sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xln_p OUTP OUTM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xln_m OUTM OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Off dummies at the ends of the PMOS pair's fingers, as drawn: gate and
+* outer side on VIN keep their junctions off the latch tail node
+xlp_d1 top VIN VIN VIN sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.206 as=0.413 pd=1.58 ps=3.16
+xlp_d2 top VIN VIN VIN sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.206 as=0.413 pd=1.58 ps=3.16
+xlp_d3 top VIN VIN VIN sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.206 as=0.413 pd=1.58 ps=3.16
+xlp_d4 top VIN VIN VIN sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.206 as=0.413 pd=1.58 ps=3.16
 * Di-driven pull-downs hold the outputs at 0 in reset and pass the
 * preamplified difference into the latch; narrow, as they load Di
 xdi_p OUTP di_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

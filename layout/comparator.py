@@ -1,17 +1,10 @@
 # Comparator layout
-#
-# The comparator is mirror-symmetric about y = 0. The half cell holds the
-# lower half and is placed twice; the top cell adds what crosses the axis or
-# is not symmetric: the axis pads and rails, the crossovers that join each
-# net's two halves, the clock buffer, the input routing and the reference
-# capacitors. Common-centroid pairs take one finger pair from each half, so
-# the upper half's copy of a lower-half device belongs to the other side.
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import IMPLANT, LVTN, WELL, Drawing, cut, island, mim, pad, stack, strap, tap_strip  # noqa: E402
+from devices import IMPLANT, LVTN, SD, WELL, Drawing, cut, island, mim, pad, stack, strap, tap_strip  # noqa: E402
 
 # Input quad, lower row: tail | dummy | A A | B B | dummy | tail
 PAIR_L, PAIR_W = 500, 1000
@@ -33,15 +26,17 @@ PULL_X, PULL_Y, PULL_W = 6320, -2400, 750
 
 # Latch, centred on LATCH_X: dummy | B | A | dummy in each half, NMOS row by
 # the axis and PMOS row outside it, sharing their gates
-LATCH_X = 9400
+LATCH_X = 9305
 LN_Y, LN_W = -1900, 1500
-LP_Y, LP_W = -4550, 1250
-LINE_NEAR, LINE_FAR = -2350, -2850    # cross-coupling lines between the NMOS and PMOS rows
-TOP_TRACK, CLKB_TRACK = -5300, -5950
-LTAIL_Y = -7335
-WELL_RAIL = -7900
+LP_Y, LP_W = -4460, 1250
+BRANCH_M, BRANCH_P = -2285, -2825     # cross-coupling branches between the NMOS and PMOS rows
+CONTACT = 125                         # the branches' contacts, either side of the centre line
+DRAIN = 280
+TOP_TRACK, CLKB_TRACK = -5210, -5860
+LTAIL_Y = -7245
+WELL_RAIL = -7810
 SUB_RAIL = -4300
-OUTM_X, OUTP_X = LATCH_X - 500, LATCH_X + 500   # apart, to keep the two crossovers' coupling low
+OUTM_X, OUTP_X = LATCH_X - 800, LATCH_X + 800   # apart, to keep the two crossovers' coupling low
 
 # Supply columns and the clock buffer
 VIN_X = 5540
@@ -106,7 +101,7 @@ def half(drawing):
 
     # Di pull-down: VSS | Di | OUT | Di | VSS, sources to VSS on the axis, gates
     # joined by a bar above; two fingers share one drain to halve its junction
-    regions, gates, (low, high) = island(drawing, "n", PULL_X, PULL_Y, PULL_W, 150, 2)
+    regions, gates, (low, high) = island(drawing, "n", PULL_X, PULL_Y, PULL_W, 150, 2, [SD, DRAIN, SD])
     pull_drain = regions[1]
     pull_pad = PULL_Y + PULL_W + 220 + 165
     for x in gates:
@@ -116,21 +111,25 @@ def half(drawing):
     strap(drawing, pull_drain, pull_pad, DI_FAR + 85)
     for x in (regions[0], regions[2]):
         strap(drawing, x, low - 80, 85)
-    strap(drawing, pull_drain, LINE_NEAR - 85, high + 80)
-    drawing.box("nsdm", PULL_X - IMPLANT, PULL_Y - IMPLANT, PULL_X + 1290 + IMPLANT, PULL_Y + PULL_W + IMPLANT)
+    strap(drawing, pull_drain, BRANCH_M - 85, high + 80)
+    pull_right = PULL_X + 2 * SD + DRAIN + 300
+    drawing.box("nsdm", PULL_X - IMPLANT, PULL_Y - IMPLANT, pull_right + IMPLANT, PULL_Y + PULL_W + IMPLANT)
     # Bridge this implant to the latch's, so the two merge with no narrow gap or neck
-    drawing.box("nsdm", PULL_X + 1290, LN_Y - IMPLANT, LATCH_X - 1490 + 130, PULL_Y + PULL_W + IMPLANT)
+    drawing.box("nsdm", pull_right, LN_Y - IMPLANT, LATCH_X - 1430 + 130, PULL_Y + PULL_W + IMPLANT)
 
     # Di from the quad past the precharge to the pull-down's gates
     cut(drawing, "mcon", pull_drain, DI_FAR)
     drawing.wire("met1", quad_drain - 145, DI_FAR, pull_drain + 145, DI_FAR, 260)
 
-    # Latch rows: dummy, B | A, dummy in two islands, NMOS and PMOS sharing their gates
-    x1, x2 = LATCH_X - 1490, LATCH_X + 1490
-    ln_left, ln_left_gates, (ln_low, ln_high) = island(drawing, "nlvt", x1, LN_Y, LN_W, 150, 2)
-    ln_right, ln_right_gates, _ = island(drawing, "nlvt", LATCH_X + 200, LN_Y, LN_W, 150, 2)
-    island(drawing, "p", x1, LP_Y, LP_W, 150, 2)
-    _, _, (lp_low, lp_high) = island(drawing, "p", LATCH_X + 200, LP_Y, LP_W, 150, 2)
+    # Latch rows: dummy, B | A, dummy in two islands, NMOS and PMOS sharing
+    # their gates. The drains are only as wide as their contacts need, to
+    # keep the outputs' junctions small.
+    x1, x2 = LATCH_X - 1430, LATCH_X + 1430
+    left, right = [SD, SD, DRAIN], [DRAIN, SD, SD]
+    ln_left, ln_left_gates, (ln_low, ln_high) = island(drawing, "nlvt", x1, LN_Y, LN_W, 150, 2, left)
+    ln_right, ln_right_gates, _ = island(drawing, "nlvt", LATCH_X + 200, LN_Y, LN_W, 150, 2, right)
+    island(drawing, "p", x1, LP_Y, LP_W, 150, 2, left)
+    _, _, (lp_low, lp_high) = island(drawing, "p", LATCH_X + 200, LP_Y, LP_W, 150, 2, right)
     sources = [ln_left[0], ln_left[1], ln_right[1], ln_right[2]]
     dummies = [ln_left_gates[0], ln_right_gates[1]]
     gate_b, gate_a = ln_left_gates[1], ln_right_gates[0]
@@ -142,33 +141,39 @@ def half(drawing):
     for x in dummies:
         drawing.box("poly", x - 75, LN_Y + LN_W, x + 75, 165)
 
-    # Shared gates, drains joined across the gap
+    # Shared gates, drains joined across the gap. Each gate's poly branches
+    # across the gap to a contact beside the other device's drain, so the
+    # cross-coupling takes no metal.
     for x in (gate_a, gate_b):
         drawing.box("poly", x - 75, LP_Y + LP_W, x + 75, LN_Y)
     for x in (drain_left, drain_right):
         strap(drawing, x, lp_low - 80, ln_high + 80)
-    near = pad(drawing, gate_a, LINE_NEAR, 150, 120)
-    far = pad(drawing, gate_b, LINE_FAR, 150, -120)
+    for gate, drain, level, side in ((gate_a, drain_left, BRANCH_M, -1), (gate_b, drain_right, BRANCH_P, 1)):
+        contact = LATCH_X + side * CONTACT
+        drawing.box("poly", min(gate - 75, contact - 135), level - 75, max(gate + 75, contact + 135), level + 75)
+        pad(drawing, contact, level, 150)
+        drawing.box("li", min(contact, drain), level - 165, max(contact, drain), level + 165)
+        cut(drawing, "mcon", contact, level)
+    # One nitride cut over both contacts, which sit closer than its spacing
+    drawing.box("npc", LATCH_X - CONTACT - 185, BRANCH_P - 185, LATCH_X + CONTACT + 185, BRANCH_M + 185)
 
-    # Cross-couple: the near line joins A's gate to B's drain and the pull-down
-    for x in (PULL_X + 645, drain_left, near):
-        cut(drawing, "mcon", x, LINE_NEAR)
-    for x in (far, drain_right):
-        cut(drawing, "mcon", x, LINE_FAR)
-    drawing.wire("met1", PULL_X + 645 - 145, LINE_NEAR, near + 145, LINE_NEAR, 260)
-    drawing.wire("met1", far - 145, LINE_FAR, OUTP_X + 170, LINE_FAR, 260)
+    # The pull-down drives this half's near branch: OUTM here, OUTP in the upper half
+    cut(drawing, "mcon", pull_drain, BRANCH_M)
+    drawing.wire("met1", pull_drain - 145, BRANCH_M, LATCH_X - CONTACT + 145, BRANCH_M, 260)
 
-    # PMOS sources and dummies run out to the latch tail's track
+    # PMOS sources run out to the latch tail's track. The PMOS dummies and
+    # their outer regions sit on VIN, which keeps their junctions off the
+    # latch tail node; the schematic lists them as off devices.
     pad_y = LP_Y - 220 - 165
-    for x in dummies:
+    for x, outer, side in ((dummies[0], sources[0], -1), (dummies[1], sources[3], 1)):
         drawing.box("poly", x - 75, pad_y, x + 75, LP_Y)
-        pad(drawing, x, pad_y, 150)
-    for x in sources:
+        contact = pad(drawing, x, pad_y, 150, side * 120)
+        drawing.box("li", min(outer, contact) - 85, pad_y - 165, max(outer, contact) + 85, pad_y + 165)
+        strap(drawing, outer, lp_high + 80, WELL_RAIL)
+    for x in (sources[1], sources[2]):
         strap(drawing, x, lp_high + 80, TOP_TRACK - 130)
         cut(drawing, "mcon", x, TOP_TRACK)
-    for left, right in ((sources[0], sources[1]), (sources[2], sources[3])):
-        drawing.box("li", left - 85, TOP_TRACK - 130, right + 85, pad_y + 165)
-    drawing.wire("met1", sources[0] - 145, TOP_TRACK, TOP_X + 200, TOP_TRACK, 260)
+    drawing.wire("met1", sources[1] - 145, TOP_TRACK, TOP_X + 200, TOP_TRACK, 260)
 
     # Implants and threshold over the latch rows
     drawing.box("nsdm", x1 - IMPLANT, LN_Y - IMPLANT, x2 + IMPLANT, LN_Y + LN_W + IMPLANT)
@@ -193,8 +198,10 @@ def half(drawing):
     for x, y in tap_strip(drawing, "p", PAIR_X - 145, SUB_RAIL - 205, 5500, SUB_RAIL + 205):
         cut(drawing, "mcon", x, y)
     drawing.wire("met1", PLATE_TIE - 300, SUB_RAIL, VSS_X + 300, SUB_RAIL, 480)
-    for x, y in tap_strip(drawing, "n", x1 + 40, WELL_RAIL - 205, RIGHT, WELL_RAIL + 205):
+    well_taps = tap_strip(drawing, "n", x1 + 40, WELL_RAIL - 205, RIGHT, WELL_RAIL + 205)
+    for x, y in well_taps:
         cut(drawing, "mcon", x, y)
+    drawing.box("li", sources[0] - 85, WELL_RAIL - 85, well_taps[0][0], WELL_RAIL + 85)
     drawing.wire("met1", VIN_X - 300, WELL_RAIL, RIGHT, WELL_RAIL, 480)
     drawing.box("nwell", x1 - WELL, WELL_RAIL - 205 - WELL - 200, RIGHT + 200, LP_Y + LP_W + WELL)
 
@@ -232,10 +239,10 @@ def axis(top):
     for y in (WELL_RAIL, 0, -WELL_RAIL):
         cut(top, "via1", VIN_X, y)
 
-    # Pull-down sources and latch NMOS sources on VSS; the pull-down pads' nitride cuts merge
-    pull_sources = [PULL_X + 165, PULL_X + 1125]
-    sources = [LATCH_X - 1325, LATCH_X - 845, LATCH_X + 845, LATCH_X + 1325]
-    for x in (LATCH_X - 1085, LATCH_X + 1085):
+    # Pull-down sources and latch NMOS sources to VSS
+    pull_sources = [PULL_X + 165, PULL_X + 2 * SD + DRAIN + 300 - 165]
+    sources = [LATCH_X - 1265, LATCH_X - 785, LATCH_X + 785, LATCH_X + 1265]
+    for x in (LATCH_X - 1025, LATCH_X + 1025):
         pad(top, x, 0, 150)
     for x1, x2 in ((sources[0], sources[1]), (sources[2], sources[3])):
         top.box("li", x1 - 85, -165, x2 + 85, 165)
@@ -263,8 +270,12 @@ def crossovers(top):
         cut(top, "via1", column, high)
         top.wire("met2", column, low - 200, column, high + 200, 260)
 
-    # Latch outputs: the near line of one half to the far line of the other
-    for x, low, high in ((OUTM_X, LINE_NEAR, -LINE_FAR), (OUTP_X, LINE_FAR, -LINE_NEAR)):
+    # Latch outputs: the near branch of one half to the far branch of the other.
+    # Each net has one short stub and one long one.
+    top.wire("met1", OUTM_X - 170, -BRANCH_P, LATCH_X + CONTACT + 145, -BRANCH_P, 260)
+    top.wire("met1", LATCH_X + CONTACT - 145, BRANCH_P, OUTP_X + 170, BRANCH_P, 260)
+    top.wire("met1", LATCH_X - CONTACT, -BRANCH_M, OUTP_X + 170, -BRANCH_M, 260)
+    for x, low, high in ((OUTM_X, BRANCH_M, -BRANCH_P), (OUTP_X, BRANCH_P, -BRANCH_M)):
         cut(top, "via1", x, low)
         cut(top, "via1", x, high)
         top.wire("met2", x, low - 200, x, high + 200, 260)
@@ -345,6 +356,10 @@ def capacitors(top):
 
 
 def build(path):
+    # Place the lower half and its mirror image about y = 0. The upper copy of
+    # a lower-half device belongs to the other side, so the input pair and the
+    # latch pairs are common-centroid quads; the top cell adds what crosses
+    # the axis or is not symmetric.
     top = Drawing("comparator")
     lower = top.part("comparator_half")
     print("comparator: drawing the half cell")

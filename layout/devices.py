@@ -85,18 +85,25 @@ def licons(width):
     return [first + 340 * k for k in range(count)]
 
 
-def island(drawing, kind, x, y, width, length, gates):
+def island(drawing, kind, x, y, width, length, gates, widths=None):
     """A diffusion island from (x, y) with gates fingers across it.
 
-    Every region between and beside the fingers gets a column of contacts.
-    Returns the region centres, the gate centres and the contact span
-    (lowest bottom, highest top) for straps. kind is "n", "nlvt" or "p"; the
-    caller draws implants over groups of islands.
+    Every region between and beside the fingers gets a column of contacts;
+    widths, if given, sets each region's width. Returns the region centres,
+    the gate centres and the contact span (lowest bottom, highest top) for
+    straps. kind is "n", "nlvt" or "p"; the caller draws implants over
+    groups of islands.
     """
-    span = gates * length + (gates + 1) * SD
+    widths = widths or [SD] * (gates + 1)
+    regions, centres, left = [], [], x
+    for i, region in enumerate(widths):
+        regions.append(left + region // 2)
+        left += region
+        if i < gates:
+            centres.append(left + length // 2)
+            left += length
+    span = left - x
     drawing.box("diff", x, y, x + span, y + width)
-    regions = [x + SD // 2 + i * (SD + length) for i in range(gates + 1)]
-    centres = [x + SD + j * (SD + length) + length // 2 for j in range(gates)]
     offsets = licons(width)
     for middle in regions:
         for offset in offsets:
