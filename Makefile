@@ -20,7 +20,7 @@ cells:
 	diff -u cells/driver_row.sp build/cells/driver_row.sp
 
 # Run the whole circuit at tt
-main: cells controller
+main: cells controller layout
 	signoff sim signoff/ldo.toml steady --corner tt --at iload=2m --samples 0
 
 # Test the project's own measurement code
@@ -29,7 +29,7 @@ measure-test:
 	python3 tests/test_timeout_sweep.py
 
 # Build everything, run the own tests, then sign off
-test: cells controller controller-test controller-equivalence controller-cosim-check measure-test
+test: cells controller layout controller-test controller-equivalence controller-cosim-check measure-test
 	signoff run signoff/ldo.toml
 
 # Sweep the proportional path (recorded in doc/attempts.md, not in CI)
