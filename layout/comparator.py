@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import IMPLANT, LVTN, SD, WELL, Drawing, cut, island, mim, pad, stack, strap, tap_strip  # noqa: E402
+from devices import IMPLANT, LVTN, PAD_GAP, SD, WELL, Drawing, cut, island, mim, pad, stack, strap, tap_strip  # noqa: E402
 
 # Input quad, lower row: tail | dummy | A A | B B | dummy | tail
 PAIR_L, PAIR_W = 500, 1000
@@ -55,7 +55,7 @@ PLATE_TIE = -6300
 
 def quad(drawing):
     """Lower row of the input pair: drains to their pieces by the axis, gates to the gate track."""
-    regions, gates, (low, high) = island(drawing, "n", PAIR_X, PAIR_Y, PAIR_W, PAIR_L, 6)
+    regions, gates, (low, high) = island(drawing, PAIR_X, PAIR_Y, PAIR_W, PAIR_L, 6)
     for x in (regions[0], regions[1], regions[3], regions[5], regions[6]):
         strap(drawing, x, low - 80, 85)
     strap(drawing, regions[2], low - 80, DI_NEAR + 130)
@@ -68,7 +68,7 @@ def quad(drawing):
         drawing.box("poly", x - PAIR_L // 2, PAIR_Y + PAIR_W, x + PAIR_L // 2, 165)
 
     # Input gates to the gate track below
-    centre = PAIR_Y - 220 - 165
+    centre = PAIR_Y - PAD_GAP - 165
     for x in gates[1:5]:
         drawing.box("poly", x - PAIR_L // 2, centre, x + PAIR_L // 2, PAIR_Y)
         pad(drawing, x, centre, PAIR_L)
@@ -84,14 +84,14 @@ def half(drawing):
     quad_drain = quad(drawing)
 
     # Tail finger: tail | CLK | VSS
-    regions, gates, (low, high) = island(drawing, "n", TAIL_X, PAIR_Y + PAIR_W - TAIL_W, TAIL_W, 150, 1)
+    regions, gates, (low, high) = island(drawing, TAIL_X, PAIR_Y + PAIR_W - TAIL_W, TAIL_W, 150, 1)
     strap(drawing, regions[0], low - 80, 85)
     strap(drawing, regions[1], high + 80, SUB_RAIL)
     drawing.box("poly", gates[0] - 75, PAIR_Y + PAIR_W, gates[0] + 75, 165)
     drawing.box("nsdm", PAIR_X - IMPLANT, PAIR_Y - IMPLANT, TAIL_X + 810 + IMPLANT, PAIR_Y + PAIR_W + IMPLANT)
 
     # Precharge: Di | CLK | VIN, its gate and source running to the axis
-    regions, gates, (low, high) = island(drawing, "p", PRE_X, PRE_Y, PRE_W, 150, 1)
+    regions, gates, (low, high) = island(drawing, PRE_X, PRE_Y, PRE_W, 150, 1)
     pre_drain = regions[0]
     strap(drawing, pre_drain, low - 80, high + 80)
     strap(drawing, regions[1], low - 80, 85)
@@ -101,9 +101,9 @@ def half(drawing):
 
     # Di pull-down: VSS | Di | OUT | Di | VSS, sources to VSS on the axis, gates
     # joined by a bar above; two fingers share one drain to halve its junction
-    regions, gates, (low, high) = island(drawing, "n", PULL_X, PULL_Y, PULL_W, 150, 2, [SD, DRAIN, SD])
+    regions, gates, (low, high) = island(drawing, PULL_X, PULL_Y, PULL_W, 150, 2, [SD, DRAIN, SD])
     pull_drain = regions[1]
-    pull_pad = PULL_Y + PULL_W + 220 + 165
+    pull_pad = PULL_Y + PULL_W + PAD_GAP + 165
     for x in gates:
         drawing.box("poly", x - 75, PULL_Y + PULL_W, x + 75, pull_pad)
     drawing.box("poly", gates[0] - 75, pull_pad - 165, gates[1] + 75, pull_pad + 165)
@@ -126,10 +126,10 @@ def half(drawing):
     # keep the outputs' junctions small.
     x1, x2 = LATCH_X - 1430, LATCH_X + 1430
     left, right = [SD, SD, DRAIN], [DRAIN, SD, SD]
-    ln_left, ln_left_gates, (ln_low, ln_high) = island(drawing, "nlvt", x1, LN_Y, LN_W, 150, 2, left)
-    ln_right, ln_right_gates, _ = island(drawing, "nlvt", LATCH_X + 200, LN_Y, LN_W, 150, 2, right)
-    island(drawing, "p", x1, LP_Y, LP_W, 150, 2, left)
-    _, _, (lp_low, lp_high) = island(drawing, "p", LATCH_X + 200, LP_Y, LP_W, 150, 2, right)
+    ln_left, ln_left_gates, (ln_low, ln_high) = island(drawing, x1, LN_Y, LN_W, 150, 2, left)
+    ln_right, ln_right_gates, _ = island(drawing, LATCH_X + 200, LN_Y, LN_W, 150, 2, right)
+    island(drawing, x1, LP_Y, LP_W, 150, 2, left)
+    _, _, (lp_low, lp_high) = island(drawing, LATCH_X + 200, LP_Y, LP_W, 150, 2, right)
     sources = [ln_left[0], ln_left[1], ln_right[1], ln_right[2]]
     dummies = [ln_left_gates[0], ln_right_gates[1]]
     gate_b, gate_a = ln_left_gates[1], ln_right_gates[0]
@@ -164,7 +164,7 @@ def half(drawing):
     # PMOS sources run out to the latch tail's track. The PMOS dummies and
     # their outer regions sit on VIN, which keeps their junctions off the
     # latch tail node; the schematic lists them as off devices.
-    pad_y = LP_Y - 220 - 165
+    pad_y = LP_Y - PAD_GAP - 165
     for x, outer, side in ((dummies[0], sources[0], -1), (dummies[1], sources[3], 1)):
         drawing.box("poly", x - 75, pad_y, x + 75, LP_Y)
         contact = pad(drawing, x, pad_y, 150, side * 120)
@@ -181,7 +181,7 @@ def half(drawing):
     drawing.box("psdm", x1 - IMPLANT, LP_Y - IMPLANT, x2 + IMPLANT, LP_Y + LP_W + IMPLANT)
 
     # Latch tail: VIN | clkb | top | clkb | VIN
-    regions, gates, (low, high) = island(drawing, "p", LATCH_X - 645, LTAIL_Y, 1000, 150, 2)
+    regions, gates, (low, high) = island(drawing, LATCH_X - 645, LTAIL_Y, 1000, 150, 2)
     drawing.box("psdm", LATCH_X - 645 - IMPLANT, LTAIL_Y - IMPLANT, LATCH_X + 645 + IMPLANT, LTAIL_Y + 1000 + IMPLANT)
     pads = []
     for x, offset in zip(gates, (-120, 120)):
@@ -285,8 +285,8 @@ def crossovers(top):
 
 def clock_buffer(top):
     """Pull-down on the axis, pull-up above it, gate pad between; CLK on third metal from the axis."""
-    n_regions, n_gates, (n_low, n_high) = island(top, "n", BUFFER_X, -375, 750, 150, 1)
-    p_regions, p_gates, (p_low, p_high) = island(top, "p", BUFFER_X, 1145, 1500, 150, 1)
+    n_regions, n_gates, (n_low, n_high) = island(top, BUFFER_X, -375, 750, 150, 1)
+    p_regions, p_gates, (p_low, p_high) = island(top, BUFFER_X, 1145, 1500, 150, 1)
     # The pull-down's implant overlaps the latch's widely, so the two merge with no narrow neck
     top.box("nsdm", LATCH_X + 1190, -375 - IMPLANT, BUFFER_X + 810 + IMPLANT, 375 + IMPLANT)
     top.box("psdm", BUFFER_X - IMPLANT, 1145 - IMPLANT, BUFFER_X + 810 + IMPLANT, 2645 + IMPLANT)

@@ -85,14 +85,14 @@ def licons(width):
     return [first + 340 * k for k in range(count)]
 
 
-def island(drawing, kind, x, y, width, length, gates, widths=None):
+def island(drawing, x, y, width, length, gates, widths=None):
     """A diffusion island from (x, y) with gates fingers across it.
 
     Every region between and beside the fingers gets a column of contacts;
     widths, if given, sets each region's width. Returns the region centres,
     the gate centres and the contact span (lowest bottom, highest top) for
-    straps. kind is "n", "nlvt" or "p"; the caller draws implants over
-    groups of islands.
+    straps. The caller draws implants and threshold layers over groups of
+    islands.
     """
     widths = widths or [SD] * (gates + 1)
     regions, centres, left = [], [], x
