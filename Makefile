@@ -7,7 +7,7 @@ include rtl/controller.mk
 
 PYTHON_EXE ?= python3
 
-.PHONY: all cells main test measure-test kp-sweep ss-cells-step timeout-sweep layout layout-plot clean
+.PHONY: all cells main test measure-test kp-sweep ss-cells-step timeout-sweep crossings layout layout-plot clean
 
 all: main
 
@@ -53,6 +53,10 @@ layout:
 # Plot the comparator's layout for the documentation (not in CI)
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/comparator.gds doc/plots/comparator_layout.png
+
+# Run the block benches and steady at 2 mA at the crossing corners (not in CI)
+crossings: cells controller layout
+	scripts/crossings.sh
 
 clean:
 	rm -rf build spec

@@ -40,8 +40,17 @@ cup up 0 20f
 cctl clk_ctl 0 5f
 crst rst_n 0 5f
 
+* Probe the completion threshold on a second timer
+* Both of its outputs ramp together through the latch's output resistance
+* while it is disabled, so its NOR sees a balanced pair at every level. It
+* has its own mismatch draw, like any other copy of the timer.
+vprobe probe_src 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
+rprobe_p probe_src probe_p 5k
+rprobe_m probe_src probe_m 5k
+xprobe probe_p probe_m 0 probe_clk probe_up probe_ctl probe_rst vin_tim 0 timer
+
 .control
-save v(clk) v(outp) v(outm) v(xtimer.done_n) v(inm) v(inp) v(vdd_src) i(vcmp)
+save v(clk) v(outp) v(outm) v(xtimer.done_n) v(inm) v(inp) v(vdd_src) i(vcmp) v(probe_p) v(xprobe.done_n)
 
 * Find the trip point on a coarse ramp, about 0.5 mV a decision at tt
 tran 5p 265n 0 10p
@@ -68,6 +77,21 @@ if trip_coarse < 0
   quit 1
 end
 echo "coarse trip at INM = $&trip_coarse V"
+
+* Read the completion threshold where the probe's NOR falls
+let t_threshold = -1
+meas tran t_threshold when v(xprobe.done_n)=$&half fall=1 from=60n
+if t_threshold < 0
+  echo "ERROR: the probe's completion never fell"
+  quit 1
+end
+let threshold = -1
+meas tran threshold find v(probe_p) at=$&t_threshold
+if threshold <= 0
+  echo "ERROR: completion threshold not read"
+  quit 1
+end
+set threshold_v = "$&threshold"
 
 * Refine on a ramp of 3 mV about it, 0.05 mV a decision at tt
 alterparam center = $&trip_coarse
@@ -119,7 +143,9 @@ if vmeta < 0
   quit 1
 end
 let vmeta_mv = vmeta*1e3
+let margin_mv = ($threshold_v - vmeta)*1e3
 set vmeta_mv_v = "$&vmeta_mv"
+set margin_mv_v = "$&margin_mv"
 
 * Time eight evaluations from 60 ns at trip + 1 mV and trip - 1 mV
 set t_decide_v = "-1"
@@ -205,6 +231,7 @@ echo "t_fall_ns = $t_fall_v"
 echo "t_reset_ns = $t_reset_v"
 echo "t_rearm_ns = $t_rearm_v"
 echo "vmeta_mv = $vmeta_mv_v"
+echo "vmeta_margin_mv = $margin_mv_v"
 echo "e_fj = $e_v"
 .endc
 

@@ -9,6 +9,7 @@ import numpy as np
 MIN_ROWS = 10
 MIN_WINDOW_SAMPLES = 5
 MIN_MEAN_CROSSINGS = 3
+STEADY_MIN_CYCLES = 10
 
 # Arm each mean crossing only after VOUT has dropped this share of its swing below the
 # mean, so that solver wiggles at the mean do not count as limit cycles.
@@ -136,8 +137,8 @@ def run_window(t, start):
     return start, float(t[-1])
 
 
-def whole_cycles(t, vout, start):
-    """First and last rising crossing of VOUT's mean in [start, end], and their count."""
+def whole_cycles(t, vout, start, minimum=MIN_MEAN_CROSSINGS - 1):
+    """Rising crossings of VOUT's mean in [start, end] that bound at least minimum whole cycles."""
     begin, end = run_window(t, start)
     level = time_mean(t, vout, begin, end, "vout")
     _, values = segment(t, vout, begin, end)
@@ -148,7 +149,10 @@ def whole_cycles(t, vout, start):
         raise MeasureError(f"vout rises through its mean {len(crossings)} times after "
                            f"{begin * 1e9:.3f} ns, fewer than {MIN_MEAN_CROSSINGS}; "
                            "no whole limit cycles to measure")
-    return float(crossings[0]), float(crossings[-1]), len(crossings) - 1
+    if len(crossings) - 1 < minimum:
+        raise MeasureError(f"vout completes {len(crossings) - 1} whole limit cycles after "
+                           f"{begin * 1e9:.3f} ns, fewer than {minimum}")
+    return crossings
 
 
 def logic_edges(table, name, a, b):
@@ -179,12 +183,17 @@ def logic_supply(table, a, b):
 def steady(table, options):
     t = table["time"]
     names = [f"therm{k}" for k in range(32)]
-    a, b, cycles = whole_cycles(t, table["vout"], options.start)
+    crossings = whole_cycles(t, table["vout"], options.start, options.min_cycles)
+    a, b = float(crossings[0]), float(crossings[-1])
     logic_supply(table, a, b)
 
     vout_mean = time_mean(t, table["vout"], a, b, "vout")
     vref_mean = time_mean(t, table["vref"], a, b, "vref")
-    _, vout = segment(t, table["vout"], a, b)
+
+    # Split the window at its middle crossing, so each half holds whole cycles
+    middle = float(crossings[len(crossings) // 2])
+    ripples = [peak_to_peak(t, table["vout"], start, end) for start, end in
+               ((a, b), (a, middle), (middle, b))]
 
     window = (t >= a) & (t <= b)
     threshold = table["vin"][window] / 2
@@ -192,35 +201,42 @@ def steady(table, options):
 
     return [
         ("vout_err_mv", (vout_mean - vref_mean) * 1e3),
-        ("ripple_mv", float(np.max(vout) - np.min(vout)) * 1e3),
+        ("ripple_mv", ripples[0] * 1e3),
+        ("ripple_first_mv", ripples[1] * 1e3),
+        ("ripple_second_mv", ripples[2] * 1e3),
         ("period_ns", clock_period(table, a, b) * 1e9),
         ("code_min", int(np.min(code))),
         ("code_max", int(np.max(code))),
         ("code_span", int(np.max(code) - np.min(code))),
-        ("cycles", cycles),
+        ("cycles", len(crossings) - 1),
     ]
+
+
+def peak_to_peak(t, y, a, b):
+    _, values = segment(t, y, a, b)
+    return float(np.max(values) - np.min(values))
 
 
 def quiescent(table, options):
     t = table["time"]
     if options.window == "cycles":
-        a, b, _ = whole_cycles(t, table["vout"], options.start)
+        crossings = whole_cycles(t, table["vout"], options.start)
+        a, b = float(crossings[0]), float(crossings[-1])
     else:
         a, b = run_window(t, options.start)
     logic_supply(table, a, b)
 
     iin = time_mean(t, table["iin"], a, b, "iin")
     iload = time_mean(t, table["iload"], a, b, "iload")
-    ictl = time_mean(t, table["ictl"], a, b, "ictl")
+    blocks = [(f"{name}_ua", time_mean(t, table[name], a, b, name) * 1e6) for name in QUIESCENT_BLOCKS]
     vout_start, vout_end = np.interp([a, b], t, table["vout"])
     charge = options.cap * (vout_end - vout_start) / (b - a)
 
     return [
         ("iq_ua", (iin - iload - charge) * 1e6),
         ("dq_ua", charge * 1e6),
-        ("ictl_ua", ictl * 1e6),
         ("period_ns", clock_period(table, a, b) * 1e9),
-    ]
+    ] + blocks
 
 
 def step(table, options):
@@ -355,9 +371,12 @@ def clocking(table, options):
     ]
 
 
+# Supply currents of the blocks, each from its own strap or source
+QUIESCENT_BLOCKS = ["ictl", "icomparator", "itimer", "idriver", "ibias"]
+
 BENCHES = {
     "steady": (steady, ["time", "vin", "vref", "vout", "clk"] + [f"therm{k}" for k in range(32)]),
-    "quiescent": (quiescent, ["time", "vin", "vref", "vout", "clk", "iin", "ictl", "iload"]),
+    "quiescent": (quiescent, ["time", "vin", "vref", "vout", "clk", "iin", "iload"] + QUIESCENT_BLOCKS),
     "step": (step, ["time", "vin", "vout", "iload"]),
     "startup": (startup, ["time", "vin", "vref", "vout", "en"]),
     "clocking": (clocking, ["time", "vin", "up", "clk_ctl"]),
@@ -373,6 +392,13 @@ def positive(text):
     return value
 
 
+def count(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive count")
+    return value
+
+
 def parse(argv):
     parser = argparse.ArgumentParser(prog="measure.py", description="Measure a whole-loop bench "
                                      "from its wrdata table, $SIGNOFF_DIR/BENCH.txt.")
@@ -385,6 +411,8 @@ def parse(argv):
     for name in ("steady", "quiescent", "clocking"):
         parsers[name].add_argument("--start", type=float, default=300e-9, metavar="SECONDS",
                                    help="start of the steady window (default 300e-9)")
+    parsers["steady"].add_argument("--min-cycles", type=count, default=STEADY_MIN_CYCLES, metavar="N",
+                                   help=f"fewest whole limit cycles in the window (default {STEADY_MIN_CYCLES})")
     parsers["quiescent"].add_argument("--cap", type=positive, default=300e-12, metavar="FARADS",
                                       help="output capacitor (default 300e-12)")
     parsers["quiescent"].add_argument("--window", choices=["cycles", "span"], default="cycles",

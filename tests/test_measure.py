@@ -151,6 +151,20 @@ def steady_cases():
     two = [(0.0, 1.39)] + sawtooth(1.39, 1.41, 10 * NS, 8 * NS, 0.5, 2) + [(30 * NS, 1.39)]
     write_table("steady_two_rises.txt", steady_table(two, 30 * NS))
 
+    # Give the first five cycles 40 mV and the rest 20 mV, then the other way round, and
+    # stop one sawtooth short of ten whole cycles
+    for name, highs in [("steady_decaying.txt", [1.43] * 5 + [1.41] * 6),
+                        ("steady_growing.txt", [1.41] * 5 + [1.43] * 6),
+                        ("steady_nine_cycles.txt", [1.42] * 10)]:
+        points = [(0.0, 1.39)]
+        for k, peak in enumerate(highs):
+            start = 5 * NS + k * 6 * NS
+            points += [(start, 1.39), (start + 4.2 * NS, peak)]
+        points.append((5 * NS + len(highs) * 6 * NS, 1.39))
+        end = points[-1][0] + 2 * NS
+        points.append((end, 1.39))
+        write_table(name, steady_table(points, end))
+
     # Drop one thermometer column, then the clock
     short = [(0.0, 1.39)] + sawtooth(1.39, 1.41, 2 * NS, 5 * NS, 0.5, 3) + [(20 * NS, 1.39)]
     columns = steady_table(short, 20 * NS)
@@ -162,6 +176,12 @@ def steady_cases():
 
 
 # Build quiescent cases
+
+def add_blocks(columns, grid, currents):
+    """Constant block supply currents, part of the input current beyond the load and controller."""
+    for name, current in zip(["icomparator", "itimer", "idriver", "ibias"], currents):
+        columns[name] = np.full(grid.size, current)
+
 
 def quiescent_cases():
     vin, cap, end = 1.8, 300e-12, 120 * NS
@@ -191,11 +211,15 @@ def quiescent_cases():
                "vout": pwl(grid, vout), "clk": pwl(grid, clock)}
     columns["iload"] = columns["vout"] / 1400
     columns["ictl"] = pwl(grid, spikes)
+    add_blocks(columns, grid, [90e-6, 110e-6, 20e-6, 25e-6])
     columns["iin"] = columns["iload"] + 150e-6 + columns["ictl"] + pwl(grid, charge)
     write_table("quiescent_cycles.txt", columns)
     no_iload = dict(columns)
     del no_iload["iload"]
     write_table("quiescent_no_iload.txt", no_iload)
+    no_itimer = dict(columns)
+    del no_itimer["itimer"]
+    write_table("quiescent_no_itimer.txt", no_itimer)
 
     # Charge 150 pF by 60 mV over a 200 ns window with no limit cycle at all
     end, cap = 250 * NS, 150e-12
@@ -206,6 +230,7 @@ def quiescent_cases():
                "vout": pwl(grid, ramp), "clk": pwl(grid, clock)}
     columns["iload"] = np.full(grid.size, 2e-3)
     columns["ictl"] = np.full(grid.size, 60e-6)
+    add_blocks(columns, grid, [25e-6, 20e-6, 110e-6, 90e-6])
     charging = np.where(grid > 30 * NS, cap * 0.06 / (200 * NS), 0.0)
     columns["iin"] = columns["iload"] + 200e-6 + columns["ictl"] + charging
     write_table("quiescent_ramp.txt", columns)
@@ -493,9 +518,24 @@ def main():
     # Check ten whole cycles of a 30 mV sawtooth centred 20 mV above the mean of VREF
     expect("steady whole cycles", "steady", case("steady_cycles.txt") + ["--start", "20e-9"],
            {"vout_err_mv": (20.0, 0.005), "ripple_mv": (30.0, 0.005), "period_ns": (1.5, 1e-4),
+            "ripple_first_mv": (30.0, 0.005), "ripple_second_mv": (30.0, 0.005),
             "code_min": (12, 0), "code_max": (17, 0), "code_span": (5, 0), "cycles": (10, 0)})
     expect("steady notch is no cycle, threshold follows vin", "steady", case("steady_notched.txt") + ["--start", "10e-9"],
            {"cycles": (11, 0), "ripple_mv": (20.0, 0.005), "code_min": (17, 0), "code_max": (17, 0)})
+    expect("steady halves, larger cycles first", "steady", case("steady_decaying.txt") + ["--start", "2e-9"],
+           {"cycles": (10, 0), "ripple_mv": (40.0, 0.005), "ripple_first_mv": (40.0, 0.005),
+            "ripple_second_mv": (20.0, 0.005)})
+    expect("steady halves, larger cycles last", "steady", case("steady_growing.txt") + ["--start", "2e-9"],
+           {"cycles": (10, 0), "ripple_mv": (40.0, 0.005), "ripple_first_mv": (20.0, 0.005),
+            "ripple_second_mv": (40.0, 0.005)})
+    expect_failure("steady nine whole cycles", "steady", case("steady_nine_cycles.txt") + ["--start", "2e-9"],
+                   "9 whole limit cycles after 2.000 ns, fewer than 10")
+    expect("steady nine whole cycles with --min-cycles 9", "steady",
+           case("steady_nine_cycles.txt") + ["--start", "2e-9", "--min-cycles", "9"],
+           {"cycles": (9, 0), "ripple_mv": (30.0, 0.005)})
+    expect_failure("steady zero --min-cycles", "steady",
+                   case("steady_nine_cycles.txt") + ["--start", "2e-9", "--min-cycles", "0"],
+                   "not a positive count")
     expect_failure("steady flat vout", "steady", case("steady_flat.txt") + ["--start", "5e-9"],
                    "no whole limit cycles")
     expect_failure("steady two rises", "steady", case("steady_two_rises.txt") + ["--start", "5e-9"],
@@ -509,15 +549,19 @@ def main():
     # Check 150 uA plus 113.33 uA of controller beyond the load, with the capacitor averaged out
     expect("quiescent whole cycles", "quiescent", case("quiescent_cycles.txt") + ["--start", "10e-9"],
            {"iq_ua": (150 + 80 + 50 / 1.5, 0.01), "dq_ua": (0.0, 0.001),
-            "ictl_ua": (80 + 50 / 1.5, 0.01), "period_ns": (1.5, 1e-4)})
+            "ictl_ua": (80 + 50 / 1.5, 0.01), "period_ns": (1.5, 1e-4), "icomparator_ua": (90.0, 0.01),
+            "itimer_ua": (110.0, 0.01), "idriver_ua": (20.0, 0.01), "ibias_ua": (25.0, 0.01)})
     expect("quiescent charge correction", "quiescent",
            case("quiescent_ramp.txt") + ["--start", "50e-9", "--cap", "150e-12", "--window", "span"],
            {"iq_ua": (260.0, 0.01), "dq_ua": (45.0, 0.01), "ictl_ua": (60.0, 0.01),
-            "period_ns": (2.0, 1e-4)})
+            "period_ns": (2.0, 1e-4), "icomparator_ua": (25.0, 0.01), "itimer_ua": (20.0, 0.01),
+            "idriver_ua": (110.0, 0.01), "ibias_ua": (90.0, 0.01)})
     expect_failure("quiescent ramp has no cycles", "quiescent",
                    case("quiescent_ramp.txt") + ["--start", "50e-9"], "no whole limit cycles")
     expect_failure("quiescent missing iload", "quiescent", case("quiescent_no_iload.txt"),
                    "no column iload")
+    expect_failure("quiescent missing itimer", "quiescent", case("quiescent_no_itimer.txt"),
+                   "no column itimer")
     expect_failure("quiescent negative cap", "quiescent",
                    case("quiescent_cycles.txt") + ["--cap=-3e-10"], "not positive")
 

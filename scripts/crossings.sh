@@ -1,0 +1,74 @@
+#!/usr/bin/env bash
+# Block benches at the crossings of the specification's ranges
+set -euo pipefail
+out=build/crossings
+config=$out/ldo_crossings.toml
+benches=${CROSSINGS_BENCHES:-comparator timer unit_bias steady}
+rm -rf "$out"
+mkdir -p "$out"
+
+# Write the configuration: the project's own with the crossing corners added
+cat > "$config" <<'EOF'
+# Crossing corners for `make crossings`; written by scripts/crossings.sh.
+include = "signoff/ldo.toml"
+name = "ldo_crossings"
+
+# Strong pass units at slow logic
+[[corner]]
+name = "ss_cold_1v98"
+process = "ss"
+vdd = 1.98
+temp = -40
+
+# Weak pass units at fast logic
+[[corner]]
+name = "ff_hot_1v62"
+process = "ff"
+vdd = 1.62
+temp = 125
+
+# Shortest RC floor against the slowest controller path
+[[corner]]
+name = "ss_cold_low_rc"
+process = "ss"
+vdd = 1.62
+temp = -40
+res = "low"
+cap = "low"
+
+# Longest RC floor and timeout at the fastest transistors
+[[corner]]
+name = "ff_hot_high_rc"
+process = "ff"
+vdd = 1.98
+temp = 125
+res = "high"
+cap = "high"
+
+# Skewed NMOS and PMOS move the completion threshold against the balanced level
+[[corner]]
+name = "sf"
+process = "sf"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "fs"
+process = "fs"
+vdd = 1.8
+temp = 27
+EOF
+signoff validate "$config"
+corners=$(sed -n 's/^name = "\(.*\)"$/\1/p' "$config" | grep -v '^ldo_crossings$')
+
+# Run each bench once at every crossing and print its figures and rows
+status=0
+list=$(echo $corners | tr ' ' ',')
+for bench in $benches; do
+  at=""
+  [ "$bench" = steady ] && at="--at iload=2m"
+  echo "crossings: $bench at $list"
+  signoff sim "$config" "$bench" --corner "$list" --samples 0 $at > "$out/$bench.log" 2>&1 || status=1
+  grep -E "^$bench |^row " "$out/$bench.log" || { tail -5 "$out/$bench.log"; status=1; }
+done
+exit $status

@@ -118,3 +118,37 @@ clock's low phase shrank to 0.234 ns at tt (timeout sweep), against the flops' 0
 the normal low phase was 0.66 ns against 0.63 ns. CLK_CTL now rises with the floor tap, so its low
 phase always holds the floor: 0.857 ns at the narrowest in the same sweep, 1.03 ns at ss_cold in
 the steady bench.
+
+## Comparator layout: one row a device
+The first drawn comparator placed one row a device with every net on its own first-metal track
+and long second-metal columns. Its extracted decision time at ss_cold was 2.05 ns with the trip
+point moved by 13.6 mV, because the wiring was five to six times the schematic's estimates and a
+clock column coupled onto one Di node more than the other. The comparator is now one half cell
+placed twice, mirrored about the axis, with balanced crossovers (1.28 ns at that step).
+
+## Comparator layout: latch split into narrow fingers
+Two fingers of each latch device in each half put the low-threshold NMOS at 0.75 um a finger, a
+slower model bin, and the decision took 1.30 ns at ss_cold. Each half now holds one finger of
+every latch device.
+
+## Comparator layout: outputs coupled through the cross-coupling
+A one-dimensional ABBA latch with the same roles in both halves coupled the outputs by 1.79 fF
+(1.39 ns, trip point +4.5 mV), and metal cross-coupling lines over the other output's drain
+straps gave 1.3 to 1.7 fF between the outputs. The latch is cross-coupled in poly, and the two
+second-metal columns that join the halves are spread to 0.8 um either side of the axis.
+
+## Comparator layout: dummies on the latch tail
+PMOS dummies tied to the latch tail loaded that node with their outer junctions. They now have
+their gates and outer sides on VIN, and the schematic lists them, which was worth 0.03 ns at
+ss_cold.
+
+## Comparator layout: design-rule slips
+Overlapping implant boxes left nsdm and psdm necks (bridged), 270 nm drains broke Magic's
+licon.11 (widened to 280 nm), and poly and local-interconnect spacing failed at the latch
+contacts (a 540 nm level pitch, one merged nitride cut and full-height li bridges).
+
+## Comparator bench: timer listed without a layout
+With the timer listed as a cell of the comparator's own configuration and an empty layout, the
+decision_time row failed, since an empty layout is only noted by the layout checks and not by a
+row. The comparator's configuration lists the comparator alone and its bench includes the
+timer's schematic itself.
