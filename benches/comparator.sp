@@ -9,10 +9,12 @@
 .param tstart = 60n
 
 * Supply each block behind its own 0.5 Ohm
+* A zero-volt source in each branch reads that block's own current.
 vsup vdd_src 0 {vdd}
 vcmp vdd_src vin_cmp_r 0
 rcmp vin_cmp_r vin_cmp 0.5
-rtim vdd_src vin_tim 0.5
+vtim vdd_src vin_tim_r 0
+rtim vin_tim_r vin_tim 0.5
 
 * Hold VREF behind 5 kOhm
 vref ref_src 0 1.4
@@ -26,8 +28,9 @@ rlevel level inm 20
 cout inm 0 300p
 
 * Enable through a kit inverter
+* It sits on the bench's supply, outside the timer's branch.
 ven en_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
-xen en_src 0 0 vin_tim vin_tim en sky130_fd_sc_hd__inv_2
+xen en_src 0 0 vdd_src vdd_src en sky130_fd_sc_hd__inv_2
 
 * Compare
 xcmp clk inp inm outp outm vin_cmp 0 comparator
@@ -36,12 +39,14 @@ xcmp clk inp inm outp outm vin_cmp 0 comparator
 xtimer outp outm en clk up clk_ctl rst_n vin_tim 0 timer
 
 * Load the timer's outputs with their next stages
-cup up 0 20f
-cctl clk_ctl 0 5f
-crst rst_n 0 5f
+* The controller's inputs load UP with 25 fF, CLK_CTL with 11 fF and RST_N
+* with 137 fF.
+cup up 0 25f
+cctl clk_ctl 0 11f
+crst rst_n 0 137f
 
 .control
-save v(clk) v(outp) v(outm) v(xtimer.done_n) v(inm) v(inp) v(vdd_src) i(vcmp)
+save v(clk) v(outp) v(outm) v(xtimer.done_n) v(inm) v(inp) v(vdd_src) i(vcmp) i(vtim)
 
 * Find the trip point on a coarse ramp, about 0.5 mV a decision at tt
 tran 5p 265n 0 10p
@@ -182,12 +187,19 @@ foreach side 1 -1
     echo "ERROR: comparator supply charge not read"
     quit 1
   end
+  let charge_timer = -1
+  meas tran charge_timer integ i(vtim) from=$&t_first to=$&t_last
+  if charge_timer <= 0
+    echo "ERROR: timer supply charge not read"
+    quit 1
+  end
   let e_side = charge*supply/8*1e15
+  let e_timer_side = charge_timer*supply/8*1e15
   let decide_side = sum_decide/8*1e9
   let fall_side = sum_fall/8*1e9
   let reset_side = sum_reset/8*1e9
   let rearm_side = sum_rearm/8*1e9
-  echo "side $side: decide $&decide_side, fall $&fall_side, reset $&reset_side, rearm $&rearm_side ns, energy $&e_side fJ"
+  echo "side $side: decide $&decide_side, fall $&fall_side, reset $&reset_side, rearm $&rearm_side ns, energy $&e_side fJ, timer $&e_timer_side fJ"
   let best = $t_decide_v
   if decide_side > best
     set t_decide_v = "$&decide_side"
@@ -195,6 +207,7 @@ foreach side 1 -1
     set t_reset_v = "$&reset_side"
     set t_rearm_v = "$&rearm_side"
     set e_v = "$&e_side"
+    set e_timer_v = "$&e_timer_side"
   end
 end
 
@@ -206,6 +219,7 @@ echo "t_reset_ns = $t_reset_v"
 echo "t_rearm_ns = $t_rearm_v"
 echo "vmeta_mv = $vmeta_mv_v"
 echo "e_fj = $e_v"
+echo "e_timer_fj = $e_timer_v"
 .endc
 
 .end
