@@ -15,8 +15,23 @@ rload VOUT 0 1.4k
 
 .control
 set num_threads=1
-save v(VIN) v(VREF) v(VOUT) v(EN)
+save v(VIN) v(VREF) v(VOUT) v(EN) v(xldo.VGON)
 tran 20p 500n
+
+* Print VGON's rest level, peak and movement after enable
+meas tran vgon_rest find v(xldo.VGON) at=20n
+meas tran vgon_high max v(xldo.VGON) from=20n
+meas tran vgon_low min v(xldo.VGON) from=20n
+if vgon_high < vgon_low
+  echo "ERROR: VGON not read"
+  quit 1
+end
+let vgon_rest_v = vgon_rest
+let vgon_peak = (vgon_high - vgon_rest)*1e3
+let vgon_move = (vgon_high - vgon_low)*1e3
+echo "vgon_v = $&vgon_rest_v"
+echo "vgon_peak_mv = $&vgon_peak"
+echo "vgon_move_mv = $&vgon_move"
 
 * Write the waveforms for the measurement
 let vin = v(VIN)

@@ -20,8 +20,23 @@ iload vload 0 pwl(0 1m
 
 .control
 set num_threads=1
-save v(VIN) v(VOUT) i(vsense)
+save v(VIN) v(VOUT) i(vsense) v(xldo.VGON)
 tran 20p 530n
+
+* Print VGON's rest level, peak and movement after enable
+meas tran vgon_rest find v(xldo.VGON) at=2n
+meas tran vgon_high max v(xldo.VGON) from=2n
+meas tran vgon_low min v(xldo.VGON) from=2n
+if vgon_high < vgon_low
+  echo "ERROR: VGON not read"
+  quit 1
+end
+let vgon_rest_v = vgon_rest
+let vgon_peak = (vgon_high - vgon_rest)*1e3
+let vgon_move = (vgon_high - vgon_low)*1e3
+echo "vgon_v = $&vgon_rest_v"
+echo "vgon_peak_mv = $&vgon_peak"
+echo "vgon_move_mv = $&vgon_move"
 
 * Write the waveforms for the measurement
 let vin = v(VIN)
