@@ -17,11 +17,12 @@ iload vload 0 {iload}
 
 .control
 set num_threads=1
-save v(VIN) v(VREF) v(VOUT) v(xldo.CLK) i(vin) i(vctl) i(vsense)
+save v(VIN) v(VREF) v(VOUT) v(xldo.CLK) i(vin) i(vctl) i(vsense) @r.xldo.rs_cmp[i] @r.xldo.rs_tim[i] @r.xldo.rs_bias[i] @r.xldo.rs_drv[i]
 tran 20p 220n
 
 * Write the waveforms for the measurement
-* The supply source's current is negative when it delivers.
+* The supply source's current is negative when it delivers. Each analog
+* block's current is read in its supply strap.
 let vin = v(VIN)
 let vref = v(VREF)
 let vout = v(VOUT)
@@ -29,8 +30,12 @@ let clk = v(xldo.CLK)
 let iin = -i(vin)
 let ictl = i(vctl)
 let iload = i(vsense)
+let icomparator = @r.xldo.rs_cmp[i]
+let itimer = @r.xldo.rs_tim[i]
+let ibias = @r.xldo.rs_bias[i]
+let idriver = @r.xldo.rs_drv[i]
 set wr_singlescale
 set wr_vecnames
-wrdata quiescent.txt vin vref vout clk iin ictl iload
+wrdata quiescent.txt vin vref vout clk iin iload ictl icomparator itimer idriver ibias
 .endc
 .end
