@@ -6,8 +6,8 @@
 vin vin_src 0 {vdd}
 rin vin_src VIN 0.5
 ven en_src 0 pwl(0 0 2n 0 2.1n {vdd})
-xen_drv en_src en_b VIN 0 timer_inv
-xen_buf en_b EN VIN 0 timer_inv
+xen_drv en_src 0 0 VIN VIN en_b sky130_fd_sc_hd__inv_1
+xen_buf en_b 0 0 VIN VIN EN sky130_fd_sc_hd__inv_1
 
 * Hold the outputs at the latch's metastable level
 * The bench stands in for a comparator that never decides. While CLK is
@@ -17,7 +17,7 @@ xen_buf en_b EN VIN 0 timer_inv
 vmeta meta_src 0 {0.36*vdd}
 rop meta_src OUTP 5k
 rom meta_src OUTM 5k
-xclk_in CLK clk_b VIN 0 timer_inv4
+xclk_in CLK 0 0 VIN VIN clk_b sky130_fd_sc_hd__inv_4
 xrp OUTP clk_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrm OUTM clk_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cop OUTP 0 5f

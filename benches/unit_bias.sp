@@ -3,7 +3,6 @@
 .include cells/unit_bias.sp
 .include cells/driver_row.sp
 .include cells/power_array.sp
-.include cells/timer.sp
 
 * Supply the bias
 * VIN from {vdd} through the supply grid's 0.5 Ohm, VREF behind 5 kOhm; a
@@ -23,11 +22,11 @@ xunit VGON VIN unit_drain power_array_unit
 * Drive the proportional units
 * The whole driver row and array are placed; THERM is held low, so only GP
 * moves, loaded by the four proportional units' gates. UP comes through the
-* timer's own gates, rises at 20 ns and falls at 1020 ns.
+* kit inverters, rises at 20 ns and falls at 1020 ns.
 vup up_src 0 pwl(0 0 20n 0 20.1n {vdd} 1020n {vdd} 1020.1n 0)
-xup1 up_src up_b VIN 0 timer_inv
-xup2 up_b UP VIN 0 timer_inv4
-xlow VIN therm_low VIN 0 timer_inv
+xup1 up_src 0 0 VIN VIN up_b sky130_fd_sc_hd__inv_1
+xup2 up_b 0 0 VIN VIN UP sky130_fd_sc_hd__inv_4
+xlow VIN 0 0 VIN VIN therm_low sky130_fd_sc_hd__inv_1
 xdrv therm_low therm_low therm_low therm_low therm_low therm_low therm_low therm_low
 + therm_low therm_low therm_low therm_low therm_low therm_low therm_low therm_low
 + therm_low therm_low therm_low therm_low therm_low therm_low therm_low therm_low
