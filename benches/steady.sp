@@ -15,7 +15,7 @@ iload VOUT 0 {iload}
 .control
 set num_threads=1
 save v(VIN) v(VREF) v(VOUT) v(xldo.CLK) v(UP) v(CLK_CTL) v(THERM0) v(THERM1) v(THERM2) v(THERM3) v(THERM4) v(THERM5) v(THERM6) v(THERM7) v(THERM8) v(THERM9) v(THERM10) v(THERM11) v(THERM12) v(THERM13) v(THERM14) v(THERM15) v(THERM16) v(THERM17) v(THERM18) v(THERM19) v(THERM20) v(THERM21) v(THERM22) v(THERM23) v(THERM24) v(THERM25) v(THERM26) v(THERM27) v(THERM28) v(THERM29) v(THERM30) v(THERM31)
-tran 20p 400n
+tran 20p 800n
 
 * Write the waveforms for the measurement
 let vin = v(VIN)

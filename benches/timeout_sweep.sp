@@ -63,12 +63,12 @@ cclk CLK 0 8f
 cup UP 0 20f
 
 * Drive the proportional units' gate driver from UP
-* as the driver row's, with about 50 fF of units' gates on its output
+* as the driver row's, with about 75 fF of six units' gates on its output
 xprop UP gp VIN 0 prop_driver
-cgp gp 0 50f
+cgp gp 0 75f
 .subckt prop_driver A Y VIN VSS
-xp Y A VIN VIN sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
-xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xp Y A VIN VIN sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.92 as=2.92 pd=20.74 ps=20.74
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
 .ends prop_driver
 
 * Place the controller on the timer's UP, CLK_CTL and RST_N

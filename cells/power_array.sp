@@ -36,17 +36,20 @@ Xunit29 G29 VIN VOUT power_array_unit
 Xunit30 G30 VIN VOUT power_array_unit
 Xunit31 G31 VIN VOUT power_array_unit
 
-* Proportional units, Kp = 4
-* Each is equal to an integral unit. Four gave the least ripple of one to
-* five at tt and 2 mA (scripts/kp_sweep.sh).
+* Proportional units, Kp = 6
+* Each is equal to an integral unit. With the unit held near 0.25 mA by
+* unit_bias, four left the step ringing past 70 ns at ff_hot and eight
+* gave 23 mV of ripple at ss_cold (scripts/kp_sweep.sh at three corners).
 Xprop0 GP VIN VOUT power_array_unit
 Xprop1 GP VIN VOUT power_array_unit
 Xprop2 GP VIN VOUT power_array_unit
 Xprop3 GP VIN VOUT power_array_unit
+Xprop4 GP VIN VOUT power_array_unit
+Xprop5 GP VIN VOUT power_array_unit
 
 * Wire estimates
 * The array has no VSS pin and its straps run over its own n-well, so these go to VIN.
-Cwire_gp GP VIN 1.5f $ wire estimate: GP strap across the proportional group, about 10 um
+Cwire_gp GP VIN 2.2f $ wire estimate: GP strap across the proportional group, about 15 um
 Cwire_vout VOUT VIN 10f $ wire estimate: VOUT strap along 35 units, about 100 um
 .ends power_array
 

@@ -68,7 +68,7 @@ for bench in $benches; do
   at=""
   [ "$bench" = steady ] && at="--at iload=2m"
   echo "crossings: $bench at $list"
-  signoff sim "$config" "$bench" --corner "$list" --samples 0 $at > "$out/$bench.log" 2>&1 || status=1
+  signoff sim "$config" "$bench" --corner "$list" --samples 0 --schematic $at > "$out/$bench.log" 2>&1 || status=1
   grep -E "^$bench |^row " "$out/$bench.log" || { tail -5 "$out/$bench.log"; status=1; }
 done
 exit $status

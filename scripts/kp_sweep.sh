@@ -4,7 +4,8 @@ set -euo pipefail
 root=$(pwd)
 corner=${KP_CORNER:-tt}
 load=${KP_LOAD:-2m}
-out=build/kp_sweep_${corner}
+bench=${KP_BENCH:-steady}
+out=build/kp_sweep_${bench}_${corner}
 rm -rf "$out"
 mkdir -p "$out"
 
@@ -13,7 +14,7 @@ for kp in ${KP_COUNTS:-1 2 3 4 5}; do
   copy="$out/kp$kp"
   mkdir -p "$copy/build"
   cp -r cells benches rtl signoff "$copy/"
-  cp -r build/controller "$copy/build/"
+  cp -r build/controller build/layout "$copy/build/"
   python3 - "$copy/cells/power_array.sp" "$kp" <<'PY'
 import re, sys
 path, kp = sys.argv[1], int(sys.argv[2])
@@ -23,15 +24,17 @@ at = next(i for i, l in enumerate(lines) if l.startswith("* Proportional units")
 lines[at + 2:at + 2] = [f"Xprop{i} GP VIN VOUT power_array_unit" for i in range(kp)]
 open(path, "w").write("\n".join(lines))
 PY
-  (cd "$copy" && signoff sim signoff/ldo.toml steady --corner "$corner" --at "iload=$load" --samples 0 \
+  at=()
+  if [ "$bench" = steady ]; then at=(--at "iload=$load"); fi
+  (cd "$copy" && signoff sim signoff/ldo.toml "$bench" --corner "$corner" "${at[@]}" --samples 0 --schematic \
      > sweep.log 2>&1; echo "kp $kp exit $?" >> sweep.log) &
 done
 wait
 
 # Collect the figures
-echo "kp_sweep: corner $corner, load $load (schematic)"
+echo "kp_sweep: $bench at corner $corner, load $load (schematic)"
 for kp in ${KP_COUNTS:-1 2 3 4 5}; do
-  post=$(ls "$out/kp$kp"/build/signoff/ldo.sim.steady/spec/steady/*/post.log 2>/dev/null | head -1)
-  if [ -z "$post" ]; then echo "kp $kp: no result"; tail -3 "$out/kp$kp/sweep.log"; continue; fi
-  echo "kp $kp: $(grep -E '^(vout_err_mv|ripple_mv|period_ns|code_span)' "$post" | tr '\n' ' ')"
+  run=$(ls -d "$out/kp$kp"/build/signoff/ldo.sim.$bench/spec/$bench/*/ 2>/dev/null | head -1)
+  if [ -z "$run" ]; then echo "kp $kp: no result"; tail -3 "$out/kp$kp/sweep.log"; continue; fi
+  echo "kp $kp: $(grep -hE '^(vout_err_mv|ripple_mv|period_ns|code_min|code_span|undershoot_mv|t_recover_ns|vgon_move_mv) ' "$run"run.log "$run"post.log 2>/dev/null | tr "\n" " ")"
 done

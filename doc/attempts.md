@@ -23,9 +23,26 @@ A second sweep of the proportional path after attempt 4 gave, for two to six uni
 12.7 / 10.7 mV at tt, 33.0 / 22.5 / 23.7 / 23.3 / 33.8 mV at ff_hot, and for four and five units
 13.0 / 22.3 mV at ss_cold and 13.7 / 18.7 mV at ff_hot and 0.5 mA, so four units stay.
 
-The row stays open at ff_hot. The next step that analysis points to is to make a unit's current depend less
-on the corner, for example by driving the unit gates to a replica-biased low level instead of
-ground, so that the integral step at tt and ff_hot comes near the ss_cold one.
+After attempt 5 the analysis pointed to a unit's current that depends less on the corner.
+
+| # | change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 6 | on-gate level VGON from unit_bias, so a unit carries 0.254 / 0.286 / 0.296 mA at ss_cold / tt / ff_hot; four proportional units; steady run to 800 ns and measured over every whole cycle after 300 ns | 15.4 mV | 16.8 mV | 14.8 mV |
+| 7 | six proportional units, chosen by the sweep below; proportional driver 1.5 times wider | 13.8 mV | 18.0 mV | 12.6 mV |
+
+The proportional sweep with unit_bias in place (``scripts/kp_sweep.sh``, schematic, 2 mA for
+steady):
+
+| units | steady tt | steady ss_cold | steady ff_hot | step tt | step ss_cold | step ff_hot |
+|---|---|---|---|---|---|---|
+| 4 | 15.4 mV | 16.8 mV | 14.8 mV | rings past the 70 ns step | not run | rings past the 70 ns step |
+| 6 | 13.8 mV | 18.0 mV | 12.6 mV | 53.8 mV, 36.4 ns | 66.8 mV, 52.3 ns | 44.2 mV, 24.0 ns |
+| 8 | 14.7 mV | 23.0 mV | 16.3 mV | not run | 57.2 mV, 26.9 ns | 44.1 mV, 14.1 ns |
+
+Step figures are the worst undershoot and recovery of three steps. Four units leave VOUT still
+outside ±20 mV of its final value when a 70 ns step is released at tt and ff_hot, because with
+0.25 mA units the proportional path no longer damps the two integrators; eight miss the ripple at
+ss_cold. Six units are kept.
 
 ## Input current at 1 mA, tt (specification: 400 uA)
 
@@ -35,3 +52,11 @@ ground, so that the integral step at tt and ff_hot comes near the ss_cold one.
 | 2 | comparator's latch started one gate after its preamplifier, clock buffer removed (377 to 253 fJ a decision at tt); controller on reset flops (122.0 uA of it) | 521.7 | 1.38 ns |
 | 3 | UP gated per group and a two-level clock gate in the controller (UP load 172 to 25 fF, CLK_CTL 40 to 11 fF; 129.1 uA of it) | 480.1 | 1.39 ns |
 | 3 | the same in the `make test` run of the README, with the timer's controller clock raised at the floor tap (127.1 uA of it) | 475.8 | 1.39 ns |
+| 4 | timer rebuilt for half the energy a cycle (completion NOR drives the rearm gate directly, ramps on high-resistance poly with a gate-oxide floor capacitor); unit_bias in place, so the code moves every cycle at 1 mA instead of resting at 0; each block read in its own supply strap: controller 165.8, timer 127.7, comparator 96.5, unit_bias 22.4, driver row 8.3 uA | 420.7 | 1.33 ns |
+
+The controller's share rose from 127 to 166 uA between attempts 3 and 4 although it was not
+changed. With the pass unit at 0.62 mA the code rested at 0 at 1 mA and the controller clocked
+almost nothing; with the unit held at about 0.29 mA the code moves by one at nearly every loop
+period, so 166 uA is the controller's real cost at this period. The timer is 18 uA over its
+110 uA budget and the comparator 6.5 uA over its 90 uA budget; the rest of the gap is the
+controller's, which the next issue's controller flow can address by clocking fewer flops a cycle.
