@@ -28,9 +28,11 @@ measure-test:
 	python3 tests/test_measure.py
 	python3 tests/test_timeout_sweep.py
 
-# Build everything, run the own tests, then sign off
+# Build everything, run the own tests, then sign off every configuration
+SIGNOFF_CONFIGS := signoff/comparator.toml signoff/ldo.toml
+
 test: cells controller layout controller-test controller-equivalence controller-cosim-check measure-test
-	signoff run signoff/ldo.toml
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 # Sweep the proportional path (recorded in doc/attempts.md, not in CI)
 kp-sweep: cells controller

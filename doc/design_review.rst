@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reading and hand arithmetic. Each finding below gives its
 failing case, its severity, the fix taken in the circuit or logic, and the test or run that covers
 it. A second round of findings (S1 to S4) came later from a reading of the plan against the
-specification. Figures quoted here are schematic figures from the runs named in the last column;
+specification. A third (F1 to F8) came from the first whole circuit's figures at three corners,
+and a fourth (G1 to G4) from the revised plan with unit_bias and the per-block budgets. Figures quoted here are schematic figures from the runs named in the last column;
 the results table in the README gives the figures of the last ``make test`` run.
 
 .. list-table::
@@ -131,3 +132,101 @@ the results table in the README gives the figures of the last ``make test`` run.
      - risks input_current and ripple
      - Controller energy taken from the transistor-level run, not the plan's sum.
      - ``quiescent`` ictl_ua and iq_ua
+   * - F1
+     - A pass unit carried 0.24 / 0.62 / 1.06 mA at ss_cold / tt / ff_hot, so four proportional
+       units exceeded the 2 mA load at tt and ff_hot, the code rested at 0 and the loop was a
+       bang-bang of the proportional path (31.6 mV of ripple at ff_hot).
+     - blocks ripple
+     - unit_bias: a replica of twenty unit fingers in series, held at VREF by an amplifier,
+       sets the on-gate level VGON; the driver row pulls on gates to VGON. A unit now carries
+       0.254 / 0.286 / 0.296 mA at ss_cold / tt / ff_hot, and ripple at 2 mA is 18.0 / 13.8 /
+       12.6 mV (schematic, ``scripts/kp_sweep.sh``, six units).
+     - Row unit_current holds ``unit_bias``'s i_unit_ma to 0.19 to 0.31 mA at every corner;
+       ``make crossings`` runs it at the six crossings (doc/crossings.md)
+   * - F2
+     - tt, 1 mA: 477 uA beyond the load, 239 of it in the timer, which drew charge through the
+       whole cycle.
+     - blocks input_current
+     - The timer was rebuilt with fewer gates switching every cycle (the completion NOR drives
+       the rearm gate directly, both ramps switch on CLK, no timeout latch or ramp reset
+       gates): 127.7 uA. Total 420.7 uA at tt, 1 mA on the schematic; the controller now draws
+       165.8 uA because the code moves at nearly every period once the unit is held near
+       0.25 mA. Not met: pending with four attempts in doc/attempts.md.
+     - ``quiescent`` prints iq_ua beside each block's current, read in its supply strap
+       (ictl_ua, icomparator_ua, itimer_ua, idriver_ua, ibias_ua)
+   * - F3
+     - ss_cold, 2 mA: the 300 to 400 ns window held three limit cycles while the swing was
+       still decaying, so the ripple depended on where the window fell.
+     - risks ripple and stability
+     - steady runs to 800 ns and is measured over every whole limit cycle after 300 ns; the
+       measurement fails with fewer than ten and prints the ripple of each half of the window
+       (35 cycles at ss_cold and 114 at ff_hot in a 1.2 us trial run, halves within 0.3 mV).
+     - ``steady`` at every corner and load; ``tests/test_measure.py`` cases steady_nine_cycles
+       (fails), steady_decaying and steady_growing (halves differ)
+   * - F4
+     - tt and ff_hot, 0.5 and 2 mA: the code rested at 0, so the integral path did nothing in
+       steady state.
+     - risks ripple, undershoot and model_agreement
+     - F1. The code's minimum at 2 mA is 3 / 2 / 2 at ss_cold / tt / ff_hot (six units).
+     - Row code_min holds ``steady``'s code_min at 2 mA to at least 1 at every corner
+   * - F5
+     - ss_cold: period 2.36 ns and decision 1.005 ns on the schematic, before any wiring.
+     - risks loop_period and decision_time once extracted
+     - The timer's rearm was shortened with its energy cut (F2): period 2.23 ns at ss_cold,
+       2 mA with six proportional units (2.09 ns with four), and decision 1.004 ns on the
+       schematic. The drawn comparator adds about 0.17 ns to
+       the decision at ss_cold (1.173 ns against 1.2).
+     - ``steady`` and ``comparator`` at ss_cold; the same rows on the extracted blocks in
+       ``make test``
+   * - F6
+     - The crossings of process, supply, temperature and the resistor and capacitor corners
+       were never run.
+     - risks every row at a corner not yet run
+     - ``make crossings`` runs the comparator, timer and unit_bias benches and steady at 2 mA
+       at six crossings, outside CI, on the schematic.
+     - ``make crossings``, recorded in doc/crossings.md
+   * - F7
+     - Mismatch ran only on the whole loop at tt; the trip point and the balanced level's margin
+       below the completion threshold were not run with mismatch at ss_cold.
+     - risks decision_time, timeout and regulation
+     - The comparator bench probes the completion threshold on a second copy of the timer and
+       prints vmeta_margin_mv beside trip_mv and t_decide_ns.
+     - Rows trip_point_mismatch, balanced_margin_mismatch and decision_time_mismatch, ten
+       fixed seeds at tt, ss_cold and ff_hot
+   * - F8
+     - The proportional count was chosen at tt alone.
+     - risks ripple and stability at ss_cold
+     - Swept again from four to eight units at three corners with VGON in place; six kept,
+       since four let a 1 to 4 mA step ring past 70 ns at tt and ff_hot and eight gave 23 mV
+       of ripple at ss_cold.
+     - ``scripts/kp_sweep.sh`` (steady and step), recorded in doc/attempts.md
+   * - G1
+     - ff_hot, 1 to 4 mA step: the driver row's gate charge only ever pushes VGON up, and a
+       slow bias lets it ride high.
+     - risks undershoot, ripple, stability and vout_error
+     - 43 pF of MIM on VGON and a sink that the amplifier drives far beyond its bias; unit_bias
+       runs whatever EN is. VGON still moves 10.5 to 15 mV through the step bench (it rises
+       about 10 mV over the first 80 ns of switching and falls again during the steps), against
+       10 mV. Not met: pending.
+     - Row vgon_movement holds ``step``'s vgon_move_mv; ``startup`` prints vgon_peak_mv;
+       ``unit_bias`` prints the kick, recovery and ringing after six units' gate charge and
+       its phase margin with the loop broken (69.8 degrees at tt, 77.2 at ff_hot)
+   * - G2
+     - ff_hot, 1.98 V: pull-downs with their sources on VGON lose most of their overdrive.
+     - risks ripple and undershoot at ff_hot
+     - Low-threshold pull-downs 1.5 times wider than at a ground source.
+     - ``unit_bias`` prints gp_fall_ps (104 ps at ff_hot, 61 ps at ss_cold); ``steady`` and
+       ``step`` at ff_hot
+   * - G3
+     - tt, 1 mA: the blocks as budgeted add to about 423 uA once extracted.
+     - blocks input_current as budgeted
+     - Budgets held on the schematic: comparator 96.5 (90), timer 127.7 (110), controller
+       165.8 (110), driver row 8.3 (25), unit_bias 22.4 (25) uA. Not met; see F2.
+     - ``quiescent`` at tt, 1 mA, with each block's current
+   * - G4
+     - ss_cold: a 2.3 ns schematic period leaves too little for extraction.
+     - risks loop_period extracted
+     - 2.23 ns at ss_cold on the schematic. The first drawn comparator was measured before the
+       timer was drawn: 1.173 ns decision and 2.50 ns period extracted at ss_cold with the old
+       timer.
+     - ``steady`` at ss_cold on the schematic and extracted; ``comparator`` extracted

@@ -60,3 +60,24 @@ almost nothing; with the unit held at about 0.29 mA the code moves by one at nea
 period, so 166 uA is the controller's real cost at this period. The timer is 18 uA over its
 110 uA budget and the comparator 6.5 uA over its 90 uA budget; the rest of the gap is the
 controller's, which the next issue's controller flow can address by clocking fewer flops a cycle.
+
+## VGON movement through the step bench (project row: 10 mV)
+
+VGON is the on-gate level from unit_bias. Every unit that turns on discharges its gate into VGON,
+so switching pushes VGON up, and the amplifier's sink must take the charge back. In the step
+bench VGON rises about 10 mV over the first 80 ns after EN, as the driver row starts to switch,
+settles slowly, and then falls by about as much during each 1 to 4 mA step. Figures are schematic,
+from `signoff sim signoff/ldo.toml step`.
+
+| # | change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 1 | 43 pF of MIM on VGON, sink driven far beyond its bias by the amplifier, four proportional units | 10.3 mV | not run | 10.5 mV |
+| 2 | six proportional units (chosen for the step's damping and the ripple, doc/attempts.md above) | 12.1 mV | 15.4 mV | 14.5 mV |
+| 3 | lag capacitor 0.65 to 0.26 pF, so the lag zero's slow tail settles in about 1 us instead of 2.5 us (phase margin 63 degrees at tt, 70 at ff_hot) | not run | not run | 15.9 mV |
+
+Attempt 3 was not kept. The movement is set by how far the sink's current must rise to carry
+the driver row's average charge (about 45 uA at ff_hot with six units, against a 12 uA standing
+sink) and by the amplifier's mid-band gain, which the lag network holds down for phase margin.
+Holding 10 mV needs more mid-band gain from VGON to the sink (a cascoded or second-stage
+amplifier) at the same standing current, since input current is also open. The row stays
+pending with 14.5 mV at ff_hot.
