@@ -49,10 +49,12 @@ timeout-sweep: controller
 layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/comparator.py build/layout/comparator.gds
+	$(PYTHON_EXE) layout/timer.py build/layout/timer.gds
 
-# Plot the comparator's layout for the documentation (not in CI)
+# Plot the drawn blocks for the documentation (not in CI)
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/comparator.gds doc/plots/comparator_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/timer.gds doc/plots/timer_layout.png
 
 # Run the block benches and steady at 2 mA at the crossing corners (not in CI)
 crossings: cells controller layout

@@ -159,22 +159,4 @@ xcn3 cn tm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.42
 xcbp CLK_CTL ccb VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcbn CLK_CTL ccb VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
 
-* Estimate wire loads
-cw1 done_n VSS 2f
-cw3 upi VSS 1f
-cw4 upb VSS 1f
-cw6 ramp_f VSS 1f
-cw7 ramp_t VSS 1f
-cw8 tap_f VSS 2f
-cw9 fa VSS 1f
-cw10 tap_t VSS 1f
-cw11 to_n VSS 2f
-cw12 tm VSS 1f
-cw13 clkb VSS 2f
-cw14 ccb VSS 1f
-cw15 cc VSS 1f
-cw16 eni VSS 3f
-cw17 sp_n VSS 1f
-cw18 sm_n VSS 1f
-cw19 CLK VSS 4f
 .ends timer

@@ -1,0 +1,484 @@
+# Timer layout
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from devices import IMPLANT, PAD_GAP, WELL, Drawing, cut, licons, mim, pad, tap_strip  # noqa: E402
+
+# Device widths from cells/timer.sp in nm, PMOS then NMOS. A device wider
+# than the row allows is drawn as two equal fingers.
+INVERTER = (840, 420)         # timer_inv, timer_tap
+INVERTER4 = (1680, 840)       # timer_inv4, one finger
+NAND = (840, 840)             # timer_nand2
+LIGHT = (420, 420)            # light gates and ramp switches
+NOR = (1680, 420)             # timer_nor2
+COMPLETION = (1500, 420)      # xdp1 and xdp2 (one finger), xdn1 and xdn2
+SKEW = (1500, 420)            # xsp, xsn
+REARM_DECISION = (1200, 840)  # xap1, xan1
+REARM_INPUT = (420, 840)      # xap2, xan2 and xap3, xan3
+HOLD = (420, 420)             # xap4, xan4
+CLOCK = (1260, 630)           # xckp, xckn, one finger
+DECISION = (840, 420)         # xcp2, xcn2 and xcp3, xcn3
+CONTROL = (1000, 700)         # xcbp, xcbn
+FLOOR_TAP = (420, 840)        # xftp, xftn (low threshold)
+FLOOR_CAP = (700, 500)        # xfc width and length
+MIN_L = 150
+RAMP_W = 350
+FLOOR_L, TIMEOUT_L = 98000, 180000
+FLOOR_FINGERS, TIMEOUT_FINGERS = 10, 18
+MIM_SIDE = 1300
+
+# Row: VSS rail on y = 0, then NMOS, gate pads, PMOS and the VIN rail. Both
+# kinds are aligned on the pad row, which keeps gate poly over field and
+# the drain straps short.
+N_MAX, P_MAX = 840, 1680
+N_TOP = 480 + N_MAX
+Y_PAD = N_TOP + PAD_GAP + 165
+P_BOTTOM = Y_PAD + 165 + PAD_GAP
+Y_VIN = P_BOTTOM + P_MAX + 480
+N_PIN, P_PIN = N_TOP - 210, P_BOTTOM + 210
+
+# Source and drain regions: plain, beside a width step, or carrying a pin
+# column (0.41 um from the gate's own pin column either side)
+PLAIN, STEP, PIN = 330, 450, 670
+BAR = 300                     # a gate-joining poly bar between the substrate tap and the NMOS
+STEP_BACK = 80
+ISLAND_GAP = 270
+
+# Channel above the row: a first-metal track per net, second-metal columns.
+# Thin wires at twice the pitch that the vias need keep the coupling low.
+TRACK0 = Y_VIN + 900
+PITCH = 820
+WIRE = 140
+
+# Ramp resistors: serpentines of vertical fingers with a dummy either side,
+# every end at the bottom
+FINGER_PITCH = 830
+HEAD = 2080
+HEAD_LOW = 800
+BODY_LOW = HEAD_LOW + HEAD
+HEAD_PIN = BODY_LOW - 100
+BLOCK_GAP = 900
+
+RAIL = {"p": "VIN", "n": "VSS"}
+INTERNAL = {"m", "m1", "m2", "am", "an1", "cm"}      # series nodes, no contacts
+LINKED = {"dm", "an2", "cn"}                         # joined inside their island
+# The ramps stay out of the channel: each is one first-metal line at the
+# pin height on this side, running on to its resistor
+RAMPS = {"ramp_t": "p", "ramp_f": "n"}
+PORTS = ["OUTP", "OUTM", "EN", "CLK", "UP", "CLK_CTL", "RST_N"]
+
+
+def gate(net, widths, length=MIN_L, lvt=False, pin=True, row=False, bar=False):
+    """A gate column; row joins its pad along the pad row to the same net's neighbours, bar joins
+    it in poly under the NMOS to the gate two columns before it instead of a pad."""
+    return {"net": net, "p": widths[0], "n": widths[1], "l": length, "lvt": lvt, "pin": pin, "row": row, "bar": bar}
+
+
+# Regions are (PMOS net, NMOS net), with "row" when the strap is joined
+# along the pad row instead of having a pin, and "link" when it is joined
+# in first metal to the same net's other linked regions in its island
+ISLANDS = {
+    "enable": [("enb", "enb"), gate("EN", INVERTER), ("VIN", "VSS"), gate("enb", INVERTER), ("eni", "eni")],
+    "reset": [("rstb", "rstb"), gate("eni", INVERTER), ("VIN", "VSS"), gate("rstb", INVERTER4), ("RST_N", "RST_N"),
+              gate("rstb", INVERTER4), ("VIN", "VSS")],
+    "up driver": [("VIN", "VSS"), gate("up_d", INVERTER4), ("UP", "UP"), gate("up_d", INVERTER4), ("VIN", "VSS"),
+                  gate("upi", INVERTER), ("up_d", "up_d")],
+    # NAND2 and the NAND3 mirrored about their shared rails
+    "up latch": [("VIN", "upi"), gate("sp_n", LIGHT), ("upi", "m"), gate("upb", LIGHT), ("VIN", "VSS"),
+                 gate("eni", LIGHT), ("upb", "m2"), gate("upi", LIGHT), ("VIN", "m1"), gate("sm_n", LIGHT),
+                 ("upb", "upb")],
+    "inputs": [("sm_n", "sm_n"), gate("OUTM", SKEW), ("VIN", "VSS"), gate("OUTP", SKEW), ("sp_n", "sp_n")],
+    # pull-down under the inner fingers of the series pull-up
+    "completion": [("VIN", None), gate("OUTP", (COMPLETION[0], 0)), ("dm", None), gate("OUTM", (COMPLETION[0], 0)),
+                   ("done_n", "done_n"), gate("OUTM", COMPLETION), ("dm", "VSS"), gate("OUTP", COMPLETION),
+                   ("VIN", "done_n")],
+    "control reset": [("ccb", "ccb"), gate("cc", LIGHT), ("VIN", "cn"), gate("done_n", DECISION), ("cm", "VSS"),
+                      gate("tm", DECISION), ("ccb", "cn")],
+    "control set": [("VIN", "cc"), gate("fa", LIGHT), ("cc", "m"), gate("ccb", LIGHT), ("VIN", "VSS"),
+                    gate("ccb", CONTROL), ("CLK_CTL", "CLK_CTL")],
+    "mask": [("tm_n", "tm_n"), gate("clkb", LIGHT), ("VIN", "m1"), gate("tm", LIGHT), ("tm_n", "m2"),
+             gate("eni", LIGHT), ("VIN", "VSS"), gate("tm_n", NAND), ("tm", "m"), gate("to_n", NAND), ("VIN", "tm")],
+    "rearm": [("VIN", "an2"), gate("tap_f", REARM_INPUT), ("am", "VSS"), gate("CLK", HOLD), ("clkb", "an2", "link"),
+              gate("to_n", REARM_INPUT), ("VIN", "an1"), gate("done_n", REARM_DECISION),
+              ("clkb", "clkb", "row", "link")],
+    # clkb arrives along the pad row, with no column beside the CLK output
+    "clock driver": [("VIN", "VSS"), gate("clkb", CLOCK, pin=False, row=True), ("CLK", "CLK"),
+                     gate("clkb", CLOCK, pin=False, bar=True), ("VIN", "VSS")],
+    # switches, the gate capacitor and the low-threshold tap on the ramp line
+    "floor": [("fs", "VSS"), gate("CLK", LIGHT), ("VIN", "ramp_f"), gate("ramp_f", (FLOOR_CAP[0], 0), FLOOR_CAP[1]),
+              ("VIN", "VSS"), gate("ramp_f", FLOOR_TAP, lvt=True), ("fa", "fa", "row")],
+    "floor buffer": [("VIN", "VSS"), gate("fa", INVERTER, row=True), ("tap_f", "tap_f")],
+    "timeout nor": [("to_n", "VSS"), gate("enb", NOR), ("m", "to_n"), gate("tap_t", NOR, pin=False, row=True),
+                    ("VIN", "VSS")],
+    # the tap and the precharge switch; the discharge switch apart, at the resistor's far end
+    "timeout tap": [("tap_t", "tap_t", "row"), gate("ramp_t", INVERTER), ("VIN", "VSS"), gate("CLK", (LIGHT[0], 0)),
+                    ("ramp_t", None)],
+    "timeout return": [(None, "ts"), gate("CLK", (0, LIGHT[1])), (None, "VSS")],
+}
+
+# Ramp resistors by the switches that drive their ramp ends: fingers, length
+# and ends left to right
+RESISTORS = {
+    "floor resistor": (FLOOR_FINGERS, FLOOR_L, ("fs", "ramp_f")),
+    "timeout resistor": (TIMEOUT_FINGERS, TIMEOUT_L, ("ramp_t", "ts")),
+}
+
+# The rearm gate sits among the gates that drive it and those its clock drives
+ORDER = ["up driver", "floor resistor", "floor", "floor buffer", "control set", "up latch", "inputs", "completion",
+         "control reset", "rearm", "clock driver", "mask", "timeout return", "timeout nor", "timeout tap",
+         "timeout resistor", "enable", "reset"]
+
+# Channel tracks, counted up from the row
+TRACKS = {
+    "to_n": 0, "OUTP": 0, "fa": 0, "sm_n": 0, "up_d": 0, "rstb": 0, "fs": 0,
+    "clkb": 1, "OUTM": 1, "upb": 1, "ts": 1,
+    "done_n": 2, "tm_n": 2, "sp_n": 2, "enb": 2,
+    "CLK": 3,
+    "tap_f": 4,
+    "tm": 5, "cc": 5,
+    "ccb": 6,
+    "upi": 7,
+    "eni": 8,
+}
+
+
+def role(net, side):
+    if net is None:
+        return None
+    if net == RAIL[side]:
+        return "rail"
+    if net in INTERNAL:
+        return "internal"
+    if net in LINKED:
+        return "linked"
+    if net in RAMPS:
+        return "ramp"
+    return "pin"
+
+
+def band(side, width):
+    return (N_TOP - width, N_TOP) if side == "n" else (P_BOTTOM, P_BOTTOM + width)
+
+
+def landing(top, x, y):
+    """Contact, first-metal pad and via at a pin."""
+    cut(top, "mcon", x, y)
+    top.box("met1", x - 130, y - 170, x + 130, y + 170)
+    cut(top, "via1", x, y)
+    top.box("met2", x - 130, y - 160, x + 130, y + 160)
+
+
+def island(top, x, columns, pins, row, ramps):
+    """Draw one diffusion island from x and return its right edge.
+
+    Pins go to the channel; row and ramps collect the places that join
+    along the pad row and on the ramp lines.
+    """
+    # Place the columns
+    places = []
+    for i, item in enumerate(columns):
+        if isinstance(item, dict):
+            places.append((x, x + item["l"]))
+            x += item["l"]
+            continue
+        left = columns[i - 1] if i > 0 else None
+        right = columns[i + 1] if i + 1 < len(columns) else None
+        roles = [role(item[0], "p"), role(item[1], "n")]
+        step = any(left and right and left[s] and right[s] and left[s] != right[s] for s in "pn")
+        width = PIN if "pin" in roles else STEP if step else PLAIN
+        places.append((x, x + width))
+        x += width
+
+    links = {}
+    for i, item in enumerate(columns):
+        x1, x2 = places[i]
+        middle = (x1 + x2) // 2
+        if isinstance(item, dict):
+            draw_gate(top, middle, item, pins, row, ramps)
+            if item["bar"]:
+                # Poly under the NMOS to the gate two columns back, clear of the substrate tap
+                before = (places[i - 2][0] + places[i - 2][1]) // 2
+                top.box("poly", before - item["l"] // 2, BAR, middle + item["l"] // 2, BAR + 150)
+                for column in (before, middle):
+                    top.box("poly", column - item["l"] // 2, BAR, column + item["l"] // 2, N_TOP - item["n"])
+            continue
+
+        # Diffusion on each side, stepped back from the narrower neighbour
+        left = columns[i - 1] if i > 0 else None
+        right = columns[i + 1] if i + 1 < len(columns) else None
+        spans = {}
+        for side, net in zip("pn", item):
+            if net is None:
+                continue
+            wl = left[side] if left else 0
+            wr = right[side] if right else 0
+            low, high = min(w for w in (wl, wr) if w), max(wl, wr)
+            y1, y2 = band(side, low)
+            top.box("diff", x1, y1, x2, y2)
+            if high > low:
+                y1, y2 = band(side, high)
+                if wl > wr:
+                    top.box("diff", x1, y1, x2 - STEP_BACK, y2)
+                else:
+                    top.box("diff", x1 + STEP_BACK, y1, x2, y2)
+            if role(net, side) == "internal":
+                continue
+            offsets = licons(high)
+            ys = [N_TOP - o - 170 for o in offsets] if side == "n" else [P_BOTTOM + o for o in offsets]
+            for y in ys:
+                top.box("licon", middle - 85, y, middle + 85, y + 170)
+            spans[side] = (min(ys) - 80, max(ys) + 170 + 80)
+
+        # Local interconnect: to the rails, across or onto the pad row, or over the contacts
+        p_net, n_net = item[:2]
+        on_row, linked = "row" in item, "link" in item
+        if role(p_net, "p") == "pin" and p_net == n_net:
+            top.box("li", middle - 85, spans["n"][0], middle + 85, spans["p"][1])
+            if on_row:
+                row.setdefault(p_net, []).append((middle, "p"))
+            else:
+                landing(top, middle, Y_PAD)
+                pins.append((p_net, middle, Y_PAD))
+            if linked:
+                cut(top, "mcon", middle, P_PIN)
+                links.setdefault((p_net, P_PIN), []).append(middle)
+            continue
+        if role(p_net, "p") == "pin" and role(n_net, "n") == "pin":
+            raise ValueError(f"two pins in one column: {item}")
+        for side, net in zip("pn", item):
+            kind = role(net, side)
+            if kind in (None, "internal"):
+                continue
+            y1, y2 = spans[side]
+            if kind == "rail":
+                y1, y2 = (y1, Y_VIN) if side == "p" else (0, y2)
+            elif on_row:
+                y1, y2 = (Y_PAD - 85, y2) if side == "p" else (y1, Y_PAD + 85)
+                row.setdefault(net, []).append((middle, side))
+            top.box("li", middle - 85, y1, middle + 85, y2)
+            y = P_PIN if side == "p" else N_PIN
+            if kind == "pin" and not on_row:
+                landing(top, middle, y)
+                pins.append((net, middle, y))
+            if kind == "linked":
+                cut(top, "mcon", middle, y)
+            if kind == "linked" or kind == "pin" and linked:
+                links.setdefault((net, y), []).append(middle)
+            if kind == "ramp":
+                if side != RAMPS[net]:
+                    raise ValueError(f"{net} has a drain on the wrong side")
+                cut(top, "mcon", middle, y)
+                top.box("met1", middle - 160, y - 130, middle + 160, y + 130)
+                ramps.setdefault(net, []).append(middle)
+
+    # Nets joined inside the island
+    for (net, y), xs in links.items():
+        top.box("met1", min(xs) - 160, y - 130, max(xs) + 160, y + 130)
+    return x
+
+
+def draw_gate(top, x, item, pins, row, ramps):
+    """Poly across whichever devices the gate has, and its pad in the pad row."""
+    half = item["l"] // 2
+    y1 = N_TOP - item["n"] - 130 if item["n"] else Y_PAD - 165
+    y2 = P_BOTTOM + item["p"] + 130 if item["p"] else Y_PAD + 165
+    top.box("poly", x - half, y1, x + half, y2)
+    for side in "pn":
+        if item[side]:
+            z1, z2 = band(side, item[side])
+            top.box("diff", x - half, z1, x + half, z2)
+    if item["bar"]:
+        return
+    pad(top, x, Y_PAD, item["l"])
+    if item["net"] in RAMPS:
+        cut(top, "mcon", x, Y_PAD)
+        y = P_PIN if RAMPS[item["net"]] == "p" else N_PIN
+        top.box("met1", x - 130, min(y, Y_PAD) - 170, x + 130, max(y, Y_PAD) + 170)
+        ramps.setdefault(item["net"], []).append(x)
+    elif item["pin"]:
+        landing(top, x, Y_PAD)
+        pins.append((item["net"], x, Y_PAD))
+    if item["row"]:
+        row.setdefault(item["net"], []).append((x, "gate"))
+    if item["lvt"]:
+        top.box("lvtn", x - half - 180, N_TOP - item["n"] - 180, x + half + 180, N_TOP + 180)
+
+
+def segment(top, start, end):
+    """Well taps, implants, well and the pad row's nitride cut under a run of islands."""
+    for x, y in tap_strip(top, "n", start, Y_VIN - 205, end, Y_VIN + 205):
+        cut(top, "mcon", x, y)
+    top.box("li", start, Y_VIN - 85, end, Y_VIN + 85)
+    top.box("nsdm", start - IMPLANT, N_TOP - N_MAX - IMPLANT, end + IMPLANT, N_TOP + IMPLANT)
+    top.box("psdm", start - IMPLANT, P_BOTTOM - IMPLANT, end + IMPLANT, P_BOTTOM + P_MAX + IMPLANT)
+    top.box("nwell", start - WELL, P_BOTTOM - WELL, end + WELL, Y_VIN + 205 + WELL)
+    # One cut along the row, since neighbouring pads' cuts sit closer than their spacing
+    top.box("npc", start, Y_PAD - 185, end, Y_PAD + 185)
+
+
+def head(top, x, y_body, down):
+    """A resistor end: poly past the body, the long contact under local interconnect, a first-metal pad by the body."""
+    sign = -1 if down else 1
+    y_end = y_body + sign * HEAD
+    top.box("poly", x - 175, y_body, x + 175, y_end)
+    top.box("licon", x - 95, y_body + sign * 2000, x + 95, y_body)
+    top.box("li", x - 175, y_end, x + 175, y_body - sign * 80)
+    cut(top, "mcon", x, y_body + sign * 100)
+    top.box("met1", x - 130, y_body + sign * 280, x + 130, y_body - sign * 80)
+
+
+def serpentine(top, columns, body):
+    """Fingers on the given columns, joined by bends at alternate ends, both ends at the bottom."""
+    y_top = BODY_LOW + body
+    for i, column in enumerate(columns):
+        for layer in ("poly", "polyres"):
+            top.box(layer, column - 175, BODY_LOW, column + 175, y_top)
+            if i < len(columns) - 1:
+                y = y_top if i % 2 == 0 else BODY_LOW - RAMP_W
+                top.box(layer, column - 175, y, column + FINGER_PITCH + 175, y + RAMP_W)
+    for column in (columns[0], columns[-1]):
+        head(top, column, BODY_LOW, True)
+
+
+def resistor(top, x, fingers, length):
+    """A serpentine with a two-finger dummy either side, every end at the bottom.
+
+    Returns the finger centres; the first two and the last two are dummies.
+    """
+    if fingers % 2:
+        raise ValueError("an even number of fingers keeps both ends at the bottom")
+    body = round((length - (fingers - 1) * FINGER_PITCH) / fingers / 5) * 5
+    columns = [x + 175 + i * FINGER_PITCH for i in range(fingers + 4)]
+    for group in (columns[:2], columns[2:-2], columns[-2:]):
+        serpentine(top, group, body)
+
+    # Both ends of each dummy go down to the VSS rail in second metal, over any ramp line
+    for column in columns[:2] + columns[-2:]:
+        for y in (0, HEAD_PIN):
+            cut(top, "via1", column, y)
+        top.box("met2", column - 130, -160, column + 130, HEAD_PIN + 160)
+
+    # Implants over the whole block, the p implant down to the substrate tap's
+    x1, x2 = columns[0] - 175, columns[-1] + 175
+    y1, y2 = HEAD_LOW, BODY_LOW + body + RAMP_W
+    top.box("psdm", x1 - 110, 0, x2 + 110, y2 + 110)
+    top.box("npc", x1 - 95, y1 - 95, x2 + 95, y2 + 95)
+    top.box("rpm", x1 - 200, y1 - 200, x2 + 200, y2 + 200)
+    return columns
+
+
+def ramp_line(top, xs, x_head, side):
+    """A ramp's thin first-metal line through its drains and gates to the resistor end beside them."""
+    y = P_PIN if side == "p" else N_PIN
+    top.wire("met1", min(xs + [x_head]), y, max(xs + [x_head]), y, WIRE)
+    top.box("met1", x_head - 70, y - 70, x_head + 70, HEAD_PIN)
+
+
+def capacitor(top, x_tie, x_dummy, y_ramp):
+    """The MIM over a dummy: its top plate comes down to the ramp line at x_tie, its bottom plate to the dummy's strap."""
+    for metal, via in (("met1", "via1"), ("met2", "via2"), ("met3", "via3")):
+        top.square(metal, x_tie, y_ramp, 400)
+        cut(top, via, x_tie, y_ramp)
+    top.box("met3", x_tie - 200, y_ramp - 200, x_tie + 200, y_ramp + 400)
+    top.box("met4", x_tie - 200, y_ramp - 200, x_tie + 200, y_ramp + 400)
+    x0, y0 = x_tie - 200, y_ramp + 400 + 1340 + 100
+    mim(top, x0, y0, MIM_SIDE, MIM_SIDE)
+    top.box("met3", x0 - 140, y0 - 140, max(x0 + MIM_SIDE, x_dummy + 300) + 140, y0 + MIM_SIDE + 700)
+    tie = y0 + MIM_SIDE + 440
+    top.square("met2", x_dummy, tie, 600)
+    top.box("met2", x_dummy - 130, HEAD_PIN, x_dummy + 130, tie)
+    cut(top, "via2", x_dummy, tie)
+    top.box("met4", x_tie - 150, y_ramp, x_tie + 150, y0 + 300)
+
+
+def channel(top, pins):
+    """A first-metal track for each net with two or more pins, second-metal columns down to the pins."""
+    nets = {}
+    for net, x, y in pins:
+        nets.setdefault(net, []).append((x, y))
+    tracks, used = {}, {}
+    for net, points in nets.items():
+        if len(points) < 2:
+            continue
+        xs = [x for x, _ in points]
+        for other, (a, b) in used.get(TRACKS[net], {}).items():
+            if min(xs) < b + 470 and a < max(xs) + 470:
+                raise ValueError(f"{net} and {other} overlap on track {TRACKS[net]}")
+        used.setdefault(TRACKS[net], {})[net] = (min(xs), max(xs))
+        y_track = TRACK0 + TRACKS[net] * PITCH
+        top.wire("met1", min(xs), y_track, max(xs), y_track, WIRE)
+        for x, y in points:
+            top.box("met1", x - 160, y_track - 130, x + 160, y_track + 130)
+            cut(top, "via1", x, y_track)
+            top.box("met2", x - 130, y_track - 160, x + 130, y_track + 160)
+            top.wire("met2", x, y, x, y_track, WIRE)
+        tracks[net] = ((min(xs) + max(xs)) // 2, y_track)
+    return nets, tracks
+
+
+def build(path):
+    top = Drawing("timer")
+    pins, row, ramps, ends = [], {}, {}, {}
+
+    # Islands in runs between the resistors
+    print("timer: drawing the gate row and the ramp resistors")
+    edge, start = -ISLAND_GAP, 0
+    runs = []
+    for name in ORDER:
+        if name in RESISTORS:
+            runs.append((start, edge))
+            fingers, length, nets = RESISTORS[name]
+            columns = resistor(top, edge + BLOCK_GAP, fingers, length)
+            ends[nets[0]] = (columns[2], columns[0])
+            ends[nets[1]] = (columns[-3], columns[-1])
+            edge, start = columns[-1] + 175 + BLOCK_GAP - ISLAND_GAP, None
+            continue
+        if start is None:
+            start = edge + ISLAND_GAP
+        edge = island(top, edge + ISLAND_GAP, ISLANDS[name], pins, row, ramps)
+    runs.append((start, edge))
+    runs = [(a, b) for a, b in runs if a is not None and b > a]
+    for a, b in runs:
+        segment(top, a, b)
+
+    # Rails: substrate taps along the whole block, VIN over the gate rows
+    right = max(edge, max(max(places) for places in ends.values()) + 175)
+    for x, y in tap_strip(top, "p", 0, -205, right, 205):
+        cut(top, "mcon", x, y)
+    top.box("li", 0, -85, right, 85)
+    top.wire("met1", 0, 0, right, 0, 480)
+    top.wire("met1", 0, Y_VIN, runs[-1][1], Y_VIN, 480)
+
+    # Pad-row joins; the ramp ends on their lines, the other ends to the channel
+    for net, places in row.items():
+        xs = [x for x, _ in places]
+        top.box("li", min(xs) - 85, Y_PAD - 85, max(xs) + 85, Y_PAD + 85)
+    for net, (x_head, x_dummy) in ends.items():
+        if net in RAMPS:
+            ramp_line(top, ramps[net], x_head, RAMPS[net])
+            if net == "ramp_t":
+                # The MIM's tie sits in the gap, just clear of the dummy's strap
+                capacitor(top, x_dummy - 470, x_dummy, P_PIN)
+        else:
+            cut(top, "via1", x_head, HEAD_PIN)
+            top.box("met2", x_head - 130, HEAD_PIN - 160, x_head + 130, HEAD_PIN + 160)
+            pins.append((net, x_head, HEAD_PIN))
+
+    print("timer: drawing the channel")
+    nets, tracks = channel(top, pins)
+    for net in PORTS:
+        x, y = tracks.get(net, nets[net][0])
+        top.label("met1", net, x, y)
+    top.label("met1", "VSS", 0, 0)
+    top.label("met1", "VIN", 0, Y_VIN)
+
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    top.write(path)
+    box = top.cell.bbox()
+    print(f"timer: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um -> {path}")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/layout/timer.gds")
