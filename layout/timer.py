@@ -42,7 +42,7 @@ N_PIN, P_PIN = N_TOP - 210, P_BOTTOM + 210
 # Source and drain regions: plain, beside a width step, or carrying a pin
 # column (0.41 um from the gate's own pin column either side)
 PLAIN, STEP, PIN = 330, 450, 670
-BAR = 300                     # a gate-joining poly bar between the substrate tap and the NMOS
+BAR = 410                     # gate-joining poly bars, between the substrate tap and the NMOS
 STEP_BACK = 80
 ISLAND_GAP = 270
 
@@ -64,16 +64,19 @@ BLOCK_GAP = 900
 RAIL = {"p": "VIN", "n": "VSS"}
 INTERNAL = {"m", "m1", "m2", "am", "an1", "cm"}      # series nodes, no contacts
 LINKED = {"dm", "an2", "cn"}                         # joined inside their island
+# dm's link runs near the top of its fingers, clear of the done_n pin between them
+LINK_HEIGHT = {"dm": P_BOTTOM + COMPLETION[0] - 210}
 # The ramps stay out of the channel: each is one first-metal line at the
 # pin height on this side, running on to its resistor
 RAMPS = {"ramp_t": "p", "ramp_f": "n"}
 PORTS = ["OUTP", "OUTM", "EN", "CLK", "UP", "CLK_CTL", "RST_N"]
 
 
-def gate(net, widths, length=MIN_L, lvt=False, pin=True, row=False, bar=False):
-    """A gate column; row joins its pad along the pad row to the same net's neighbours, bar joins
-    it in poly under the NMOS to the gate two columns before it instead of a pad."""
-    return {"net": net, "p": widths[0], "n": widths[1], "l": length, "lvt": lvt, "pin": pin, "row": row, "bar": bar}
+def gate(net, widths, length=MIN_L, lvt=False, pin=True, row=False, bar=False, pad=True):
+    """A gate column. Row joins its pad along the pad row to the same net's neighbours; bar joins
+    it to every other barred gate of its net by a poly bar under the NMOS."""
+    return {"net": net, "p": widths[0], "n": widths[1], "l": length, "lvt": lvt, "pin": pin, "row": row, "bar": bar,
+            "pad": pad}
 
 
 # Regions are (PMOS net, NMOS net), with "row" when the strap is joined
@@ -89,11 +92,15 @@ ISLANDS = {
     "up latch": [("VIN", "upi"), gate("sp_n", LIGHT), ("upi", "m"), gate("upb", LIGHT), ("VIN", "VSS"),
                  gate("eni", LIGHT), ("upb", "m2"), gate("upi", LIGHT), ("VIN", "m1"), gate("sm_n", LIGHT),
                  ("upb", "upb")],
-    "inputs": [("sm_n", "sm_n"), gate("OUTM", SKEW), ("VIN", "VSS"), gate("OUTP", SKEW), ("sp_n", "sp_n")],
-    # pull-down under the inner fingers of the series pull-up
-    "completion": [("VIN", None), gate("OUTP", (COMPLETION[0], 0)), ("dm", None), gate("OUTM", (COMPLETION[0], 0)),
-                   ("done_n", "done_n"), gate("OUTM", COMPLETION), ("dm", "VSS"), gate("OUTP", COMPLETION),
-                   ("VIN", "done_n")],
+    # The comparator's outputs take no channel: the OUTM gates share the pad
+    # row, the OUTP gates a poly bar, and each has one pin for its label.
+    # Both OUTM fingers drain into one PMOS done_n region.
+    "outm input": [("sm_n", "sm_n"), gate("OUTM", SKEW, row=True), ("VIN", "VSS")],
+    "completion": [("VIN", None), gate("OUTP", (COMPLETION[0], 0), pin=False, bar=True, pad=False), ("dm", None),
+                   gate("OUTM", (COMPLETION[0], 0), pin=False, row=True), ("done_n", "VSS"),
+                   gate("OUTM", COMPLETION, pin=False, row=True), ("dm", "done_n"),
+                   gate("OUTP", COMPLETION, pin=False, bar=True, pad=False), ("VIN", "VSS")],
+    "outp input": [("VIN", "VSS"), gate("OUTP", SKEW, bar=True), ("sp_n", "sp_n")],
     "control reset": [("ccb", "ccb"), gate("cc", LIGHT), ("VIN", "cn"), gate("done_n", DECISION), ("cm", "VSS"),
                       gate("tm", DECISION), ("ccb", "cn")],
     "control set": [("VIN", "cc"), gate("fa", LIGHT), ("cc", "m"), gate("ccb", LIGHT), ("VIN", "VSS"),
@@ -104,8 +111,8 @@ ISLANDS = {
               gate("to_n", REARM_INPUT), ("VIN", "an1"), gate("done_n", REARM_DECISION),
               ("clkb", "clkb", "row", "link")],
     # clkb arrives along the pad row, with no column beside the CLK output
-    "clock driver": [("VIN", "VSS"), gate("clkb", CLOCK, pin=False, row=True), ("CLK", "CLK"),
-                     gate("clkb", CLOCK, pin=False, bar=True), ("VIN", "VSS")],
+    "clock driver": [("VIN", "VSS"), gate("clkb", CLOCK, pin=False, row=True, bar=True), ("CLK", "CLK"),
+                     gate("clkb", CLOCK, pin=False, bar=True, pad=False), ("VIN", "VSS")],
     # switches, the gate capacitor and the low-threshold tap on the ramp line
     "floor": [("fs", "VSS"), gate("CLK", LIGHT), ("VIN", "ramp_f"), gate("ramp_f", (FLOOR_CAP[0], 0), FLOOR_CAP[1]),
               ("VIN", "VSS"), gate("ramp_f", FLOOR_TAP, lvt=True), ("fa", "fa", "row")],
@@ -126,18 +133,18 @@ RESISTORS = {
 }
 
 # The rearm gate sits among the gates that drive it and those its clock drives
-ORDER = ["up driver", "floor resistor", "floor", "floor buffer", "control set", "up latch", "inputs", "completion",
-         "control reset", "rearm", "clock driver", "mask", "timeout return", "timeout nor", "timeout tap",
+ORDER = ["up driver", "floor resistor", "floor", "floor buffer", "control set", "up latch", "outm input", "completion",
+         "outp input", "control reset", "rearm", "clock driver", "mask", "timeout return", "timeout nor", "timeout tap",
          "timeout resistor", "enable", "reset"]
 
 # Channel tracks, counted up from the row
 TRACKS = {
-    "to_n": 0, "OUTP": 0, "fa": 0, "sm_n": 0, "up_d": 0, "rstb": 0, "fs": 0,
-    "clkb": 1, "OUTM": 1, "upb": 1, "ts": 1,
-    "done_n": 2, "tm_n": 2, "sp_n": 2, "enb": 2,
+    "done_n": 0, "fa": 0, "sm_n": 0, "up_d": 0, "rstb": 0, "tm_n": 0, "fs": 0, "ts": 0,
+    "to_n": 1, "tap_f": 1,
+    "clkb": 2, "upb": 2, "enb": 2,
     "CLK": 3,
-    "tap_f": 4,
-    "tm": 5, "cc": 5,
+    "sp_n": 4, "tm": 4,
+    "cc": 5,
     "ccb": 6,
     "upi": 7,
     "eni": 8,
@@ -170,12 +177,13 @@ def landing(top, x, y):
     top.box("met2", x - 130, y - 160, x + 130, y + 160)
 
 
-def island(top, x, columns, pins, row, ramps):
+def island(top, x, columns, wiring):
     """Draw one diffusion island from x and return its right edge.
 
-    Pins go to the channel; row and ramps collect the places that join
-    along the pad row and on the ramp lines.
+    Wiring collects the pins for the channel and the places that join along
+    the pad row, on the ramp lines and by poly bars.
     """
+    pins, row, ramps = wiring["pins"], wiring["row"], wiring["ramps"]
     # Place the columns
     places = []
     for i, item in enumerate(columns):
@@ -196,13 +204,7 @@ def island(top, x, columns, pins, row, ramps):
         x1, x2 = places[i]
         middle = (x1 + x2) // 2
         if isinstance(item, dict):
-            draw_gate(top, middle, item, pins, row, ramps)
-            if item["bar"]:
-                # Poly under the NMOS to the gate two columns back, clear of the substrate tap
-                before = (places[i - 2][0] + places[i - 2][1]) // 2
-                top.box("poly", before - item["l"] // 2, BAR, middle + item["l"] // 2, BAR + 150)
-                for column in (before, middle):
-                    top.box("poly", column - item["l"] // 2, BAR, column + item["l"] // 2, N_TOP - item["n"])
+            draw_gate(top, middle, item, wiring)
             continue
 
         # Diffusion on each side, stepped back from the narrower neighbour
@@ -259,6 +261,8 @@ def island(top, x, columns, pins, row, ramps):
                 row.setdefault(net, []).append((middle, side))
             top.box("li", middle - 85, y1, middle + 85, y2)
             y = P_PIN if side == "p" else N_PIN
+            if kind == "linked":
+                y = LINK_HEIGHT.get(net, y)
             if kind == "pin" and not on_row:
                 landing(top, middle, y)
                 pins.append((net, middle, y))
@@ -279,8 +283,9 @@ def island(top, x, columns, pins, row, ramps):
     return x
 
 
-def draw_gate(top, x, item, pins, row, ramps):
+def draw_gate(top, x, item, wiring):
     """Poly across whichever devices the gate has, and its pad in the pad row."""
+    pins, row, ramps = wiring["pins"], wiring["row"], wiring["ramps"]
     half = item["l"] // 2
     y1 = N_TOP - item["n"] - 130 if item["n"] else Y_PAD - 165
     y2 = P_BOTTOM + item["p"] + 130 if item["p"] else Y_PAD + 165
@@ -290,6 +295,8 @@ def draw_gate(top, x, item, pins, row, ramps):
             z1, z2 = band(side, item[side])
             top.box("diff", x - half, z1, x + half, z2)
     if item["bar"]:
+        wiring["bars"].setdefault(item["net"], []).append((x, item))
+    if not item["pad"]:
         return
     pad(top, x, Y_PAD, item["l"])
     if item["net"] in RAMPS:
@@ -420,7 +427,8 @@ def channel(top, pins):
 
 def build(path):
     top = Drawing("timer")
-    pins, row, ramps, ends = [], {}, {}, {}
+    wiring = {"pins": [], "row": {}, "ramps": {}, "bars": {}}
+    pins, row, ramps, ends = wiring["pins"], wiring["row"], wiring["ramps"], {}
 
     # Islands in runs between the resistors
     print("timer: drawing the gate row and the ramp resistors")
@@ -437,7 +445,7 @@ def build(path):
             continue
         if start is None:
             start = edge + ISLAND_GAP
-        edge = island(top, edge + ISLAND_GAP, ISLANDS[name], pins, row, ramps)
+        edge = island(top, edge + ISLAND_GAP, ISLANDS[name], wiring)
     runs.append((start, edge))
     runs = [(a, b) for a, b in runs if a is not None and b > a]
     for a, b in runs:
@@ -451,10 +459,16 @@ def build(path):
     top.wire("met1", 0, 0, right, 0, 480)
     top.wire("met1", 0, Y_VIN, runs[-1][1], Y_VIN, 480)
 
-    # Pad-row joins; the ramp ends on their lines, the other ends to the channel
+    # Pad-row joins and poly bars; the ramp ends on their lines, the other ends to the channel
     for net, places in row.items():
         xs = [x for x, _ in places]
         top.box("li", min(xs) - 85, Y_PAD - 85, max(xs) + 85, Y_PAD + 85)
+    for net, gates in wiring["bars"].items():
+        xs = [x for x, _ in gates]
+        top.box("poly", min(xs) - MIN_L // 2, BAR, max(xs) + MIN_L // 2, BAR + 150)
+        for x, item in gates:
+            reach = N_TOP - item["n"] if item["n"] else Y_PAD - 165
+            top.box("poly", x - item["l"] // 2, BAR, x + item["l"] // 2, reach)
     for net, (x_head, x_dummy) in ends.items():
         if net in RAMPS:
             ramp_line(top, ramps[net], x_head, RAMPS[net])
