@@ -384,7 +384,10 @@ def ramp_line(top, xs, x_head, side):
 
 
 def capacitor(top, x_tie, x_dummy, y_ramp):
-    """The MIM over a dummy: its top plate comes down to the ramp line at x_tie, its bottom plate to the dummy's strap."""
+    """The MIM over a dummy.
+
+    Its top plate comes down to the ramp line at x_tie, its bottom plate to the dummy's strap.
+    """
     for metal, via in (("met1", "via1"), ("met2", "via2"), ("met3", "via3")):
         top.square(metal, x_tie, y_ramp, 400)
         cut(top, via, x_tie, y_ramp)
