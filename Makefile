@@ -29,7 +29,7 @@ measure-test:
 	python3 tests/test_timeout_sweep.py
 
 # Build everything, run the own tests, then sign off every configuration
-SIGNOFF_CONFIGS := signoff/comparator.toml signoff/ldo.toml
+SIGNOFF_CONFIGS := signoff/comparator.toml signoff/timer.toml signoff/ldo.toml
 
 test: cells controller layout controller-test controller-equivalence controller-cosim-check measure-test
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
