@@ -152,3 +152,49 @@ With the timer listed as a cell of the comparator's own configuration and an emp
 decision_time row failed, since an empty layout is only noted by the layout checks and not by a
 row. The comparator's configuration lists the comparator alone and its bench includes the
 timer's schematic itself.
+
+## Unit current across corners
+A pass unit with its gate pulled to ground carried 0.24 mA at ss_cold and 1.06 mA at ff_hot,
+because its current came from the headroom VIN - VOUT. At tt and ff_hot the four proportional
+units exceeded the 2 mA load, so the code rested at 0 and the ripple at ff_hot was 31.6 mV.
+unit_bias now sets the on-gate level VGON from a replica of the unit, and a unit carries 0.254 to
+0.296 mA at the three corners (0.238 to 0.309 mA at the crossings).
+
+## Proportional path with the held unit current
+With four proportional units and the unit held near 0.25 mA, a 1 to 4 mA step at tt and ff_hot
+rang for more than the 70 ns of the step, because the proportional path was now worth a quarter
+of its former current and no longer damped the code and the 300 pF. Six units are used, chosen by
+a sweep at three corners (eight gave 23 mV of ripple at ss_cold).
+
+## Timer energy
+The timer drew 239 of 477 uA at tt and 1 mA. It was rebuilt with fewer nodes switching every
+cycle: the completion NOR drives the rearm gate directly instead of through buffers, both ramps
+switch on CLK itself, and the timeout latch and the ramps' reset gates are gone. It draws
+127.7 uA on the schematic, against a 110 uA budget.
+
+## Timer layout: timeout over its limit on the first draw
+The first drawn timer timed out in 4.95 ns at ss_cold against 4 ns. The timeout ramp costs about
+0.25 ns per fF there, and it carried 5 fF, including Miller coupling to the tap's output through
+neighbouring pin columns; channel wiring at minimum pitch added more on to_n, clkb and CLK. Each
+ramp is now a single first-metal line to its resistor, and the tap output, clkb and fa are joined
+locally along the pad row. The timeout became 3.78 ns.
+
+## Timer layout: shorts while drawing
+Channel tracks crossed the dummy resistors' top contacts, which are on VSS; each dummy is now a U
+with both ends at the bottom. A reused loop variable drew the next island over the clock driver
+and shorted VIN to VSS. The NOR's internal link ran at the height of a done_n pin; it now runs
+near the top of its fingers.
+
+## Timer layout: design-rule slips
+Neighbouring gate pads left nitride-cut gaps (one cut now runs along the pad row); the resistor
+implant left a narrow gap to the substrate tap's; the resistor ends' first metal was too short
+over its contacts; Magic's resistor-to-N+ rule needed 0.9 um between the resistor blocks and the
+gate rows; the tap strips' local interconnect left notches at the row ends.
+
+## Timer layout: loop too slow with both blocks drawn
+With the one-row timer (97 fF of wiring against 26 fF of estimates) and the drawn comparator, the
+decision at ss_cold took 1.262 ns against 1.2 ns (1.16 ns with no timer wiring at all; the
+figure includes the completion NOR), and the loop period at ss_cold and 2 mA was 3.02 ns against
+2.5 ns. The rearm grew from 0.73 to 1.00 ns and the controller clock's low phase, which holds the
+floor, from 1.09 to 1.59 ns. OUTP and OUTM were first routed through the channel (1.47 ns); they
+now stay out of it, and both OUTM fingers share one done_n drain.
