@@ -25,8 +25,8 @@ FLOOR_TAP = (420, 840)        # xftp, xftn (low threshold)
 FLOOR_CAP = (700, 500)        # xfc width and length
 MIN_L = 150
 RAMP_W = 350
-FLOOR_L, TIMEOUT_L = 98000, 180000
-FLOOR_FINGERS, TIMEOUT_FINGERS = 10, 18
+FLOOR_L, TIMEOUT_L = 75000, 180000
+FLOOR_FINGERS, TIMEOUT_FINGERS = 10, 22
 MIM_SIDE = 1300
 
 # Row: VSS rail on y = 0, then NMOS, gate pads, PMOS and the VIN rail. Both
@@ -46,11 +46,13 @@ BAR = 410                     # gate-joining poly bars, between the substrate ta
 STEP_BACK = 80
 ISLAND_GAP = 270
 
-# Channel above the row: a first-metal track per net, second-metal columns.
-# Thin wires at twice the pitch that the vias need keep the coupling low.
-TRACK0 = Y_VIN + 900
-PITCH = 820
+# Channel between the two rows: a first-metal track per net, second-metal
+# columns. Thin wires at twice the pitch that the vias need keep the
+# coupling low.
+TRACK0 = Y_VIN + 650
+PITCH = 560
 WIRE = 140
+COLUMN_PITCH = 410
 
 # Ramp resistors: serpentines of vertical fingers with a dummy either side,
 # every end at the bottom
@@ -92,15 +94,16 @@ ISLANDS = {
     "up latch": [("VIN", "upi"), gate("sp_n", LIGHT), ("upi", "m"), gate("upb", LIGHT), ("VIN", "VSS"),
                  gate("eni", LIGHT), ("upb", "m2"), gate("upi", LIGHT), ("VIN", "m1"), gate("sm_n", LIGHT),
                  ("upb", "upb")],
-    # The comparator's outputs take no channel: the OUTM gates share the pad
-    # row, the OUTP gates a poly bar, and each has one pin for its label.
-    # Both OUTM fingers drain into one PMOS done_n region.
-    "outm input": [("sm_n", "sm_n"), gate("OUTM", SKEW, row=True), ("VIN", "VSS")],
-    "completion": [("VIN", None), gate("OUTP", (COMPLETION[0], 0), pin=False, bar=True, pad=False), ("dm", None),
-                   gate("OUTM", (COMPLETION[0], 0), pin=False, row=True), ("done_n", "VSS"),
-                   gate("OUTM", COMPLETION, pin=False, row=True), ("dm", "done_n"),
-                   gate("OUTP", COMPLETION, pin=False, bar=True, pad=False), ("VIN", "VSS")],
-    "outp input": [("VIN", "VSS"), gate("OUTP", SKEW, bar=True), ("sp_n", "sp_n")],
+    # The comparator's outputs take no channel and see mirrored loads: each
+    # pair of NOR fingers shares its pad-row join with its skewed input gate,
+    # which carries the one pin for the label. dm sits at both ends and in
+    # the middle, so the two pairs never interleave.
+    "outp input": [("sp_n", "sp_n"), gate("OUTP", SKEW, row=True), ("VIN", "VSS")],
+    "completion": [("dm", None), gate("OUTP", (COMPLETION[0], 0), pin=False, row=True), ("VIN", "VSS"),
+                   gate("OUTP", COMPLETION, pin=False, row=True), ("dm", "done_n"),
+                   gate("OUTM", COMPLETION, pin=False, row=True), ("done_n", "VSS"),
+                   gate("OUTM", (COMPLETION[0], 0), pin=False, row=True), ("dm", None)],
+    "outm input": [("VIN", "VSS"), gate("OUTM", SKEW, row=True), ("sm_n", "sm_n")],
     "control reset": [("ccb", "ccb"), gate("cc", LIGHT), ("VIN", "cn"), gate("done_n", DECISION), ("cm", "VSS"),
                       gate("tm", DECISION), ("ccb", "cn")],
     "control set": [("VIN", "cc"), gate("fa", LIGHT), ("cc", "m"), gate("ccb", LIGHT), ("VIN", "VSS"),
@@ -132,23 +135,39 @@ RESISTORS = {
     "timeout resistor": (TIMEOUT_FINGERS, TIMEOUT_L, ("ramp_t", "ts")),
 }
 
-# The rearm gate sits among the gates that drive it and those its clock drives
-ORDER = ["up driver", "floor resistor", "floor", "floor buffer", "control set", "up latch", "outm input", "completion",
-         "outp input", "control reset", "rearm", "clock driver", "mask", "timeout return", "timeout nor", "timeout tap",
-         "timeout resistor", "enable", "reset"]
+# The lower row holds every gate on the loop, between the two resistors.
+# The UP and enable gates sit in a short upper row, mirrored over the
+# channel, with the UP latch above the gates that drive it.
+LOWER = ["floor resistor", "floor", "floor buffer", "control set", "outp input", "completion", "outm input",
+         "control reset", "rearm", "clock driver", "mask", "timeout return", "timeout nor", "timeout tap",
+         "timeout resistor"]
+UPPER = ["up driver", "up latch", "enable", "reset"]
+UPPER_LEAD = 4200             # upper row start, to the left of the outp input island
 
-# Channel tracks, counted up from the row
-TRACKS = {
-    "done_n": 0, "fa": 0, "sm_n": 0, "up_d": 0, "rstb": 0, "tm_n": 0, "fs": 0, "ts": 0,
-    "to_n": 1, "tap_f": 1,
-    "clkb": 2, "upb": 2, "enb": 2,
-    "CLK": 3,
-    "sp_n": 4, "tm": 4,
-    "cc": 5,
-    "ccb": 6,
-    "upi": 7,
-    "eni": 8,
-}
+# Nets routed first, on the shortest trunks
+LOOP_NETS = ["done_n", "OUTP", "OUTM", "CLK", "clkb", "to_n", "tap_f", "fa", "tm", "cc", "ccb"]
+
+# First-metal tracks inside a row: one between the substrate tap and the
+# NMOS pins, three over the PMOS. The resistors' heads block the lowest of
+# those three, dm's link the other two over the NOR.
+IN_ROW = (530, 2780, 3250, 3720)
+IN_ROW_BLOCKED = {"completion": (3250, 3720)}
+
+WELL_SPACE = 1270
+SUPPLY_STRAP = 260
+
+
+class Flipped(Drawing):
+    """The same cell, drawn upside down below y = height."""
+
+    def __init__(self, drawing, height):
+        self.layout, self.cell, self.height = drawing.layout, drawing.cell, height
+
+    def box(self, name, x1, y1, x2, y2):
+        super().box(name, x1, self.height - y1, x2, self.height - y2)
+
+    def label(self, metal, text, x, y):
+        super().label(metal, text, x, self.height - y)
 
 
 def role(net, side):
@@ -403,64 +422,110 @@ def capacitor(top, x_tie, x_dummy, y_ramp):
     top.box("met4", x_tie - 150, y_ramp, x_tie + 150, y0 + 300)
 
 
-def channel(top, pins):
-    """A first-metal track for each net with two or more pins, second-metal columns down to the pins."""
+def columns_clash(first, second):
+    """Two second-metal columns, (x, y1, y2) with y1 below y2, too close to pass."""
+    (x1, low1, high1), (x2, low2, high2) = first, second
+    if abs(x1 - x2) >= COLUMN_PITCH:
+        return False
+    return low1 - 160 < high2 + 160 + 140 and low2 - 160 < high1 + 160 + 140
+
+
+class Unrouted(ValueError):
+    pass
+
+
+def route(pins, trunks, order):
+    """Give every net with two or more pins a first-metal trunk and a column from each pin to it.
+
+    Trunks are the in-row tracks of either row and the channel tracks. Nets
+    are placed in the given order, each on the free trunk that takes the
+    least metal, so the loop's nets come first and get the shortest.
+    """
     nets = {}
     for net, x, y in pins:
         nets.setdefault(net, []).append((x, y))
-    tracks, used = {}, {}
-    for net, points in nets.items():
-        if len(points) < 2:
-            continue
-        xs = [x for x, _ in points]
-        for other, (a, b) in used.get(TRACKS[net], {}).items():
-            if min(xs) < b + 470 and a < max(xs) + 470:
-                raise ValueError(f"{net} and {other} overlap on track {TRACKS[net]}")
-        used.setdefault(TRACKS[net], {})[net] = (min(xs), max(xs))
-        y_track = TRACK0 + TRACKS[net] * PITCH
-        top.wire("met1", min(xs), y_track, max(xs), y_track, WIRE)
-        for x, y in points:
-            top.box("met1", x - 160, y_track - 130, x + 160, y_track + 130)
-            cut(top, "via1", x, y_track)
-            top.box("met2", x - 130, y_track - 160, x + 130, y_track + 160)
-            top.wire("met2", x, y, x, y_track, WIRE)
-        tracks[net] = ((min(xs) + max(xs)) // 2, y_track)
-    return nets, tracks
+    nets = {net: points for net, points in nets.items() if len(points) > 1}
+    order = [net for net in order if net in nets] + sorted(
+        (net for net in nets if net not in order),
+        key=lambda net: min(x for x, _ in nets[net]) - max(x for x, _ in nets[net]))
+
+    placed, spans, columns = {}, {index: [] for index in range(len(trunks))}, []
+    for net in order:
+        points = nets[net]
+        x1, x2 = min(x for x, _ in points), max(x for x, _ in points)
+        best = None
+        for index, trunk in enumerate(trunks):
+            y = trunk["y"]
+            if any(x1 < b + 470 and a < x2 + 470 for a, b in spans[index] + trunk["blocked"]):
+                continue
+            mine = [(x, min(y, py), max(y, py)) for x, py in points]
+            if any(columns_clash(column, other) for column in mine for other in columns):
+                continue
+            cost = x2 - x1 + sum(high - low for _, low, high in mine)
+            if best is None or cost < best[0]:
+                best = (cost, index, mine)
+        if best is None:
+            raise Unrouted(net)
+        _, index, mine = best
+        placed[net] = (index, x1, x2)
+        spans[index].append((x1, x2))
+        columns.extend(mine)
+    return nets, placed
 
 
-def build(path):
-    top = Drawing("timer")
+def draw_routes(top, nets, placed, trunks):
+    """Trunks in first metal, columns in second, and the middle of each trunk for labels."""
+    middles = {}
+    for net, (index, x1, x2) in placed.items():
+        y = trunks[index]["y"]
+        top.wire("met1", x1, y, x2, y, WIRE)
+        for x, py in nets[net]:
+            top.box("met1", x - 160, y - 130, x + 160, y + 130)
+            cut(top, "via1", x, y)
+            top.box("met2", x - 130, y - 160, x + 130, y + 160)
+            top.wire("met2", x, py, x, y, WIRE)
+        middles[net] = ((x1 + x2) // 2, y)
+    return middles
+
+
+def draw_row(top, order, x0=0):
+    """Islands and resistors left to right from x = 0, with their substrate tap and joins.
+
+    Returns the wiring, with the pins in this row's own coordinates, and the runs of islands.
+    """
     wiring = {"pins": [], "row": {}, "ramps": {}, "bars": {}}
     pins, row, ramps, ends = wiring["pins"], wiring["row"], wiring["ramps"], {}
 
     # Islands in runs between the resistors
-    print("timer: drawing the gate row and the ramp resistors")
-    edge, start = -ISLAND_GAP, 0
+    edge, start = x0 - ISLAND_GAP, x0
     runs = []
-    for name in ORDER:
+    for name in order:
         if name in RESISTORS:
             runs.append((start, edge))
             fingers, length, nets = RESISTORS[name]
-            columns = resistor(top, edge + BLOCK_GAP, fingers, length)
+            x = x0 if edge < x0 else edge + BLOCK_GAP
+            columns = resistor(top, x, fingers, length)
             ends[nets[0]] = (columns[2], columns[0])
             ends[nets[1]] = (columns[-3], columns[-1])
+            wiring.setdefault("resistors", []).append((columns[0] - 175, columns[-1] + 175))
             edge, start = columns[-1] + 175 + BLOCK_GAP - ISLAND_GAP, None
             continue
         if start is None:
             start = edge + ISLAND_GAP
-        edge = island(top, edge + ISLAND_GAP, ISLANDS[name], wiring)
+        left = edge + ISLAND_GAP
+        edge = island(top, left, ISLANDS[name], wiring)
+        wiring.setdefault("islands", {})[name] = (left, edge)
     runs.append((start, edge))
     runs = [(a, b) for a, b in runs if a is not None and b > a]
     for a, b in runs:
         segment(top, a, b)
 
-    # Rails: substrate taps along the whole block, VIN over the gate rows
-    right = max(edge, max(max(places) for places in ends.values()) + 175)
-    for x, y in tap_strip(top, "p", 0, -205, right, 205):
+    # Substrate tap along the row, its rail on to the strap that joins the rows
+    right = max([edge] + [b for _, b in wiring.get("resistors", [])])
+    for x, y in tap_strip(top, "p", x0, -205, right, 205):
         cut(top, "mcon", x, y)
-    top.box("li", 0, -85, right, 85)
-    top.wire("met1", 0, 0, right, 0, 480)
-    top.wire("met1", 0, Y_VIN, runs[-1][1], Y_VIN, 480)
+    top.box("li", x0, -85, right, 85)
+    top.wire("met1", -SUPPLY_STRAP - 400, 0, right, 0, 480)
 
     # Pad-row joins and poly bars; the ramp ends on their lines, the other ends to the channel
     for net, places in row.items():
@@ -482,14 +547,89 @@ def build(path):
             cut(top, "via1", x_head, HEAD_PIN)
             top.box("met2", x_head - 130, HEAD_PIN - 160, x_head + 130, HEAD_PIN + 160)
             pins.append((net, x_head, HEAD_PIN))
+    wiring["runs"] = runs
+    return wiring
 
-    print("timer: drawing the channel")
-    nets, tracks = channel(top, pins)
+
+def supply_strap(top, x, y1, y2):
+    """A second-metal strap between two first-metal rails."""
+    for y in (y1, y2):
+        cut(top, "via1", x, y)
+    top.box("met2", x - SUPPLY_STRAP // 2, y1 - 160, x + SUPPLY_STRAP // 2, y2 + 160)
+
+
+def trunks_of(wiring, flip=None):
+    """The in-row tracks of one row, with the stretches where other first metal sits at their height."""
+    trunks = []
+    for y in IN_ROW:
+        blocked = []
+        if y == IN_ROW[1]:
+            blocked += wiring.get("resistors", [])
+        for name, heights in IN_ROW_BLOCKED.items():
+            if name in wiring["islands"] and y in heights:
+                blocked.append(wiring["islands"][name])
+        trunks.append({"y": flip - y if flip else y, "blocked": blocked})
+    return trunks
+
+
+def build(path):
+    top = Drawing("timer")
+
+    # Lower row, then the upper row once for its pins alone
+    print("timer: drawing the loop row and the ramp resistors")
+    lower = draw_row(top, LOWER)
+    x_upper = lower["islands"]["outp input"][0] - UPPER_LEAD
+    upper = draw_row(Drawing("scratch"), UPPER, x_upper)
+
+    # The two rows' wells keep their spacing
+    least = 2 * (Y_VIN + 205 + WELL) + WELL_SPACE
+
+    # Add channel tracks until every net has a trunk
+    for count in range(1, 16):
+        height = max(least, 2 * TRACK0 + (count - 1) * PITCH)
+        height = -(-height // 10) * 10
+        trunks = [{"y": TRACK0 + k * PITCH, "blocked": []} for k in range(count)]
+        trunks += trunks_of(lower) + trunks_of(upper, height)
+        pins = lower["pins"] + [(net, x, height - y) for net, x, y in upper["pins"]]
+        # A net left without a trunk goes first in the next try
+        order = list(LOOP_NETS)
+        for attempt in range(40):
+            try:
+                nets, placed = route(pins, trunks, order)
+                break
+            except Unrouted as failed:
+                net = failed.args[0]
+                order = [net] + [other for other in order if other != net]
+        else:
+            continue
+        break
+    print(f"timer: {count} channel tracks, rows {height / 1000:.2f} um apart")
+
+    # Upper row for real, mirrored over the channel
+    print("timer: drawing the upper row")
+    flipped = Flipped(top, height)
+    draw_row(flipped, UPPER, x_upper)
+
+    # Supply rails and the straps that join the rows: VSS at the left, VIN past the lower row's end
+    lower_end, upper_end = lower["runs"][-1][1], upper["runs"][-1][1]
+    strap = (Y_VIN, height - Y_VIN)
+    x_vin = upper_end + 300
+    while any(columns_clash((x_vin, *strap), (x, min(y, trunks[placed[net][0]]["y"]), max(y, trunks[placed[net][0]]["y"])))
+              for net, points in nets.items() for x, y in points):
+        x_vin += 10
+    top.wire("met1", lower["runs"][0][0], Y_VIN, x_vin + SUPPLY_STRAP, Y_VIN, 480)
+    flipped.wire("met1", upper["runs"][0][0], Y_VIN, x_vin + SUPPLY_STRAP, Y_VIN, 480)
+    supply_strap(top, x_vin, *strap)
+    supply_strap(top, -SUPPLY_STRAP, 0, height)
+
+    print("timer: drawing the routes")
+    middles = draw_routes(top, nets, placed, trunks)
+    singles = {net: (x, y) for net, x, y in pins}
     for net in PORTS:
-        x, y = tracks.get(net, nets[net][0])
+        x, y = middles.get(net, singles[net])
         top.label("met1", net, x, y)
     top.label("met1", "VSS", 0, 0)
-    top.label("met1", "VIN", 0, Y_VIN)
+    top.label("met1", "VIN", lower["runs"][0][0], Y_VIN)
 
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     top.write(path)
