@@ -69,8 +69,7 @@ xrst2 rstb RST_N VIN VSS timer_inv4
 * decision. DONE_N drives the rearm gate directly, without buffers.
 xdp1 dm OUTP VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.44 pd=6.58 ps=3
 xdp2 done_n OUTM dm VIN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.44 as=0.87 pd=3 ps=6.58
-* pull-downs widened from the minimum to speed done_n's fall through its
-* drawn wiring; the threshold stays clear of the balanced latch level
+* minimum pull-down at the shortest length, whose threshold is the highest
 xdn1 done_n OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdn2 done_n OUTM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
