@@ -135,14 +135,14 @@ RESISTORS = {
     "timeout resistor": (TIMEOUT_FINGERS, TIMEOUT_L, ("ramp_t", "ts")),
 }
 
-# The lower row holds every gate on the loop, between the two resistors.
-# The UP and enable gates sit in a short upper row, mirrored over the
-# channel, with the UP latch above the gates that drive it.
-LOWER = ["floor resistor", "floor", "floor buffer", "control set", "outp input", "completion", "outm input",
-         "control reset", "rearm", "clock driver", "mask", "timeout return", "timeout nor", "timeout tap",
-         "timeout resistor"]
-UPPER = ["up driver", "up latch", "enable", "reset"]
-UPPER_LEAD = 4200             # upper row start, to the left of the outp input island
+# The lower row holds the loop's clock core between the two resistors: the
+# floor ramp, rearm gate, clock driver, mask and timeout ramp. The NOR, the
+# controller clock and the UP and enable gates sit in the upper row,
+# mirrored over the channel, with the NOR above the rearm gate.
+LOWER = ["floor resistor", "floor", "floor buffer", "rearm", "clock driver", "mask", "timeout return", "timeout nor",
+         "timeout tap", "timeout resistor"]
+UPPER = ["control set", "control reset", "outp input", "completion", "outm input", "up latch", "up driver", "enable",
+         "reset"]
 
 # Nets routed first, on the shortest trunks
 LOOP_NETS = ["done_n", "OUTP", "OUTM", "CLK", "clkb", "to_n", "tap_f", "fa", "tm", "cc", "ccb"]
@@ -448,12 +448,14 @@ def route(pins, trunks, order):
     nets = {}
     for net, x, y in pins:
         nets.setdefault(net, []).append((x, y))
+    # A lone pin's landing still blocks other columns
+    columns = [(x, y, y) for points in nets.values() if len(points) == 1 for x, y in points]
     nets = {net: points for net, points in nets.items() if len(points) > 1}
     order = [net for net in order if net in nets] + sorted(
         (net for net in nets if net not in order),
         key=lambda net: min(x for x, _ in nets[net]) - max(x for x, _ in nets[net]))
 
-    placed, spans, columns = {}, {index: [] for index in range(len(trunks))}, []
+    placed, spans = {}, {index: [] for index in range(len(trunks))}
     for net in order:
         points = nets[net]
         x1, x2 = min(x for x, _ in points), max(x for x, _ in points)
@@ -492,7 +494,7 @@ def draw_routes(top, nets, placed, trunks):
     return middles
 
 
-def draw_row(top, order, x0=0):
+def draw_row(top, order, x0=0, after=0):
     """Islands and resistors left to right from x = 0, with their substrate tap and joins.
 
     Returns the wiring, with the pins in this row's own coordinates, and the runs of islands.
@@ -507,7 +509,8 @@ def draw_row(top, order, x0=0):
         if name in RESISTORS:
             runs.append((start, edge))
             fingers, length, nets = RESISTORS[name]
-            x = x0 if edge < x0 else edge + BLOCK_GAP
+            # A resistor after the islands clears the other row too
+            x = x0 if edge < x0 else max(edge + BLOCK_GAP, after + BLOCK_GAP)
             columns = resistor(top, x, fingers, length)
             ends[nets[0]] = (columns[2], columns[0])
             ends[nets[1]] = (columns[-3], columns[-1])
@@ -581,9 +584,10 @@ def build(path):
 
     # Lower row, then the upper row once for its pins alone
     print("timer: drawing the loop row and the ramp resistors")
-    lower = draw_row(top, LOWER)
-    x_upper = lower["islands"]["outp input"][0] - UPPER_LEAD
+    scratch = draw_row(Drawing("scratch"), LOWER)
+    x_upper = scratch["islands"]["floor"][0]
     upper = draw_row(Drawing("scratch"), UPPER, x_upper)
+    lower = draw_row(top, LOWER, after=upper["runs"][-1][1] + 600)
 
     # The two rows' wells keep their spacing
     least = 2 * (Y_VIN + 205 + WELL) + WELL_SPACE
