@@ -69,9 +69,10 @@ xrst2 rstb RST_N VIN VSS timer_inv4
 * decision. DONE_N drives the rearm gate directly, without buffers.
 xdp1 dm OUTP VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.44 pd=6.58 ps=3
 xdp2 done_n OUTM dm VIN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.44 as=0.87 pd=3 ps=6.58
-* minimum pull-down at the shortest length, whose threshold is the highest
-xdn1 done_n OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdn2 done_n OUTM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pull-downs a little over the minimum to speed done_n's fall; wider ones
+* pull the threshold down toward the balanced latch level
+xdn1 done_n OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.13 as=0.13 pd=1.46 ps=1.46
+xdn2 done_n OUTM VSS VSS sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.13 as=0.13 pd=1.46 ps=1.46
 
 * Latch the decision
 * skewed to about 0.91 V at tt, above the NOR's threshold
@@ -106,13 +107,13 @@ xckn CLK clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3
 * Run the floor ramp while CLK is low
 * The ramp starts as CLK falls and is held empty while CLK is high, so the
 * floor runs during the comparator's reset and restarts after a timeout.
-* About 70 kOhm on about 8 fF and the ramp's wiring crosses the tap about
-* 0.5 ns after CLK falls at tt. The capacitor is a PMOS gate to VIN, not a MIM: its oxide is
-* thicker at ss and its channel starts to deplete near the tap at ss_cold,
-* so the floor is shortest where the rest of the loop is slowest.
+* About 70 kOhm on about 8 fF and the ramp's wiring set the floor. The
+* capacitor is a PMOS gate to VIN, not a MIM: its oxide is thicker at ss
+* and its channel starts to deplete near the tap at ss_cold, so the floor
+* is shortest where the rest of the loop is slowest.
 * minimum switches on CLK, small against the resistor
 xfp fs CLK VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* shortened from 98 um to win back the rearm time that ramp_f's wiring adds
+* 75 um wins back the rearm time that the drawn ramp_f wiring adds
 xfr fs ramp_f VSS sky130_fd_pr__res_high_po w=0.35 l=75
 xfc VIN ramp_f VIN VIN sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.2 as=0.2 pd=1.98 ps=1.98
 xfn ramp_f CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

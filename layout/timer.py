@@ -13,7 +13,7 @@ INVERTER4 = (1680, 840)       # timer_inv4, one finger
 NAND = (840, 840)             # timer_nand2
 LIGHT = (420, 420)            # light gates and ramp switches
 NOR = (1680, 420)             # timer_nor2
-COMPLETION = (1500, 420)      # xdp1 and xdp2 (one finger), xdn1 and xdn2
+COMPLETION = (1500, 440)      # xdp1 and xdp2 (one finger), xdn1 and xdn2
 SKEW = (1500, 420)            # xsp, xsn
 REARM_DECISION = (1200, 840)  # xap1, xan1
 REARM_INPUT = (420, 840)      # xap2, xan2 and xap3, xan3
@@ -46,9 +46,8 @@ BAR = 410                     # gate-joining poly bars, between the substrate ta
 STEP_BACK = 80
 ISLAND_GAP = 270
 
-# Channel between the two rows: a first-metal track per net, second-metal
-# columns. Thin wires at twice the pitch that the vias need keep the
-# coupling low.
+# Channel between the two rows, for nets that cross or find no in-row
+# track: first-metal tracks, second-metal columns
 TRACK0 = Y_VIN + 650
 PITCH = 560
 WIRE = 140
@@ -72,6 +71,7 @@ LINK_HEIGHT = {"dm": P_BOTTOM + COMPLETION[0] - 210}
 # pin height on this side, running on to its resistor
 RAMPS = {"ramp_t": "p", "ramp_f": "n"}
 PORTS = ["OUTP", "OUTM", "EN", "CLK", "UP", "CLK_CTL", "RST_N"]
+LONE = {"OUTP", "OUTM", "EN", "UP", "CLK_CTL", "RST_N"}       # ports with one pin
 
 
 def gate(net, widths, length=MIN_L, lvt=False, pin=True, row=False, bar=False, pad=True):
@@ -153,6 +153,7 @@ LOOP_NETS = ["done_n", "OUTP", "OUTM", "CLK", "clkb", "to_n", "tap_f", "fa", "tm
 IN_ROW = (530, 2780, 3250, 3720)
 IN_ROW_BLOCKED = {"completion": (3250, 3720)}
 
+# Well spacing between the rows, and the straps that join their rails
 WELL_SPACE = 1270
 SUPPLY_STRAP = 260
 
@@ -188,10 +189,12 @@ def band(side, width):
     return (N_TOP - width, N_TOP) if side == "n" else (P_BOTTOM, P_BOTTOM + width)
 
 
-def landing(top, x, y):
-    """Contact, first-metal pad and via at a pin."""
+def landing(top, x, y, net=None):
+    """Contact, first-metal pad and via at a pin; a port's only pin stops at its labelled first metal."""
     cut(top, "mcon", x, y)
     top.box("met1", x - 130, y - 170, x + 130, y + 170)
+    if net in LONE:
+        return
     cut(top, "via1", x, y)
     top.box("met2", x - 130, y - 160, x + 130, y + 160)
 
@@ -264,7 +267,7 @@ def island(top, x, columns, wiring):
             if on_row:
                 row.setdefault(p_net, []).append((middle, "p"))
             else:
-                landing(top, middle, Y_PAD)
+                landing(top, middle, Y_PAD, p_net)
                 pins.append((p_net, middle, Y_PAD))
             if linked:
                 cut(top, "mcon", middle, P_PIN)
@@ -287,7 +290,7 @@ def island(top, x, columns, wiring):
             if kind == "linked":
                 y = LINK_HEIGHT.get(net, y)
             if kind == "pin" and not on_row:
-                landing(top, middle, y)
+                landing(top, middle, y, net)
                 pins.append((net, middle, y))
             if kind == "linked":
                 cut(top, "mcon", middle, y)
@@ -328,7 +331,7 @@ def draw_gate(top, x, item, wiring):
         top.box("met1", x - 130, min(y, Y_PAD) - 170, x + 130, max(y, Y_PAD) + 170)
         ramps.setdefault(item["net"], []).append(x)
     elif item["pin"]:
-        landing(top, x, Y_PAD)
+        landing(top, x, Y_PAD, item["net"])
         pins.append((item["net"], x, Y_PAD))
     if item["row"]:
         row.setdefault(item["net"], []).append((x, "gate"))
