@@ -217,11 +217,12 @@ def island(top, x, columns, wiring):
         right = columns[i + 1] if i + 1 < len(columns) else None
         roles = [role(item[0], "p"), role(item[1], "n")]
         step = any(left and right and left[s] and right[s] and left[s] != right[s] for s in "pn")
-        # A pin needs the room only beside a gate that has a pin of its own
-        landed = "pin" in roles and "row" not in item
+        # A pin on one side only needs the room just beside a gate that has a pin of its own;
+        # local interconnect across the pad row always does, to clear the gate pads
+        crosses = "row" in item or item[0] == item[1]
         crowded = any(isinstance(side, dict) and side["pin"] and side["pad"] and side["net"] not in RAMPS
                       for side in (left, right))
-        width = PIN if landed and crowded else STEP if step else PLAIN
+        width = PIN if "pin" in roles and (crosses or crowded) else STEP if step else PLAIN
         places.append((x, x + width))
         x += width
 
