@@ -81,3 +81,33 @@ sink) and by the amplifier's mid-band gain, which the lag network holds down for
 Holding 10 mV needs more mid-band gain from VGON to the sink (a cascoded or second-stage
 amplifier) at the same standing current, since input current is also open. The row stays
 pending with 14.5 mV at ff_hot.
+
+## Decision time and loop period at ss_cold with the blocks drawn (specification: 1.2 and 2.5 ns)
+
+On the schematic the decision takes 1.004 ns and the period at 2 mA is 2.23 ns at ss_cold. Both
+rows are run on the extracted comparator and timer. The decision time runs from the clock edge to
+the completion NOR's output, so it holds the comparator, the timer's input gates and the NOR.
+Figures are from `signoff sim signoff/ldo.toml comparator` and `steady --at iload=2m` at ss_cold,
+no mismatch.
+
+| # | change | decision | period |
+|---|---|---|---|
+| 1 | comparator drawn, first timer on its schematic with wire estimates | 1.173 ns | 2.50 ns |
+| 2 | timer's NOR and UP-latch input devices halved (schematic timer) | 1.032 ns | not run |
+| 3 | timer drawn as one gate row under a channel, OUTP and OUTM through the channel (97 fF of wiring in all) | 1.47 ns | not run |
+| 4 | OUTP and OUTM kept out of the channel, both OUTM fingers on one done_n drain | 1.262 ns | 3.02 ns |
+| 5 | timer folded into two rows with in-row tracks (67 fF), floor resistor 98 to 75 um, NOR pull-downs 0.42 to 0.44 um | 1.230 ns | 2.68 ns |
+
+With mismatch (ten seeds) the decision at ss_cold spreads by a standard deviation of about
+0.06 ns around the nominal figure. The slower side is the decision at 1 mV below the trip point,
+about 0.07 ns slower than the other; the OUTP and OUTM loads and the NOR's series node set it,
+and with no timer wiring at all it is 1.16 ns. Wider NOR pull-downs speed it but lower the NOR's
+threshold toward the latch's balanced level (103 mV of margin at 0.47 um, 78 mV at 0.6 um,
+against 116 mV at 0.44 um). The period is about the decision plus the clock's fall, the
+comparator's reset and the rearm. A shorter floor would shorten it, but one trial layout that ran
+at 2.50 ns settled into a wider limit cycle at ss_cold (code span 4, 23.5 mV of ripple against
+20 mV): the controller's clock-to-THERM path at ss is 1.4 to 2.2 ns, so below about 2.6 ns the
+integral path's latency grows toward two periods. The floor is kept at 75 um, where the ripple
+at ss_cold is 10.1 mV and the controller clock's phases keep their margin (low 1.18 ns, high
+1.30 ns, interval 2.48 ns). Meeting both rows needs a faster comparator latch or a faster
+controller path at ss; they stay pending.

@@ -198,3 +198,17 @@ figure includes the completion NOR), and the loop period at ss_cold and 2 mA was
 2.5 ns. The rearm grew from 0.73 to 1.00 ns and the controller clock's low phase, which holds the
 floor, from 1.09 to 1.59 ns. OUTP and OUTM were first routed through the channel (1.47 ns); they
 now stay out of it, and both OUTM fingers share one done_n drain.
+
+## Timer layout: folded into two rows
+Two rows sharing one channel only brought the wiring down to about 80 fF, because the
+second-metal columns from every pin through its row outweighed the shorter tracks; nets that
+stay in a row now run on first-metal tracks inside it, and only nets that cross rows use the
+channel (67 fF). The greedy track order once left tm unroutable; a failed net is now placed
+first and the assignment retried. A crossing column ran through OUTP's second-metal pad and
+shorted OUTP, done_n and to_n in LVS, because ports with a single pin were not treated as
+blockages; such pins now block columns and stop at first metal. Interleaved NOR fingers put
+0.45 fF more on OUTP than on OUTM, which slowed the decision below the trip point; each input
+pair now sits together, and OUTP and OUTM carry 0.86 and 0.87 fF. Narrowing the contact regions
+that carry pins broke li.3 next to gate pads where local interconnect crosses the pad row; only
+regions with a pin on one side are narrowed now. NOR pull-downs of 0.47 and 0.6 um left 103 and
+78 mV between the completion threshold and the balanced level at ss_cold; 0.44 um keeps 116 mV.
