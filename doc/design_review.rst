@@ -151,7 +151,9 @@ the results table in the README gives the figures of the last ``make test`` run.
        the rearm gate directly, both ramps switch on CLK, no timeout latch or ramp reset
        gates): 127.7 uA. Total 420.7 uA at tt, 1 mA on the schematic; the controller now draws
        165.8 uA because the code moves at nearly every period once the unit is held near
-       0.25 mA. Not met: pending with four attempts in doc/attempts.md.
+       0.25 mA. With both blocks drawn the total is 424.1 uA (timer 150.0, comparator 109.0,
+       controller 129.5 at the longer 1.51 ns period). Not met: pending with five attempts in
+       doc/attempts.md.
      - ``quiescent`` prints iq_ua beside each block's current, read in its supply strap
        (ictl_ua, icomparator_ua, itimer_ua, idriver_ua, ibias_ua)
    * - F3
@@ -172,12 +174,11 @@ the results table in the README gives the figures of the last ``make test`` run.
    * - F5
      - ss_cold: period 2.36 ns and decision 1.005 ns on the schematic, before any wiring.
      - risks loop_period and decision_time once extracted
-     - The timer's rearm was shortened with its energy cut (F2): period 2.23 ns at ss_cold,
-       2 mA with six proportional units (2.09 ns with four), and decision 1.004 ns on the
-       schematic. The drawn comparator adds about 0.17 ns to
-       the decision at ss_cold (1.173 ns against 1.2).
-     - ``steady`` and ``comparator`` at ss_cold; the same rows on the extracted blocks in
-       ``make test``
+     - The timer's rearm was shortened with its energy cut (F2): period 2.23 ns at ss_cold and
+       2 mA, decision 1.004 ns on the schematic. With both blocks drawn and extracted the
+       decision is 1.230 ns and the period 2.68 ns at ss_cold, after five attempts
+       (doc/attempts.md). Not met: pending.
+     - ``comparator`` and ``steady`` at ss_cold on the extracted blocks in ``make test``
    * - F6
      - The crossings of process, supply, temperature and the resistor and capacitor corners
        were never run.
@@ -190,7 +191,9 @@ the results table in the README gives the figures of the last ``make test`` run.
        below the completion threshold were not run with mismatch at ss_cold.
      - risks decision_time, timeout and regulation
      - The comparator bench probes the completion threshold on a second copy of the timer and
-       prints vmeta_margin_mv beside trip_mv and t_decide_ns.
+       prints vmeta_margin_mv beside trip_mv and t_decide_ns. At ss_cold, extracted, ten seeds
+       give a trip point of -19.6 to 24.6 mV (met), a margin of 42.3 to 131.8 mV (one seed under
+       50 mV, pending) and a decision of 1.168 to 1.305 ns (pending with F5).
      - Rows trip_point_mismatch, balanced_margin_mismatch and decision_time_mismatch, ten
        fixed seeds at tt, ss_cold and ff_hot
    * - F8
@@ -220,13 +223,15 @@ the results table in the README gives the figures of the last ``make test`` run.
    * - G3
      - tt, 1 mA: the blocks as budgeted add to about 423 uA once extracted.
      - blocks input_current as budgeted
-     - Budgets held on the schematic: comparator 96.5 (90), timer 127.7 (110), controller
-       165.8 (110), driver row 8.3 (25), unit_bias 22.4 (25) uA. Not met; see F2.
+     - Budgets against the schematic's figures: comparator 96.5 (90), timer 127.7 (110),
+       controller 165.8 (110), driver row 8.3 (25), unit_bias 22.4 (25) uA; extracted, 109.0,
+       150.0, 129.5, 13.0 and 22.5 uA. Not met; see F2.
      - ``quiescent`` at tt, 1 mA, with each block's current
    * - G4
      - ss_cold: a 2.3 ns schematic period leaves too little for extraction.
      - risks loop_period extracted
-     - 2.23 ns at ss_cold on the schematic. The first drawn comparator was measured before the
-       timer was drawn: 1.173 ns decision and 2.50 ns period extracted at ss_cold with the old
-       timer.
-     - ``steady`` at ss_cold on the schematic and extracted; ``comparator`` extracted
+     - 2.23 ns at ss_cold on the schematic. The drawn comparator, measured before the timer was
+       drawn, gave a 1.173 ns decision with the first timer and 1.032 ns with the rebuilt one on
+       its schematic. The drawn timer adds about 0.2 ns to the decision and 0.45 ns to the period
+       even folded to 67 fF of wiring (1.230 and 2.68 ns). Not met: pending.
+     - ``steady`` and ``comparator`` at ss_cold, extracted

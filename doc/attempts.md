@@ -53,6 +53,7 @@ ss_cold. Six units are kept.
 | 3 | UP gated per group and a two-level clock gate in the controller (UP load 172 to 25 fF, CLK_CTL 40 to 11 fF; 129.1 uA of it) | 480.1 | 1.39 ns |
 | 3 | the same in the `make test` run of the README, with the timer's controller clock raised at the floor tap (127.1 uA of it) | 475.8 | 1.39 ns |
 | 4 | timer rebuilt for half the energy a cycle (completion NOR drives the rearm gate directly, ramps on high-resistance poly with a gate-oxide floor capacitor); unit_bias in place, so the code moves every cycle at 1 mA instead of resting at 0; each block read in its own supply strap: controller 165.8, timer 127.7, comparator 96.5, unit_bias 22.4, driver row 8.3 uA | 420.7 | 1.33 ns |
+| 5 | comparator and timer drawn and extracted (timer folded to 67 fF of wiring); loop period 1.51 ns: controller 129.5, timer 150.0, comparator 109.0, unit_bias 22.5, driver row 13.0 uA | 424.1 | 1.51 ns |
 
 The controller's share rose from 127 to 166 uA between attempts 3 and 4 although it was not
 changed. With the pass unit at 0.62 mA the code rested at 0 at 1 mA and the controller clocked
