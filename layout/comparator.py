@@ -377,10 +377,7 @@ def build(path):
     top.label("met1", "VSS", 0, SUB_RAIL)
     top.label("met1", "VIN", LATCH_X, WELL_RAIL)
 
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    top.write(path)
-    box = top.cell.bbox()
-    print(f"comparator: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um -> {path}")
+    top.finish(path, "comparator")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 # sky130A device drawing
 
+from pathlib import Path
+
 import klayout.db as db
 
 LAYERS = {
@@ -73,6 +75,13 @@ class Drawing:
 
     def write(self, path):
         self.layout.write(str(path))
+
+    def finish(self, path, name):
+        """Write the layout to path and report the top cell's size."""
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        self.write(path)
+        box = self.cell.bbox()
+        print(f"{name}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um -> {path}")
 
 
 def cut(drawing, name, x, y):

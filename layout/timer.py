@@ -643,10 +643,7 @@ def build(path):
     top.label("met1", "VSS", 0, 0)
     top.label("met1", "VIN", lower["runs"][0][0], Y_VIN)
 
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    top.write(path)
-    box = top.cell.bbox()
-    print(f"timer: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um -> {path}")
+    top.finish(path, "timer")
 
 
 if __name__ == "__main__":
