@@ -112,3 +112,34 @@ integral path's latency grows toward two periods. The floor is kept at 75 um, wh
 at ss_cold is 10.1 mV and the controller clock's phases keep their margin (low 1.18 ns, high
 1.30 ns, interval 2.48 ns). Meeting both rows needs a faster comparator latch or a faster
 controller path at ss; they stay pending.
+
+## Completion threshold above the balanced level with mismatch (project row: 50 mV)
+
+Ten seeds at ss_cold on the extracted blocks, from `signoff sim signoff/ldo.toml comparator
+--samples 10`. The completion NOR's threshold, read on a second copy of the timer, spreads by
+about 32 mV (one sigma) while the latch's balanced level moves by a few millivolts, so the NOR's
+minimum pull-downs set the spread. Seed 7 puts the threshold 88 mV below its nominal 0.807 V.
+
+| # | change | smallest margin | decision, nominal |
+|---|---|---|---|
+| 1 | NOR pull-downs 0.44 um | 42.3 mV | 1.230 ns |
+| 2 | NOR pull-downs back to 0.42 um (not kept) | 43.8 mV | 1.232 ns |
+
+The next step is a pull-down with four times the area at the same ratio (0.84 by 0.3 um), which
+halves its threshold spread but adds about 1.7 fF to each comparator output. The drawn timer
+runs each gate's poly across both devices, so that needs a separate column for the pull-downs.
+
+## Ripple at the ss_cold_low_rc crossing (specification: 20 mV)
+
+| # | change | period | ripple (first / second half) |
+|---|---|---|---|
+| 1 | schematic blocks, floor resistor 98 um (`make crossings`, doc/crossings.md) | 1.996 ns | 23.2 mV (18.7 / 23.2) |
+| 2 | comparator and timer drawn and extracted, floor resistor 75 um | 2.318 ns | 29.4 mV (24.3 / 29.4) |
+
+The floor is an RC delay, so the low resistor and capacitor corner shortens the period while the
+controller's logic stays at its slowest. Once the period nears the controller's clock-to-THERM
+path at ss (1.4 to 2.2 ns), the integral path's latency grows toward two periods and the limit
+cycle spans five codes instead of two. At ss_cold with typical R and C the same layout runs at
+2.68 ns with 10.1 mV. A floor that tracks the controller's own logic, such as a chain of the
+kit's gates in place of part of the RC ramp, would hold the latency at one period at every
+corner; it is not built yet.

@@ -62,7 +62,10 @@ Regulation, the loop period and the code's minimum hold at every crossing. Two c
 - Ripple at ss_cold_low_rc is 23.2 mV against 20 mV, and the second half of the window is
   larger than the first. The low resistor corner shortens the period floor, so the loop runs at
   2.0 ns instead of 2.2 ns and the controller's slow path is a larger share of each period; the
-  limit cycle spans five codes instead of four. It stays in signoff/pending.
+  limit cycle spans five codes instead of four. With the comparator and timer drawn and
+  extracted, and the floor resistor at 75 um, one `signoff sim` of steady at this crossing on
+  commit 16c9a28 gives a 2.318 ns period and 29.4 mV of ripple (24.3 / 29.4 mV). It stays in
+  signoff/pending (doc/attempts.md).
 - The controller clocking rows (ctl_interval, ctl_pulse_low and ctl_pulse_high) are bounded by the
   controller's timing at ss_n40C_1v60 and hold at ss_cold_low_rc (1.742, 0.835 and 0.860 ns,
   close to 1.729, 0.82 and 0.82 ns). At the other crossings the loop runs faster, so the
