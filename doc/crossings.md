@@ -69,6 +69,23 @@ Regulation, the loop period and the code's minimum hold at every crossing. Two c
 - The controller clocking rows (ctl_interval, ctl_pulse_low and ctl_pulse_high) are bounded by the
   controller's timing at ss_n40C_1v60 and hold at ss_cold_low_rc (1.742, 0.835 and 0.860 ns,
   close to 1.729, 0.82 and 0.82 ns). At the other crossings the loop runs faster, so the
-  intervals and pulses are shorter, but the logic is also faster than at ss_n40C_1v60 (a higher
-  supply or a faster process). Their bounds there need the controller's timing at the matching
-  library corner, which has not been run; this stays in signoff/pending.
+  intervals and pulses are shorter than those bounds, but the logic is faster too. They are
+  judged below against the controller's OpenSTA figures (`make build/controller/sta_CORNER.txt`)
+  at the nearest library corner of the kit: the register path for the interval and 1.3 times
+  the flops' required pulse widths for the phases.
+
+| crossing | library corner | interval, ns (bound) | high, ns (bound) | low, ns (bound) |
+|---|---|---|---|---|
+| ss_cold_1v98 | ss_n40C_1v76 | 1.279 (1.232) | 0.506 (0.494) | 0.772 (0.533) |
+| ff_hot_1v62 | ff_100C_1v65 | 1.348 (0.596) | 0.544 (0.260) | 0.803 (0.234) |
+| ss_cold_low_rc | ss_n40C_1v60 | 1.742 (1.729) | 0.860 (0.819) | 0.835 (0.819) |
+| ff_hot_high_rc | ff_100C_1v95 | 1.175 (0.473) | 0.407 (0.208) | 0.768 (0.195) |
+| sf | tt_025C_1v80 | 1.245 (0.751) | 0.507 (0.338) | 0.737 (0.338) |
+| fs | tt_025C_1v80 | 1.369 (0.751) | 0.522 (0.338) | 0.847 (0.338) |
+
+Every crossing meets its bound. The kit has no library at 1.98 V and -40 C for ss, at 125 C
+for ff, or for sf and fs, so the nearest slower or typical library stands in: ss_n40C_1v76 is
+slower than the logic at 1.98 V, and ff at 125 C is a few percent slower than at 100 C, well
+inside the margins of those two rows. The sf and fs bounds come from the typical library. The
+closest case, ss_cold_1v98's high phase, has 12 ps of margin against a library that is slower
+than the corner.
