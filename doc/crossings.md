@@ -85,7 +85,7 @@ Regulation, the loop period and the code's minimum hold at every crossing. Two c
 
 Every crossing meets its bound. The kit has no library at 1.98 V and -40 C for ss, at 125 C
 for ff, or for sf and fs, so the nearest slower or typical library stands in: ss_n40C_1v76 is
-slower than the logic at 1.98 V, and ff at 125 C is a few percent slower than at 100 C, well
-inside the margins of those two rows. The sf and fs bounds come from the typical library. The
+slower than the logic at 1.98 V, and ff at 125 C is slower than at 100 C, where the two ff
+crossings keep more than twice their bounds (not run at 125 C, which the kit does not give). The sf and fs bounds come from the typical library. The
 closest case, ss_cold_1v98's high phase, has 12 ps of margin against a library that is slower
 than the corner.
