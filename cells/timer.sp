@@ -107,14 +107,15 @@ xckn CLK clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3
 * Run the floor ramp while CLK is low
 * The ramp starts as CLK falls and is held empty while CLK is high, so the
 * floor runs during the comparator's reset and restarts after a timeout.
-* About 70 kOhm on about 8 fF and the ramp's wiring set the floor. The
+* About 91 kOhm on about 8 fF and the ramp's wiring set the floor. The
 * capacitor is a PMOS gate to VIN, not a MIM: its oxide is thicker at ss
 * and its channel starts to deplete near the tap at ss_cold, so the floor
 * is shortest where the rest of the loop is slowest.
 * minimum switches on CLK, small against the resistor
 xfp fs CLK VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 75 um wins back the rearm time that the drawn ramp_f wiring adds
-xfr fs ramp_f VSS sky130_fd_pr__res_high_po w=0.35 l=75
+* 98 um keeps the period above the controller's slow path at ss with low
+* R and C; at 75 um the ripple there doubled (doc/attempts.md)
+xfr fs ramp_f VSS sky130_fd_pr__res_high_po w=0.35 l=98
 xfc VIN ramp_f VIN VIN sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.2 as=0.2 pd=1.98 ps=1.98
 xfn ramp_f CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * low-threshold NMOS tap at about 0.4 VIN, crossed where the ramp is steep

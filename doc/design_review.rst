@@ -176,7 +176,7 @@ the results table in the README gives the figures of the last ``make test`` run.
      - risks loop_period and decision_time once extracted
      - The timer's rearm was shortened with its energy cut (F2): period 2.23 ns at ss_cold and
        2 mA, decision 1.004 ns on the schematic. With both blocks drawn and extracted the
-       decision is 1.230 ns and the period 2.68 ns at ss_cold, after five attempts
+       decision is 1.230 ns and the period 2.83 ns at ss_cold, after six attempts
        (doc/attempts.md). Not met: pending.
      - ``comparator`` and ``steady`` at ss_cold on the extracted blocks in ``make test``
    * - F6
@@ -233,5 +233,6 @@ the results table in the README gives the figures of the last ``make test`` run.
      - 2.23 ns at ss_cold on the schematic. The drawn comparator, measured before the timer was
        drawn, gave a 1.173 ns decision with the first timer and 1.032 ns with the rebuilt one on
        its schematic. The drawn timer adds about 0.2 ns to the decision and 0.45 ns to the period
-       even folded to 67 fF of wiring (1.230 and 2.68 ns). Not met: pending.
+       even folded to 67 fF of wiring (1.230 and 2.68 ns); the floor went back to 98 um for the
+       ripple at the ss_cold_low_rc crossing (2.83 ns). Not met: pending.
      - ``steady`` and ``comparator`` at ss_cold, extracted

@@ -25,7 +25,7 @@ FLOOR_TAP = (420, 840)        # xftp, xftn (low threshold)
 FLOOR_CAP = (700, 500)        # xfc width and length
 MIN_L = 150
 RAMP_W = 350
-FLOOR_L, TIMEOUT_L = 75000, 180000
+FLOOR_L, TIMEOUT_L = 98000, 180000
 FLOOR_FINGERS, TIMEOUT_FINGERS = 10, 22
 MIM_SIDE = 1300
 

@@ -98,6 +98,7 @@ no mismatch.
 | 3 | timer drawn as one gate row under a channel, OUTP and OUTM through the channel (97 fF of wiring in all) | 1.47 ns | not run |
 | 4 | OUTP and OUTM kept out of the channel, both OUTM fingers on one done_n drain | 1.262 ns | 3.02 ns |
 | 5 | timer folded into two rows with in-row tracks (67 fF), floor resistor 98 to 75 um, NOR pull-downs 0.42 to 0.44 um | 1.230 ns | 2.68 ns |
+| 6 | floor resistor back to 98 um, for the ripple at the low-RC crossing (below) | 1.230 ns | 2.83 ns |
 
 With mismatch (ten seeds) the decision at ss_cold spreads by a standard deviation of about
 0.06 ns around the nominal figure. The slower side is the decision at 1 mV below the trip point,
@@ -108,10 +109,11 @@ against 116 mV at 0.44 um). The period is about the decision plus the clock's fa
 comparator's reset and the rearm. A shorter floor would shorten it, but one trial layout that ran
 at 2.50 ns settled into a wider limit cycle at ss_cold (code span 4, 23.5 mV of ripple against
 20 mV): the controller's clock-to-THERM path at ss is 1.4 to 2.2 ns, so below about 2.6 ns the
-integral path's latency grows toward two periods. The floor is kept at 75 um, where the ripple
-at ss_cold is 10.1 mV and the controller clock's phases keep their margin (low 1.18 ns, high
-1.30 ns, interval 2.48 ns). Meeting both rows needs a faster comparator latch or a faster
-controller path at ss; they stay pending.
+integral path's latency grows toward two periods. With the floor at 75 um the ripple at ss_cold is 10.1 mV and the
+controller clock's phases keep their margin (low 1.18 ns, high 1.30 ns, interval 2.48 ns), but at
+the ss_cold_low_rc crossing the same effect returns (below), so the floor went back to 98 um. Meeting both rows needs a faster comparator latch or a faster
+controller path at ss; they stay pending. Attempt 6 gave back 0.15 ns of period for the ripple at
+the ss_cold_low_rc crossing, which is part of the specification's range too.
 
 ## Completion threshold above the balanced level with mismatch (project row: 50 mV)
 
@@ -124,9 +126,12 @@ minimum pull-downs set the spread. Seed 7 puts the threshold 88 mV below its nom
 |---|---|---|---|
 | 1 | NOR pull-downs 0.44 um | 42.3 mV | 1.230 ns |
 | 2 | NOR pull-downs back to 0.42 um (not kept) | 43.8 mV | 1.232 ns |
+| 3 | NOR pull-ups 3 to 3.6 um, raising the threshold (not kept) | 44.2 mV | 1.261 ns |
 
-The next step is a pull-down with four times the area at the same ratio (0.84 by 0.3 um), which
-halves its threshold spread but adds about 1.7 fF to each comparator output. The drawn timer
+Moving the nominal threshold buys little, since the spread is what sets the worst seed, and
+wider pull-ups slow the decision. The next step is a pull-down with four times the area at the
+same ratio (0.84 by 0.3 um), which halves its threshold spread but adds about 1.7 fF to each
+comparator output. The drawn timer
 runs each gate's poly across both devices, so that needs a separate column for the pull-downs.
 
 ## Ripple at the ss_cold_low_rc crossing (specification: 20 mV)
@@ -135,11 +140,16 @@ runs each gate's poly across both devices, so that needs a separate column for t
 |---|---|---|---|
 | 1 | schematic blocks, floor resistor 98 um (`make crossings`, doc/crossings.md) | 1.996 ns | 23.2 mV (18.7 / 23.2) |
 | 2 | comparator and timer drawn and extracted, floor resistor 75 um | 2.318 ns | 29.4 mV (24.3 / 29.4) |
+| 3 | floor resistor back to 98 um (kept) | 2.577 ns | 12.0 mV (12.0 / 12.0) |
 
 The floor is an RC delay, so the low resistor and capacitor corner shortens the period while the
 controller's logic stays at its slowest. Once the period nears the controller's clock-to-THERM
 path at ss (1.4 to 2.2 ns), the integral path's latency grows toward two periods and the limit
 cycle spans five codes instead of two. At ss_cold with typical R and C the same layout runs at
-2.68 ns with 10.1 mV. A floor that tracks the controller's own logic, such as a chain of the
-kit's gates in place of part of the RC ramp, would hold the latency at one period at every
-corner; it is not built yet.
+2.68 ns with 10.1 mV. With the floor at 98 um the period at this crossing stays above that path
+and the ripple is 12.0 mV, at the cost of 0.15 ns of period at ss_cold (2.83 ns). With the
+98 um floor the other rows were run once each on the extracted blocks: ripple at 2 mA 17.6 mV
+at tt and 14.0 mV at ff_hot; step recovery 45.5 ns at tt and 49.3 ns at ss_cold. A floor that
+tracks the controller's own logic, such as a chain of the kit's gates in place of part of the
+RC ramp, would hold the latency at one period at every corner without the longer period; it
+is not built yet.

@@ -57,15 +57,17 @@ saturated, as at ss_cold, so the unit carries what its full gate drive gives. VG
 | sf | -1.08 | 13.6 (13.2 / 13.6) | 1.290 | 2 / 6 | 68 | 1.245 | 0.507 / 0.737 |
 | fs | -0.85 | 14.1 (13.6 / 14.1) | 1.414 | 2 / 6 | 69 | 1.369 | 0.522 / 0.847 |
 
-Regulation, the loop period and the code's minimum hold at every crossing. Two cases miss:
+Regulation, the loop period and the code's minimum hold at every crossing. Two cases missed on
+the schematic:
 
 - Ripple at ss_cold_low_rc is 23.2 mV against 20 mV, and the second half of the window is
   larger than the first. The low resistor corner shortens the period floor, so the loop runs at
   2.0 ns instead of 2.2 ns and the controller's slow path is a larger share of each period; the
   limit cycle spans five codes instead of four. With the comparator and timer drawn and
   extracted, and the floor resistor at 75 um, one `signoff sim` of steady at this crossing on
-  commit 16c9a28 gives a 2.318 ns period and 29.4 mV of ripple (24.3 / 29.4 mV). It stays in
-  signoff/pending (doc/attempts.md).
+  commit 16c9a28 gives a 2.318 ns period and 29.4 mV of ripple (24.3 / 29.4 mV). The floor
+  resistor went back to 98 um, and the same run then gives 2.577 ns and 12.0 mV
+  (doc/attempts.md), which meets the row.
 - The controller clocking rows (ctl_interval, ctl_pulse_low and ctl_pulse_high) are bounded by the
   controller's timing at ss_n40C_1v60 and hold at ss_cold_low_rc (1.742, 0.835 and 0.860 ns,
   close to 1.729, 0.82 and 0.82 ns). At the other crossings the loop runs faster, so the

@@ -212,3 +212,10 @@ pair now sits together, and OUTP and OUTM carry 0.86 and 0.87 fF. Narrowing the 
 that carry pins broke li.3 next to gate pads where local interconnect crosses the pad row; only
 regions with a pin on one side are narrowed now. NOR pull-downs of 0.47 and 0.6 um left 103 and
 78 mV between the completion threshold and the balanced level at ss_cold; 0.44 um keeps 116 mV.
+
+## Floor shortened below the controller's slow path
+The floor resistor was cut from 98 to 75 um to win back the period that the drawn timer adds.
+At ss_cold with typical R and C the ripple stayed at 10.1 mV, but at ss, -40 C, 1.62 V with low
+R and C the period fell to 2.32 ns, near the controller's clock-to-THERM path at ss (1.4 to
+2.2 ns), the integral latency grew toward two periods and the ripple reached 29.4 mV. The floor
+is 98 um again (12.0 mV there, 2.83 ns period at ss_cold).
