@@ -7,7 +7,7 @@ include rtl/controller.mk
 
 PYTHON_EXE ?= python3
 
-.PHONY: all cells main test measure-test kp-sweep ss-cells-step timeout-sweep crossings layout layout-plot clean
+.PHONY: all cells main test measure-test ctl-flow kp-sweep ss-cells-step timeout-sweep crossings layout layout-plot clean
 
 all: main
 
@@ -27,12 +27,17 @@ main: cells controller layout
 measure-test:
 	python3 tests/test_measure.py
 	python3 tests/test_timeout_sweep.py
+	python3 tests/test_ctl_flow.py
 
 # Build everything, run the own tests, then sign off every configuration
 SIGNOFF_CONFIGS := signoff/comparator.toml signoff/timer.toml signoff/ldo.toml
 
 test: cells controller layout controller-test controller-equivalence controller-cosim-check measure-test
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+# Run the controller through the OpenROAD flow and time it at both corners
+ctl-flow:
+	scripts/ctl_flow.sh
 
 # Sweep the proportional path (recorded in doc/attempts.md, not in CI)
 kp-sweep: cells controller

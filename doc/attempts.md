@@ -153,3 +153,40 @@ at tt and 14.0 mV at ff_hot; step recovery 45.5 ns at tt and 49.3 ns at ss_cold.
 tracks the controller's own logic, such as a chain of the kit's gates in place of part of the
 RC ramp, would hold the latency at one period at every corner without the longer period; it
 is not built yet.
+
+## Controller setup slack at the slow corner (specification: 0 ns at a 1.0 ns period)
+
+Each run is `make ctl-flow` (the stock OpenROAD flow on sky130hd, repaired at ss_n40C_1v60 and
+ff_n40C_1v95), judged on the routed netlist with its extracted parasitics, one corner per OpenSTA
+session, with the 5 % derate. Figures are in ns, and every run left no routing or antenna violation.
+
+| # | change | setup slow | hold slow | setup fast | hold fast |
+|---|---|---|---|---|---|
+| 1 | stock settings: utilisation 40 %, density 0.60, the tree builder's own tree, exceptions named on the UP copies' A pins, reset removal checked | -3.087 | -1.823 | -0.310 | -0.265 |
+| 2 | tree builder's buffers and dummy loads taken out after the tree, exceptions named on the boundary gates' outputs, gate cloning off, density 0.70, reset removal waived (kept) | -1.951 | 0.018 | 0.315 | 0.346 |
+| 3 | as 2, with the middle groups' boundary NOR4s replaced by NAND4s of the opposite outputs and the AOI22 by an OA22 (not kept) | -1.873 | -0.091 | 0.330 | 0.318 |
+
+In run 1 the tree builder put two clkbuf_16 in front of every gater and every flop group, so the
+flops' clock arrived 2.1 ns after the port at ss. Every path that ends at a gater near the root
+lost that much, and UP, which changes half a period after the port's edge, failed hold. The
+resizer also swapped the inputs of the UP copies, so the two-period exception missed its paths.
+Run 2 keeps the RTL's own two gater levels (0.91 ns at ss) and names the exception on gate
+outputs. Its worst paths at ss, by kind:
+
+| path | setup slack |
+|---|---|
+| flop through the enable to a half gater | -1.951 |
+| flop through the enable to a flop | -1.648 |
+| flop through the enable to a group gater | -1.364 |
+| flop to mux to flop | -1.339 |
+| flop to THERM | -1.040 |
+| UP to a flop | -0.013 |
+
+Run 3 saved 0.08 ns on the enable path, because the NAND4s are faster than the NOR4s at ss, but
+the OA22's output stage gave most of it back, and the flow's hold repair left UP 0.09 ns short.
+It was run on a copy of the RTL and not kept.
+
+The slow corner stays out of reach because a dfrbp flop at ss_n40C_1v60 takes 1.13 ns from clock
+to Q and 1.43 ns to Q_N as loaded here, more than the whole period, before the mux and the 0.34 ns
+setup. The enable paths also start 0.91 ns late, behind two gater levels, and the half gaters that
+end them sit at the root of the tree. The fast corner meets setup and hold with 0.31 ns to spare.

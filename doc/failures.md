@@ -219,3 +219,20 @@ At ss_cold with typical R and C the ripple stayed at 10.1 mV, but at ss, -40 C, 
 R and C the period fell to 2.32 ns, near the controller's clock-to-THERM path at ss (1.4 to
 2.2 ns), the integral latency grew toward two periods and the ripple reached 29.4 mV. The floor
 is 98 um again (12.0 mV there, 2.83 ns period at ss_cold).
+
+## Controller flow: detailed placement failed in the tree step
+With a core utilisation of 50 % and a placement density of 0.70, the detailed placer could not
+legalise the tree builder's clkbuf_16 cells (DPL-0036) in the small core. The utilisation is back
+at 40 %, and the tree builder's buffers are taken out after the tree in any case.
+
+## Controller flow: clock gaters buffered by the tree builder
+The stock tree step put two clkbuf_16 in front of each of the ten gaters and each flop group, with
+dummy loads beside them, so the flops' clock latency at ss grew from 0.91 to 2.1 ns. The hold
+check on UP then failed by 0.48 ns and the enable paths to the half gaters by 3.1 ns. The flow's
+step after the tree (rtl/flow/post_cts.tcl) now removes those buffers and loads before it repairs.
+
+## Controller flow: timing exceptions lost to pin swapping
+The first constraints named the two-period enable paths through the A pins of the UP copies. The
+resizer swapped those NAND2 inputs on 16 instances, so the exception covered UP's own one-period
+paths and missed the enable's. The exception now names the boundary gates' outputs, and gate
+cloning is off so that their names survive the repair.
