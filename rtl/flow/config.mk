@@ -21,8 +21,8 @@ export HOLD_SLACK_MARGIN ?= 0.05
 export TNS_END_PERCENT = 100
 
 # Repair after the tree in our own step
-# The stock repair after the tree runs before the SDC propagates the clock
-# through the gaters, so it is skipped and post_cts.tcl repairs instead.
+# The stock repair after the tree still times an ideal clock, so it is
+# skipped and post_cts.tcl repairs with the SDC's propagated clock.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(CTL_FLOW_ROOT)/rtl/flow/post_cts.tcl
 export CTL_FLOW_SDC = $(SDC_FILE)
