@@ -4,6 +4,7 @@ SHELL := /bin/bash
 export TMPDIR := /tmp
 
 include rtl/controller.mk
+include rtl/model.mk
 
 PYTHON_EXE ?= python3
 
