@@ -167,9 +167,14 @@ module ldo_analog_model (
 
     for (int k = 0; k < Count; k++)
       if (!seen[k]) $fatal(1, "ldo_model: %s has no parameter '%s'", path, name_of(k));
-    for (int k = 0; k < Count; k++)
-      if (k != 21 && k != 22 && !(value[k] > 0.0) && !(k == 23 && value[k] == 0.0) && !(k == 25 && value[k] == 0.0))
-        $fatal(1, "ldo_model: %s: '%s' must be positive, not %g", path, name_of(k), value[k]);
+    // Only the two current slopes may take either sign; the kick and Kp may be zero
+    for (int k = 0; k < Count; k++) begin
+      name = name_of(k);
+      if (name == "di_dvout_ua_per_v" || name == "di_dvgon_ua_per_v") continue;
+      if ((name == "vgon_kick_mv" || name == "kp") && value[k] == 0.0) continue;
+      if (!(value[k] > 0.0))
+        $fatal(1, "ldo_model: %s: '%s' must be positive, not %g", path, name, value[k]);
+    end
     if (value[25] != $floor(value[25]) || value[26] != $floor(value[26]) || value[26] > 32.0)
       $fatal(1, "ldo_model: %s: kp and units must be whole counts, units at most 32", path);
   endtask
@@ -178,7 +183,7 @@ module ldo_analog_model (
   task automatic scale();
     vdd          = value[0];
     vref_nominal = value[1];
-    c_d          = value[2] * 1e-15;
+    c_d          = value[2] * 1e-15;  // eq. 1, from the block run
     i_m23        = value[3] * 1e-6;
     gm_m23       = value[4] * 1e-6;
     gm_m67       = value[5] * 1e-6;
@@ -212,8 +217,8 @@ module ldo_analog_model (
   //   C_load dVo/dt = I_M1011 - gm_m67 (VDD - I_M23 t / C_D)
   //   C_load Vo(t)  = -b t + gm_m67 I_M23 t^2 / (2 C_D),  b = gm_m67 VDD - I_M1011
   // and Vo(t_lin) = V_thn gives the positive root below. The printed form
-  // of equation 3 divides b by C_load and halves C_D, which does not
-  // balance in units; this root does.
+  // of equation 3 adds b / C_load to a current inside its bracket, which
+  // does not balance in units; this root does.
   task automatic solve_linear_phase();
     b        = gm_m67 * vdd - i_m1011;
     t_lin    = c_d / (gm_m67 * i_m23) * (b + $sqrt(b * b + 2.0 * gm_m67 * i_m23 * v_thn * c_load / c_d)); // eq. 3
