@@ -76,7 +76,7 @@ runs the model on three broken parameter files and a missing one, which must be 
 
 ## Records
 
-All figures are model figures, from tests/cases/model_tt.params, on the sources of commit 641f5e0.
+All figures are model figures, from tests/cases/model_tt.params, on the sources of commit f9ba58e.
 
 ### Load step
 
