@@ -16,7 +16,7 @@ $(MODEL_BUILD)/bench: $(MODEL_SOURCES)
 
 # Run the load step and measure it as the transistor step
 model-sim: $(MODEL_BUILD)/bench
-	vvp -n $< +params=$(PARAMS) +table=$(MODEL_BUILD)/step.txt | grep -v 'finish called'
+	set -o pipefail; vvp -n $< +params=$(PARAMS) +table=$(MODEL_BUILD)/step.txt | grep -v "finish called"
 	python3 benches/measure.py step --file $(MODEL_BUILD)/step.txt
 
 # Move the step across one loop period (recorded in doc/model_records.md)
