@@ -8,7 +8,7 @@ CONTROLLER_CORNERS := tt_025C_1v80 ss_n40C_1v60 ff_100C_1v95
 CONTROLLER_RTL := rtl/ldo_controller.sv
 CONTROLLER_STA := $(foreach c,$(CONTROLLER_CORNERS),$(CONTROLLER_BUILD)/sta_$(c).txt)
 
-.PHONY: controller controller-sta controller-cosim-check controller-test controller-equivalence cosim-smoke cells-smoke
+.PHONY: controller controller-sta controller-cosim-check controller-test controller-equivalence controller-reset cosim-smoke cells-smoke
 
 # Synthesise to kit cells and write the cell netlist
 controller: $(CONTROLLER_BUILD)/ldo_controller_cells.sp $(CONTROLLER_BUILD)/ldo_controller_cosim.so
@@ -73,6 +73,10 @@ controller-equivalence: $(CONTROLLER_BUILD)/ldo_controller.v $(CONTROLLER_RTL) t
 	vvp -n $(CONTROLLER_BUILD)/equivalence/run > $(CONTROLLER_BUILD)/equivalence/run.log; status=$$?; \
 	  grep -E '^FAIL|^[0-9]+ passed' $(CONTROLLER_BUILD)/equivalence/run.log; \
 	  test $$status -eq 0 && grep -qE '^[1-9][0-9]* passed, 0 failed$$' $(CONTROLLER_BUILD)/equivalence/run.log
+
+# Reset the RTL and the netlist from unknown states in Icarus
+controller-reset:
+	tests/ctl/reset_test.sh
 
 # Run the cosimulation smoke deck at tt
 cosim-smoke: controller-cosim-check $(CONTROLLER_BUILD)/ldo_controller_cosim.so tests/ctl/cosim_smoke.sp
