@@ -102,8 +102,11 @@ module ldo_controller_reset_tb;
       clock_mode = ClockRunning;
       up = 1'b1;
       repeat (climb) #10;
-      where = $sformatf("%s, UP %b in reset, from code %0d", clock_name(mode), up_in_reset,
-                        $countones(rtl_therm));
+      if ($isunknown(rtl_therm))
+        where = $sformatf("%s, UP %b in reset, from an unknown code", clock_name(mode), up_in_reset);
+      else
+        where = $sformatf("%s, UP %b in reset, from code %0d", clock_name(mode), up_in_reset,
+                          $countones(rtl_therm));
     end
 
     // Assert the reset
