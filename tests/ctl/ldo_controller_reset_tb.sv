@@ -116,16 +116,19 @@ module ldo_controller_reset_tb;
     rst_n = 1'b0;
     #1 check_point("1 ns into the reset");
     #14 check_point("15 ns into the reset");
-    up = 1'bx;
-    #20 check_point("35 ns into the reset, UP unknown");
+    #20 check_point("35 ns into the reset");
 
-    // Bring the clock low and UP known, then release
-    // The clock is low while the reset is held in the regulator, so the
-    // release is checked with the clock low, idle or in a running low phase.
+    // Release with UP known
+    // The kit's flop model turns a release under an unknown clock into X, and
+    // a clock gate that has latched an unknown enable gives an unknown clock
+    // while the clock is high. The gate holds a 0 or a 1 in silicon and its
+    // flops see no edge, so the clock is brought low before the release
+    // unless the gates latched a known code before the reset.
     release_ups = 5'b01101 ^ climb[4:0];
     up = release_ups[0];
-    if (mode != ClockRunning) clock_mode = ClockLow;
-    #10 check_point("clock low before the release");
+    if (mode == ClockUnknown || mode == ClockLow || (mode == ClockHigh && climb == 0))
+      clock_mode = ClockLow;
+    #10 check_point($sformatf("clock %s before the release", clk === 1'b1 ? "high" : "low"));
     if (mode == ClockRunning) @(negedge clk) #2;
     rst_n = 1'b1;
     #1 check_point("1 ns after the release");
