@@ -29,6 +29,7 @@ measure-test:
 	python3 tests/test_measure.py
 	python3 tests/test_timeout_sweep.py
 	python3 tests/test_ctl_flow.py
+	python3 tests/test_model.py
 
 # Build everything, run the own tests, then sign off every configuration
 SIGNOFF_CONFIGS := signoff/comparator.toml signoff/timer.toml signoff/ldo.toml
@@ -51,6 +52,7 @@ ss-cells-step: cells controller
 # Step a decision across the timer's timeout at tt (not in CI)
 timeout-sweep: controller
 	python3 tests/test_timeout_sweep.py
+	python3 tests/test_model.py
 	python3 benches/timeout_sweep.py --out build/timeout_sweep
 
 # Draw every laid-out block into build/layout (never committed)

@@ -92,8 +92,9 @@ module ldo_analog_model (
 
   // Linear phase, fixed by the parameters
   real b;
+  real t_di;
   real t_lin;
-  real v_di_end;
+  real t_amplify;
 
   bit   loaded = 1'b0;
 
@@ -219,20 +220,27 @@ module ldo_analog_model (
   // and Vo(t_lin) = V_thn gives the positive root below. The printed form
   // of equation 3 adds b / C_load to a current inside its bracket, which
   // does not balance in units; this root does.
+  // Where Di reaches ground first (t_di), the pull-downs are off from then
+  // on and the latch tail alone charges the outputs the rest of the way.
+  // The input difference stops reaching the outputs there, so equation 4
+  // takes the shorter of the two times.
   task automatic solve_linear_phase();
+    real v_out_di;
     b        = gm_m67 * vdd - i_m1011;
+    t_di     = vdd * c_d / i_m23;                                                                          // eq. 2 at V_Di = 0
     t_lin    = c_d / (gm_m67 * i_m23) * (b + $sqrt(b * b + 2.0 * gm_m67 * i_m23 * v_thn * c_load / c_d)); // eq. 3
-    v_di_end = vdd - i_m23 * t_lin / c_d;                                                                // eq. 2
-    if (v_di_end <= 0.0)
-      $fatal(1, "ldo_model: Di reaches ground %.3f ns into the linear phase of %.3f ns, outside equation 2",
-             vdd * c_d / i_m23 * 1e9, t_lin * 1e9);
+    if (t_lin > t_di) begin
+      v_out_di = (-b * t_di + gm_m67 * i_m23 * t_di ** 2 / (2.0 * c_d)) / c_load;
+      t_lin    = t_di + (v_thn - v_out_di) * c_load / i_m1011;
+    end
+    t_amplify = t_lin < t_di ? t_lin : t_di;
   endtask
 
   // Decision time at an overdrive, clock to completion
   function automatic real decision_ns(input real overdrive);
     real dv_out;
     real t_reg;
-    dv_out = gm_m67 * gm_m23 * (overdrive < 0.0 ? -overdrive : overdrive) * t_lin ** 2 / (c_load * c_d); // eq. 4
+    dv_out = gm_m67 * gm_m23 * (overdrive < 0.0 ? -overdrive : overdrive) * t_amplify ** 2 / (c_load * c_d); // eq. 4
     if (!(dv_out > 0.0)) return Never;
     t_reg = c_load / gm_latch * $ln(v_logic / dv_out);                                                  // eq. 5
     if (t_reg < 0.0) t_reg = 0.0;
