@@ -8,7 +8,7 @@ include rtl/model.mk
 
 PYTHON_EXE ?= python3
 
-.PHONY: all cells main test measure-test ctl-flow kp-sweep ss-cells-step timeout-sweep crossings layout layout-plot clean
+.PHONY: all cells main test measure-test datasheet ctl-flow kp-sweep ss-cells-step timeout-sweep crossings layout layout-plot clean
 
 all: main
 
@@ -29,6 +29,7 @@ measure-test:
 	python3 tests/test_measure.py
 	python3 tests/test_timeout_sweep.py
 	python3 tests/test_ctl_flow.py
+	python3 tests/test_datasheet.py
 
 # Build everything, run the own tests, then sign off every configuration
 SIGNOFF_CONFIGS := signoff/comparator.toml signoff/timer.toml signoff/ldo.toml
@@ -58,6 +59,13 @@ layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/comparator.py build/layout/comparator.gds
 	$(PYTHON_EXE) layout/timer.py build/layout/timer.gds
+
+# Write the datasheet's results and plots from a finished signoff run (not in CI)
+RUN ?= build/signoff/ldo
+RUN_NAME ?=
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo 'make datasheet needs RUN_NAME="..." naming the run'; exit 1; }
+	$(PYTHON_EXE) scripts/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)"
 
 # Plot the drawn blocks for the documentation (not in CI)
 layout-plot: layout
