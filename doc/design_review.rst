@@ -5,7 +5,8 @@ The plan was reviewed before design by reading and hand arithmetic. Each finding
 failing case, its severity, the fix taken in the circuit or logic, and the test or run that covers
 it. A second round of findings (S1 to S4) came later from a reading of the plan against the
 specification. A third (F1 to F8) came from the first whole circuit's figures at three corners,
-and a fourth (G1 to G4) from the revised plan with unit_bias and the per-block budgets. Figures quoted here are schematic figures from the runs named in the last column;
+a fourth (G1 to G4) from the revised plan with unit_bias and the per-block budgets, and a fifth
+(H1 to H6) from building the real-number model, the controller's benches and its flow. Figures quoted here are schematic figures from the runs named in the last column;
 the results table in the README gives the figures of the last ``make test`` run.
 
 .. list-table::
@@ -236,3 +237,49 @@ the results table in the README gives the figures of the last ``make test`` run.
        even folded to 67 fF of wiring (1.230 and 2.68 ns); the floor went back to 98 um for the
        ripple at the ss_cold_low_rc crossing (2.83 ns). Not met: pending.
      - ``steady`` and ``comparator`` at ss_cold, extracted
+   * - H1
+     - The printed equation 3 of the double-tail delay paper adds a current to a ratio of
+       charge over capacitance, so it gives no time in any corner's units.
+     - blocks the model
+     - The linear time is the root of C_load Vo = -b t + g_m6,7 I_M2,3 t^2 / (2 C_D) at V_thn,
+       b = g_m6,7 VDD - I_M10,11, written out in rtl/ldo_model.sv.
+     - ``model`` bench at every corner; ``ctl_bench`` checks the equations against hand values
+   * - H2
+     - tt and ss_cold: with the block runs' figures, equation 2 takes Di to ground (0.111 and
+       0.130 ns) before the outputs reach V_thn, and the first model stopped there.
+     - blocks model_agreement
+     - Pull-down current held at zero once Di reaches ground, the latch tail charging the outputs
+       the rest of the way; equation 4 at the shorter time. Model decision at 1 mV 0.433 / 1.350
+       / 0.306 ns beside 0.501 / 1.262 / 0.402 ns from the transistors (tt / ss_cold / ff_hot).
+     - ``model`` prints t_decide_ns and t_decide_transistor_ns
+   * - H3
+     - ss_cold, 1 to 4 mA step: the worst of three undershoots depends on the limit cycle's phase
+       at each step. The same transistor deck with more nodes saved gave 86.5 mV against 60.1 mV.
+     - risks model_agreement at every corner
+     - None in the circuit; the model follows the same stimulus and reports both figures per
+       step. The model is 27.9 mV above the transistors at ss_cold after three attempts (doc/
+       attempts.md); pending.
+     - ``model`` at ss_cold; ``make model-phase``
+   * - H4
+     - Power-up: CLK_CTL rests high while EN is low, so RST_N releases under a high controller
+       clock. The kit's flop model turns that release into X when no clock gate has latched yet;
+       silicon sees no edge.
+     - note
+     - None needed in the circuit. The reset test releases under a high clock only where the gates
+       have latched a code, and under a low clock otherwise.
+     - ``ctl_reset`` (24 cases, RTL and cell netlist)
+   * - H5
+     - Controller through the stock flow at a 1.0 ns period, ss_n40C_1v60: a dfrbp_1 takes
+       1.13 ns from clock to Q, more than the period.
+     - blocks ctl_setup_slow
+     - None at this period; the loop's real controller clock interval (1.729 ns at least) is held
+       by the project's rows ctl_interval and ctl_pulse_*. Three attempts in doc/attempts.md;
+       pending with -1.951 ns.
+     - ``ctl_flow``
+   * - H6
+     - The standard-threshold latch fault aimed at decision_time in the whole circuit, which fails
+       at ss_cold without the fault, so it could catch nothing.
+     - blocks the circuit fault
+     - Fault moved to signoff/comparator.toml, whose decision_time on the comparator alone passes
+       clean (1.153 ns at ss_cold).
+     - ``signoff run signoff/comparator.toml`` faults

@@ -190,3 +190,28 @@ The slow corner stays out of reach because a dfrbp flop at ss_n40C_1v60 takes 1.
 to Q and 1.43 ns to Q_N as loaded here, more than the whole period, before the mux and the 0.34 ns
 setup. The enable paths also start 0.91 ns late, behind two gater levels, and the half gaters that
 end them sit at the root of the tree. The fast corner meets setup and hold with 0.31 ns to spare.
+
+## Model agreement at ss_cold (specification: 25 mV)
+
+Each run is the `model` bench at ss_cold (`signoff sim signoff/ldo.toml model --corner ss_cold`):
+the model's parameters from the block runs of the extracted comparator and timer, the model on the
+three 1 to 4 mA steps, and the transistor step on the same netlists. The undershoot is the worst
+of the three steps in both. The transistor step gave 60.1 / 60.1 / 53.9 mV (worst 60.1 mV); tt
+and ff_hot are met in every attempt.
+
+| # | change | model steps, mV | error at ss_cold | tt | ff_hot |
+|---|---|---|---|---|---|
+| 1 | equation 4 taken at the shorter of t_lin and the time Di reaches ground (kept) | 84.7 / 87.3 / 88.1 | 27.9 mV | 4.7 mV | 20.9 mV |
+| 2 | equation 4 taken at t_lin, as printed | 58.9 / 89.2 / 57.6 | 29.1 mV | 2.6 mV | 20.9 mV |
+| 3 | as 1, with the unit's slope against VOUT taken as the secant from 1.34 to 1.40 V (-826 uA/V a unit) in place of the tangent at 1.4 V (-907 uA/V) | 86.9 / 76.6 / 71.6 | 26.8 mV | | |
+
+Attempts 2 and 3 were run on the model alone against the same transistor figures. The model's
+decision time at 1 mV is 1.350 ns in attempt 1 and 1.105 ns in attempt 2, beside 1.262 ns from the
+transistors at 1 mV about VREF.
+
+The figure is set by the phase of the limit cycle at which each step lands more than by the
+model. The same transistor deck, run again with more nodes saved (which changes only the solver's
+time points), gave 80.7 / 86.5 / 60.9 mV, so the transistors' own worst undershoot moved by 26 mV.
+The model moves by 14 mV over one loop period of step phase (`make model-phase` on the ss_cold
+parameters: 71.1 to 84.7 mV). The recovery is 1.5 to 2 ns slower in the model, because its
+decisions at 20 mV take 0.87 ns against the transistors' 0.74 ns.

@@ -236,3 +236,21 @@ The first constraints named the two-period enable paths through the A pins of th
 resizer swapped those NAND2 inputs on 16 instances, so the exception covered UP's own one-period
 paths and missed the enable's. The exception now names the boundary gates' outputs, and gate
 cloning is off so that their names survive the repair.
+
+## Model: Di at ground before the linear phase ends
+The first model stopped at tt: with the block runs' figures, equation 2 takes Di to ground in
+0.111 ns, before the outputs reach V_thn at 0.141 ns, and the model refused to go on outside the
+equation. Di in fact settles near the tail node with the pull-downs off, so the model now holds
+the pull-down current at zero from that time and lets the latch tail charge the outputs the rest
+of the way; equation 4 takes the shorter of the two times.
+
+## Standard-threshold latch fault: no clean row to catch it
+The latch fault was aimed at decision_time in signoff/ldo.toml. Once the timer was drawn, that row
+failed at ss_cold without the fault (1.239 ns), so signoff reported that the fault could catch
+nothing. The comparator's own configuration holds the same row on the comparator alone, which
+passes clean (1.153 ns at ss_cold), so the fault moved there.
+
+## Pending row under which nothing failed
+The input current came to 390.2 uA at tt once the drawn timer and comparator were in, and the
+pending row for input_current made the run fail because nothing failed under it. The row was
+removed.
