@@ -290,7 +290,9 @@ def run_model(params_path, directory):
     if build.returncode != 0:
         raise ModelError(f"the model does not build: {build.stdout + build.stderr}")
     print("model: running the real-number model on the load step", flush=True)
-    result = subprocess.run(["vvp", "-n", bench, f"+params={params_path}", f"+table={table}"],
+    decision = os.path.join(directory, "decision.txt")
+    result = subprocess.run(["vvp", "-n", bench, f"+params={params_path}", f"+table={table}",
+                             f"+decision={decision}"],
                             capture_output=True, text=True, cwd=directory)
     with open(os.path.join(directory, "model_sim.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)

@@ -33,6 +33,8 @@ module ldo_model_bench;
   real   window_end_ns;
   bit    wide;
   int    table_file;
+  int    decision_file;
+  string decision_path;
 
   // Count CLK rises in the steady window
   int  rises = 0;
@@ -120,6 +122,17 @@ module ldo_model_bench;
 
     $display("model_bench: %s run to %.1f ns, parameters loaded", mode, stop_ns);
     $display("t_decide_ns = %.4f", model.analog.decision_ns(1e-3));
+
+    // Write the decision time against overdrive, 0.1 to 100 mV
+    if ($value$plusargs("decision=%s", decision_path)) begin
+      decision_file = $fopen(decision_path, "w");
+      if (decision_file == 0) $fatal(1, "model_bench: cannot write %s", decision_path);
+      $fwrite(decision_file, "overdrive decision\n");
+      for (int k = 0; k <= 30; k++)
+        $fwrite(decision_file, "%.6e %.6e\n", 1e-4 * 10.0 ** (k / 10.0),
+                model.analog.decision_ns(1e-4 * 10.0 ** (k / 10.0)) * 1e-9);
+      $fclose(decision_file);
+    end
   end
 
   // Release the enable

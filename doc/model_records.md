@@ -127,3 +127,42 @@ before it climbs (from 2 to 1 at 1.154 ns), which costs about 24 mV.
 | 4.0 | 0.01 | 13.21 | 1.434 | 11 to 15 |
 
 At 0.5 and 1 mA the code reaches 0, and the proportional units carry most of the load.
+
+## Records on the corners' block runs
+
+These runs take the parameter files that the `model` bench wrote at tt and ss_cold
+(`signoff sim signoff/ldo.toml model`, sources of commit 6dbe7cf, comparator and timer extracted).
+All figures are model figures.
+
+### Step phase
+
+`make model-phase PARAMS=...`, ten points across one loop period:
+
+| corner | undershoot across the period, mV | transistor step, worst of three, mV |
+|---|---|---|
+| tt | 35.9 to 47.2 | 74.3 |
+| ss_cold | 71.1 to 84.7 | 60.1 |
+
+The transistor figure depends on where in the limit cycle each step lands. The same ss_cold deck
+run with more nodes saved gave 80.7 / 86.5 / 60.9 mV where the model bench's run gave 60.1 / 60.1 /
+53.9 mV, so a period's sweep at one limit-cycle position does not bound it.
+
+### Steady load
+
+`make model-load-sweep PARAMS=...`, each load held to 800 ns and measured from 300 ns:
+
+| load, mA | tt mean error, mV | tt ripple, mV pp | tt period, ns | ss_cold mean error, mV | ss_cold ripple, mV pp | ss_cold period, ns |
+|---|---|---|---|---|---|---|
+| 0.5 | 0.69 | 6.20 | 1.561 | 6.97 | 18.71 | 2.766 |
+| 1.0 | 1.18 | 15.53 | 1.539 | -0.42 | 10.44 | 2.892 |
+| 1.5 | -0.23 | 11.74 | 1.543 | -0.54 | 10.48 | 2.900 |
+| 2.0 | -0.05 | 14.91 | 1.542 | -0.63 | 10.51 | 2.910 |
+| 2.5 | -0.36 | 7.08 | 1.548 | -0.68 | 10.61 | 2.920 |
+| 3.0 | -0.12 | 11.52 | 1.547 | -0.63 | 11.19 | 2.938 |
+| 3.5 | -0.12 | 12.89 | 1.541 | -0.09 | 22.02 | 2.890 |
+| 4.0 | -0.01 | 12.28 | 1.544 | -0.20 | 22.67 | 2.885 |
+
+The model's period at 2 mA and ss_cold (2.91 ns) is close to the extracted transistors' 2.83 ns;
+its ripple at 3.5 and 4 mA and ss_cold is above the specification's 20 mV, where the transistors'
+steady runs give 8.7 mV at 4 mA (stability row). The model holds a unit's current linear in VOUT
+and VGON, which is the first thing to revisit if these records matter.
