@@ -19,6 +19,7 @@ END = "<!-- end of results -->"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 DRAWN = ["comparator", "timer"]
 NS = 1e-9
+MV = 1e-3
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -66,8 +67,17 @@ def read_rows(config, root=ROOT):
             raise DatasheetError(f"{config}: a [[spec]] row needs a name and a figure BENCH.NAME ({entry})")
         bench, quantity = figure.split(".")
         rows.append({"name": name, "bench": bench, "quantity": quantity, "unit": entry.get("unit", ""),
-                     "about": entry.get("about", name), "stretch": bool(entry.get("stretch"))})
+                     "about": entry.get("about", name), "stretch": bool(entry.get("stretch")),
+                     "max": entry.get("max")})
     return rows
+
+
+def decision_limit(rows):
+    """The decision time limit in ns, from the decision_time row."""
+    found = [row for row in rows if row["name"] == "decision_time"]
+    if len(found) != 1 or not isinstance(found[0]["max"], (int, float)) or found[0]["unit"] != "ns":
+        raise DatasheetError("the configuration has no single decision_time row with a max in ns")
+    return float(found[0]["max"])
 
 
 def read_pending(path):
@@ -315,9 +325,70 @@ def rising_edge(time, signal, level):
     return time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
 
 
+# Read the model's decision curve and the transistors' decision times
+
+DECISION_HEADER = ["overdrive", "decision"]
+DECISION_ROWS = 31
+TRANSISTOR_POINTS = {"t_decide_transistor_ns": 1 * MV, "t_decide_20mv_transistor_ns": 20 * MV}
+
+
+def read_decision(path):
+    """(overdrive in V, decision time in s) of the model's curve."""
+    print(f"datasheet: reading {path}", flush=True)
+    if not Path(path).is_file():
+        raise DatasheetError(f"no decision curve {path}")
+    lines = [(number, line.split()) for number, line in enumerate(Path(path).read_text().splitlines(), 1)
+             if line.strip()]
+    if not lines or lines[0][1] != DECISION_HEADER:
+        raise DatasheetError(f"{path} does not begin with the header '{' '.join(DECISION_HEADER)}'")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(DECISION_HEADER):
+            raise DatasheetError(f"{path} line {number} has {len(fields)} fields, not {len(DECISION_HEADER)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise DatasheetError(f"{path} line {number}: '{' '.join(fields)}' is not two numbers") from None
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise DatasheetError(f"{path} line {number}: {' '.join(fields)} is not two positive numbers")
+        rows.append(values)
+    if len(rows) != DECISION_ROWS:
+        raise DatasheetError(f"{path} has {len(rows)} rows, not {DECISION_ROWS}")
+
+    overdrive, decision = np.array(rows).T
+    if np.any(np.diff(overdrive) <= 0):
+        raise DatasheetError(f"{path}: the overdrive does not rise from row to row")
+    return overdrive, decision
+
+
+def read_transistor_points(path):
+    """{overdrive in V: decision time in s} printed by the model bench."""
+    print(f"datasheet: reading {path}", flush=True)
+    if not Path(path).is_file():
+        raise DatasheetError(f"no command log {path}")
+    lines = Path(path).read_text().splitlines()
+
+    points = {}
+    for name, overdrive in TRANSISTOR_POINTS.items():
+        found = [line.split("=", 1)[1].strip() for line in lines
+                 if "=" in line and line.split("=", 1)[0].strip() == name]
+        if len(found) != 1:
+            raise DatasheetError(f"{path} holds {len(found)} lines '{name} = ...', not one")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise DatasheetError(f"{path}: {name} = '{found[0]}' is not a number") from None
+        if not (math.isfinite(value) and value > 0):
+            raise DatasheetError(f"{path}: {name} = {found[0]} is not a positive time")
+        points[overdrive] = value * NS
+    return points
+
+
 # Draw the plots
 
-COLOURS = {"ink": 0x202020, "grid": 0xdddddd, "tt": 0x1f5fbf, "ss_cold": 0x2e8b3a, "ff_hot": 0xc0392b}
+COLOURS = {"ink": 0x202020, "grid": 0xdddddd, "limit": 0x808080,
+           "tt": 0x1f5fbf, "ss_cold": 0x2e8b3a, "ff_hot": 0xc0392b}
 WIDTH, HEIGHT = 640, 400
 
 
@@ -329,6 +400,17 @@ def nice_ticks(low, high, count=5):
     ticks = [first + k * step for k in range(int((high - first) / step + 1e-9) + 1)]
     decimals = max(0, -math.floor(math.log10(step) + 1e-9)) + (1 if step / power == 2.5 else 0)
     return [(tick, f"{tick:.{decimals}f}") for tick in ticks]
+
+
+def log_ticks(low, high):
+    """Each decade labelled, and grid lines at 2 to 9 times it."""
+    ticks = []
+    for power in range(math.floor(math.log10(low)), math.ceil(math.log10(high)) + 1):
+        for factor in range(1, 10):
+            tick = factor * 10.0 ** power
+            if low * (1 - 1e-9) <= tick <= high * (1 + 1e-9):
+                ticks.append((tick, f"{tick:g}" if factor == 1 else ""))
+    return ticks
 
 
 def thin(x, y, columns):
@@ -349,8 +431,12 @@ class Chart:
     def text(self, words, x, y, colour, halign=0, valign=1):
         self.texts.append((words, x, y, colour, halign, valign))
 
-    def panel(self, box, xrange, yrange, xlabel, ylabel):
-        return Panel(self, box, xrange, yrange, xlabel, ylabel)
+    def panel(self, box, xrange, yrange, xlabel, ylabel, xlog=False):
+        return Panel(self, box, xrange, yrange, xlabel, ylabel, xlog)
+
+    def square(self, x, y, colour, size=4):
+        corners = [(x - size, y - size), (x + size, y - size), (x + size, y + size), (x - size, y + size)]
+        self.lines.append((colour, 2, corners + corners[:1]))
 
     def legend(self, names, x, y):
         for k, name in enumerate(names):
@@ -403,13 +489,14 @@ class Chart:
 
 
 class Panel:
-    def __init__(self, chart, box, xrange, yrange, xlabel, ylabel):
-        self.chart, self.box, self.xrange, self.yrange = chart, box, xrange, yrange
+    def __init__(self, chart, box, xrange, yrange, xlabel, ylabel, xlog=False):
+        self.chart, self.box, self.xrange, self.yrange, self.xlog = chart, box, xrange, yrange, xlog
         left, bottom, right, top = box
-        for tick, label in nice_ticks(*xrange):
+        for tick, label in log_ticks(*xrange) if xlog else nice_ticks(*xrange):
             x = self.x(tick)
             chart.lines.append(("grid", 1, [(x, bottom), (x, top)]))
-            chart.text(label, x, bottom - 4, "ink", 1, 0)
+            if label:
+                chart.text(label, x, bottom - 4, "ink", 1, 0)
         for tick, label in nice_ticks(*yrange, count=4):
             y = self.y(tick)
             chart.lines.append(("grid", 1, [(left, y), (right, y)]))
@@ -421,7 +508,10 @@ class Panel:
 
     def x(self, value):
         left, _, right, _ = self.box
-        return left + (value - self.xrange[0]) / (self.xrange[1] - self.xrange[0]) * (right - left)
+        low, high = self.xrange
+        if self.xlog:
+            value, low, high = np.log10(value), math.log10(low), math.log10(high)
+        return left + (value - low) / (high - low) * (right - left)
 
     def y(self, value):
         _, bottom, _, top = self.box
@@ -434,6 +524,14 @@ class Panel:
         if len(points) < 2:
             raise DatasheetError("a trace has fewer than two points in its window")
         self.chart.lines.append((colour, 2, points))
+
+    def marker(self, x, y, colour):
+        self.chart.square(self.x(x), self.y(y), colour)
+
+    def level(self, y, colour, label):
+        left, _, right, _ = self.box
+        self.chart.lines.append((colour, 1, [(left, self.y(y)), (right, self.y(y))]))
+        self.chart.text(label, right - 4, self.y(y) + 3, colour, 2, 2)
 
 
 def span(arrays, margin=0.08):
@@ -495,13 +593,43 @@ def startup_plot(run, run_name, drawn, out):
     chart.save(out / "startup.png")
 
 
+def decision_plot(run, run_name, drawn, limit, out):
+    curves, points = {}, {}
+    for corner in CORNERS:
+        folder = Path(run) / "spec" / "model" / corner
+        curves[corner] = read_decision(folder / "decision.txt")
+        points[corner] = read_transistor_points(folder / "command.log")
+    window = (min(float(overdrive[0]) for overdrive, _ in curves.values()) / MV,
+              max(float(overdrive[-1]) for overdrive, _ in curves.values()) / MV)
+    highest = max(max(float(decision.max()) for _, decision in curves.values()),
+                  max(max(found.values()) for found in points.values()), limit * NS) / NS
+    chart = Chart(f"Decision time against overdrive, model curve, {drawn} transistor points", run_name)
+    panel = chart.panel((70, 50, 620, 340), window, (0.0, highest * 1.1), "overdrive (mV, logarithmic)",
+                        "decision time (ns)", xlog=True)
+    panel.level(limit, "limit", f"limit {limit:g} ns at 1 mV")
+    for corner in CORNERS:
+        overdrive, decision = curves[corner]
+        panel.trace(overdrive / MV, decision / NS, corner)
+        for at, time in points[corner].items():
+            panel.marker(at / MV, time / NS, corner)
+
+    # Key to the line and the markers
+    chart.lines.append(("ink", 2, [(90, 85), (108, 85)]))
+    chart.text("model", 112, 85, "ink")
+    chart.square(99, 65, "ink")
+    chart.text(f"{drawn} transistors, 1 and 20 mV", 112, 65, "ink")
+    chart.legend(CORNERS, 400, 350)
+    chart.save(out / "decision.png")
+
+
 # Run
 
-def write_plots(run, run_name, drawn, out):
+def write_plots(run, run_name, drawn, limit, out):
     step_plot(run, run_name, drawn, out)
     for corner in CORNERS:
         steady_plot(run, run_name, drawn, corner, out)
     startup_plot(run, run_name, drawn, out)
+    decision_plot(run, run_name, drawn, limit, out)
 
 
 def main(argv):
@@ -521,13 +649,13 @@ def main(argv):
 
     try:
         out = Path(args.plots)
+        rows = read_rows(args.config)
         if args.plots_only:
             print("datasheet: plots only, the results section is left as it is", flush=True)
-            write_plots(run, args.run_name, drawn_netlists(run), out)
+            write_plots(run, args.run_name, drawn_netlists(run), decision_limit(rows), out)
             return 0
 
         print(f"datasheet: reading {run}/spec/values.csv and table.md", flush=True)
-        rows = read_rows(args.config)
         pending = read_pending(args.pending)
         values = read_values(run / "spec" / "values.csv")
         statuses = read_statuses(run / "spec" / "table.md")
@@ -535,7 +663,7 @@ def main(argv):
         table, reasons = results_rows(rows, values, statuses, pending, drawn)
         sizes = block_sizes(layout)
 
-        write_plots(run, args.run_name, drawn, out)
+        write_plots(run, args.run_name, drawn, decision_limit(rows), out)
         rewrite_region(args.datasheet, results_region(args.run_name, table, reasons, sizes))
         print(f"datasheet: wrote {len(table)} rows into {args.datasheet}", flush=True)
     except DatasheetError as error:

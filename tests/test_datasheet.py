@@ -73,6 +73,22 @@ check("model against transistors",
 check("model bench's transistor figure",
       datasheet.source_of(model | {"quantity": "transistor_undershoot_mv"}, [], "extracted") == "extracted")
 
+# Read the model's decision curve and the transistor points
+print("decision curve")
+overdrive, decision = datasheet.read_decision(case("decision.txt"))
+check("decision: 31 rows from 0.1 to 100 mV", len(overdrive) == 31 and overdrive[0] == 1.0e-4
+      and overdrive[-1] == 1.0e-1, overdrive)
+check("decision: 1.00 ns at 1 mV", overdrive[10] == 1.0e-3 and decision[10] == 1.00e-9,
+      (overdrive[10], decision[10]))
+check("decision: 0.61 ns at 20 mV", overdrive[23] == 2.0e-2 and decision[23] == 0.61e-9,
+      (overdrive[23], decision[23]))
+points = datasheet.read_transistor_points(case("decision_command.log"))
+check("transistor points: 0.4731 ns at 1 mV, 0.3127 ns at 20 mV, in either order of the lines",
+      points == {1e-3: 0.4731 * datasheet.NS, 20e-3: 0.3127 * datasheet.NS}, points)
+check("decision limit from the decision_time row", datasheet.decision_limit(rows) == 1.2)
+check("log axis labels each decade", [label for _, label in datasheet.log_ticks(0.1, 100) if label]
+      == ["0.1", "1", "10", "100"])
+
 # Replace exactly the generated region
 print("datasheet region")
 with tempfile.TemporaryDirectory() as folder:
@@ -103,6 +119,16 @@ check("missing configuration: refused", ok, why)
 ok, why = refused(datasheet.results_rows, rows + [dict(rows[0], name="extra", about="a row the run lacks")],
                   values, statuses, pending, "extracted")
 check("a row that the run lacks: refused", ok, why)
+for name in ("decision_garbled.txt", "decision_short.txt", "decision_swapped_header.txt",
+             "decision_falling.txt", "decision_no_such_run.txt"):
+    ok, why = refused(datasheet.read_decision, case(name))
+    check(f"{name}: refused", ok, why)
+for name in ("decision_command_no_20mv.log", "decision_command_nan.log", "decision_command_garbled.log",
+             "decision_command_twice.log", "decision_command_no_such_run.log"):
+    ok, why = refused(datasheet.read_transistor_points, case(name))
+    check(f"{name}: refused", ok, why)
+ok, why = refused(datasheet.decision_limit, [row for row in rows if row["name"] != "decision_time"])
+check("no decision_time row: refused", ok, why)
 ok, why = refused(datasheet.waveform, CASES, "no_bench", "tt", "step.txt", ["time", "vout"])
 check("missing waveform: refused", ok, why)
 ok, why = refused(datasheet.read_waveform, CASES / "garbled_token.txt", ["time"])

@@ -101,9 +101,11 @@ extracted comparator and timer, with the other blocks as schematics.
 
 ![Start-up at 1 mA with VOUT from 0 at each corner](plots/startup.png)
 
-No plot of decision time against overdrive is given. The comparator bench prints the decision
-time at 1 mV of overdrive only, and no run of the sign-off or of the model records sweeps the
-overdrive.
+![Comparator decision time against overdrive at each corner](plots/decision.png)
+
+The decision plot shows the real-number model's decision time from 0.1 to 100 mV of overdrive about
+VREF at each corner, with the extracted comparator and timer's decision times at 1 and 20 mV as
+markers and the decision time limit, which applies at 1 mV.
 
 The drawn comparator and timer are shown below, plotted from the layout scripts' GDS by
 `make layout-plot` (drawn layout, no simulation).
