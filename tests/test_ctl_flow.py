@@ -11,18 +11,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 import ctl_flow_report  # noqa: E402
 
-passed = 0
-failed = 0
-
-
-def check(name, condition, detail=""):
-    global passed, failed
-    if condition:
-        passed += 1
-        print(f"pass {name}")
-    else:
-        failed += 1
-        print(f"FAIL {name} {detail}")
+from tally import check, finish  # noqa: E402
 
 
 def case(name):
@@ -119,5 +108,4 @@ check("missing DRC report: fails with 1 and prints no figure", status == 1 and o
 status, out, err = run(fast="sta_garbled.txt")
 check("garbled session: fails with 1 and prints no figure", status == 1 and out == "", out + err)
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+sys.exit(finish())

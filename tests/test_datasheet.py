@@ -11,18 +11,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 import datasheet  # noqa: E402
 
-passed = 0
-failed = 0
-
-
-def check(name, condition, detail=""):
-    global passed, failed
-    if condition:
-        passed += 1
-        print(f"pass {name}")
-    else:
-        failed += 1
-        print(f"FAIL {name} {detail}")
+from tally import check, finish  # noqa: E402
 
 
 def case(name):
@@ -134,5 +123,4 @@ check("missing waveform: refused", ok, why)
 ok, why = refused(datasheet.read_waveform, CASES / "garbled_token.txt", ["time"])
 check("garbled waveform: refused", ok, why)
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+sys.exit(finish())

@@ -11,12 +11,7 @@ import model  # noqa: E402
 
 NS = 1e-9
 CASES = ROOT / "tests" / "cases"
-results = []
-
-
-def check(name, condition):
-    results.append((name, bool(condition)))
-    print(f"{'pass' if condition else 'FAIL'}  {name}", flush=True)
+from tally import check, finish  # noqa: E402
 
 
 def fails(function, *args):
@@ -175,9 +170,7 @@ def main():
     test_crossings()
     test_loop_timing()
     test_unit_steps()
-    failed = [name for name, ok in results if not ok]
-    print(f"{len(results) - len(failed)} passed, {len(failed)} failed")
-    return 1 if failed else 0
+    return finish()
 
 
 if __name__ == "__main__":
