@@ -21,8 +21,9 @@ set_load 0.008 [all_outputs]
 # UP changes at the decision that drops the clock, half a period after its rise
 set_input_delay [expr {$period / 2}] -clock clk [get_ports up]
 
-# RST_N is released with EN while the timer holds the clock low
-# No clock edge comes before the release, so only recovery is checked.
+# RST_N is released with EN while the controller clock rests high
+# Its next rising edge comes a whole decision and floor later, so only
+# recovery is checked.
 set_input_delay [expr {$period / 2}] -clock clk [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
