@@ -186,8 +186,7 @@ def number(value):
 
 
 def source_of(row, values, drawn):
-    if any(value["netlist"] == "schematic" for value in values):
-        return "schematic"
+    """Which netlist a row's figures come from."""
     if row["bench"] in HOLDING_DRAWN:
         return drawn
     if row["bench"] == "model":
@@ -198,6 +197,8 @@ def source_of(row, values, drawn):
         return "model"
     if row["bench"] in SOURCE_OF_BENCH:
         return SOURCE_OF_BENCH[row["bench"]]
+    if any(value["netlist"] == "schematic" for value in values):
+        return "schematic"
     raise DatasheetError(f"row {row['name']}: no netlist is known for bench {row['bench']}")
 
 
@@ -232,6 +233,8 @@ def results_rows(rows, values, statuses, pending, drawn):
             raise DatasheetError(f"the run has no row '{row['name']}' ({row['about']}); "
                                  "run signoff on the current configuration")
         limit, status = statuses[row["about"]]
+        # The last column names the netlist, so the status keeps only its verdict
+        status = status.replace(" on the schematic", "")
         found = values.get(row["name"], [])
         unknown = sorted({value["corner"] for value in found} - set(CORNERS))
         if unknown:
@@ -280,7 +283,10 @@ def results_region(run_name, table, reasons, sizes):
     text = [BEGIN, "",
             f"Every figure below is from the {run_name}. A value range is the least and greatest of the",
             "mismatch samples, and values at two loads are given in the order of the loads. The last column",
-            "says which netlist the figure comes from.", ""]
+            "says which netlist the figure comes from: extracted means that the comparator and timer are",
+            "simulated from their extracted layouts and the other blocks from their schematics, model means",
+            "the real-number model with its parameters from that corner's block runs, logic means the",
+            "controller's RTL in simulation, and routed layout means the controller through the flow.", ""]
     text += markdown_table(["row", "limit", "unit", "conditions", *CORNERS, "status", "from"], table)
     if reasons:
         text += ["", "These rows are listed as pending:", ""]

@@ -47,7 +47,7 @@ expected = [
      "", "", "met", "extracted"],
     ["input_current", "at most 400", "uA", "iload 1m", "424.1", "", "", "missed", "extracted"],
     ["model_agreement", "at most 25", "mV", "", "", "", "", "not measured, pending", "not run"],
-    ["unit_current", "from 0.19 to 0.31", "mA", "", "0.251", "", "", "met on the schematic", "schematic"],
+    ["unit_current", "from 0.19 to 0.31", "mA", "", "0.251", "", "", "met", "schematic"],
 ]
 for got, want in zip(table, expected):
     check(f"row {want[0]}", got == want, f"{got} != {want}")

@@ -34,53 +34,72 @@ rearm when a decision near the reference takes too long.
 
 ## Results
 
-Every figure below is from one `make test` run on a clean clone of commit 99c5938
-(2026-12-25, 24 min on 8 cores; `SIGNOFF OPEN`, because every row that fails is listed in
-signoff/pending). All figures are schematic: the blocks are simulated from their SPICE netlists
-with estimated wire loads and no extracted layout. The controller is cosimulated, except in the
-input-current row, where it runs as the kit's cell transistors.
+Every figure below is from one `make test` run on a clean clone of commit b3e6fb0 (2026-12-25,
+37 min on 8 cores; `SIGNOFF PASS` for the comparator and the timer, `SIGNOFF OPEN` for the whole
+circuit, because every row that fails there is listed in signoff/pending). The whole-circuit rows
+are extracted: the comparator and the timer are simulated from their drawn and extracted layouts,
+the unit bias, driver row, pass array and output capacitor from their schematics. The controller is
+cosimulated, except in the input-current row, where it runs as the kit's cell transistors. The
+per-row table with its sources is in doc/datasheet.md.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| decision_time, 1 mV either sign | at most 1.2 ns | 0.417 | 1.005 | 0.330 | met |
-| timeout | at most 4 ns | 2.050 | 3.171 | 1.577 | met |
-| regulation_tt, mean VOUT - VREF at 2 mA | within 40 mV | -1.35 | | | met |
-| regulation, 2 mA | within 40 mV | -1.35 | -0.91 | 2.72 | met |
-| loop_period, 2 mA | at most 2.5 ns | 1.417 | 2.362 | 1.067 | met |
-| ripple, 2 mA | at most 20 mV | 16.1 | 16.6 | 31.6 | missed at ff_hot (pending) |
-| vout_error, 0.5 / 4 mA | within 40 mV | 2.39 / -0.74 | 1.83 / -1.47 | 6.33 / 2.15 | met |
-| vout_error_mismatch, ten seeds, 0.5 / 4 mA | within 40 mV | -5.0 to 19.5 / -7.9 to 17.1 | | | met |
-| stability, 0.5 / 4 mA | at most 40 mV | 10.5 / 20.0 | 9.6 / 8.7 | 13.6 / 15.7 | met |
-| input_current, 1 mA | at most 400 uA | 475.8 | | | missed (pending) |
-| undershoot, 1 to 4 mA in 1 ns, worst of three | at most 220 mV | 37.5 | 99.7 | 26.2 | met |
-| undershoot_stretch | at most 160 mV | 37.5 | 99.7 | 26.2 | met (stretch) |
-| recovery_stretch | at most 60 ns | 38.6 | 40.6 | 19.3 | met (stretch) |
-| startup, 1 mA, from VOUT = 0 | at most 1000 ns | 135.1 | 148.6 | 133.4 | met |
-| model_agreement, ctl_bench, ctl_reset, ctl_route, ctl_setup/hold_slow/fast | | | | | not built yet (pending) |
+| decision_time, 1 mV either sign | at most 1.2 ns | 0.516 | 1.239 | 0.392 | missed at ss_cold (pending) |
+| timeout | at most 4 ns | 2.334 | 3.742 | 1.783 | met |
+| regulation_tt, mean VOUT - VREF at 2 mA | within 40 mV | 0.69 | | | met |
+| regulation, 2 mA | within 40 mV | 0.69 | 0.42 | 0.56 | met |
+| loop_period, 2 mA | at most 2.5 ns | 1.646 | 2.828 | 1.266 | missed at ss_cold (pending) |
+| ripple, 2 mA | at most 20 mV | 17.6 | 10.4 | 14.0 | met |
+| vout_error, 0.5 / 4 mA | within 40 mV | 1.58 / 0.57 | 5.21 / 0.99 | 4.15 / 1.18 | met |
+| vout_error_mismatch, ten seeds, 0.5 / 4 mA | within 40 mV | -17.6 to 20.3 / -20.1 to 16.4 | | | met |
+| stability, 0.5 / 4 mA | at most 40 mV | 6.7 / 17.1 | 22.5 / 23.2 | 13.1 / 13.3 | met |
+| input_current, 1 mA | at most 400 uA | 390.2 | | | met |
+| undershoot, 1 to 4 mA in 1 ns, worst of three | at most 220 mV | 74.3 | 60.1 | 61.6 | met |
+| undershoot_stretch | at most 160 mV | 74.3 | 60.1 | 61.6 | met (stretch) |
+| recovery_stretch | at most 60 ns | 45.5 | 49.3 | 37.2 | met (stretch) |
+| startup, 1 mA, from VOUT = 0 | at most 1000 ns | 164.1 | 151.4 | 156.8 | met |
+| model_agreement, undershoot of the model against the transistors | at most 25 mV | 4.7 | 27.9 | 20.9 | missed at ss_cold (pending) |
+| ctl_bench, failed checks (logic) | 0 | 0 | | | met |
+| ctl_reset, unknown outputs after reset (logic) | 0 | 0 | | | met |
+| ctl_route, routing and antenna violations (routed layout) | 0 | 0 | | | met |
+| ctl_setup_slow / ctl_hold_slow, ss_n40C_1v60, 1.0 ns (routed layout) | at least 0 ns | -1.951 / 0.018 | | | setup missed (pending), hold met |
+| ctl_setup_fast / ctl_hold_fast, ff_n40C_1v95, 1.0 ns (routed layout) | at least 0 ns | 0.315 / 0.346 | | | met |
 
-The project adds its own rows on the controller's clocking and the rearm after a timeout:
+The project adds its own rows on the controller's clocking at the loop's real clock, the rearm
+after a timeout, the comparator with mismatch, the unit current and the model:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| ctl_up_setup, UP before the controller clock | at least 0.361 ns | 0.707 | 1.133 | 0.522 | met |
-| ctl_up_hold, UP after the controller clock | at least 0.154 ns | 0.626 | 1.076 | 0.482 | met |
-| ctl_interval, shortest controller clock interval | at least 1.729 ns | | 2.160 | | met |
-| ctl_pulse_low / ctl_pulse_high, narrowest controller clock phases | at least 0.82 ns | | 1.030 / 1.129 | | met |
-| rearm_after_timeout, CLK low after a timeout | at least 0.5 ns | 1.059 | 1.625 | 0.801 | met |
+| ctl_up_setup, UP before the controller clock | at least 0.361 ns | 0.822 | 1.181 | 0.629 | met |
+| ctl_up_hold, UP after the controller clock | at least 0.154 ns | 0.721 | 1.555 | 0.546 | met |
+| ctl_interval, shortest controller clock interval | at least 1.729 ns | | 2.683 | | met |
+| ctl_pulse_low / ctl_pulse_high, narrowest controller clock phases | at least 0.82 ns | | 1.375 / 1.307 | | met |
+| rearm_after_timeout, CLK low after a timeout | at least 0.5 ns | 1.023 | 1.464 | 0.775 | met |
+| trip_point_mismatch, ten seeds | within 30 mV | -19.3 to 15.8 | -19.8 to 24.4 | -18.1 to 13.9 | met |
+| balanced_margin_mismatch, ten seeds | at least 50 mV | 99.2 to 153.8 | 42.9 to 131.4 | 193.2 to 249.4 | missed at ss_cold (pending) |
+| decision_time_mismatch, ten seeds | at most 1.2 ns | 0.505 to 0.541 | 1.166 to 1.291 | 0.382 to 0.412 | missed at ss_cold (pending) |
+| unit_current (schematic) | 0.19 to 0.31 mA | 0.286 | 0.254 | 0.296 | met |
+| vgon_movement, through the step bench | at most 10 mV | 12.2 | 13.4 | 13.6 | missed (pending) |
+| code_min, 2 mA | at least 1 | 2 | 4 | 2 | met |
+| model_unit_current (model) | 190 to 310 uA | 284.4 | 250.9 | 293.4 | met |
+
+The drawn comparator alone (signoff/comparator.toml, timer as schematic) decides in 0.471 / 1.153 /
+0.361 ns at tt / ss_cold / ff_hot, and the drawn timer alone times out in 2.338 / 3.747 / 1.786 ns; both
+pass DRC in KLayout and Magic and match in netgen. The four planted faults are caught: the swapped
+comparator inputs and the joined timer clock gates by LVS, the standard-threshold latch by the
+comparator's decision time, the unit bias reference slip by the model's unit current and the
+synchronous controller reset by the reset test.
 
 Other figures of the same run:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| comparator trip point, mV | -0.16 | -0.37 | 0.49 |
-| comparator energy a decision, fJ | 253 | 185 | 354 |
-| completion to CLK falling / CLK falling to reset / reset to CLK rising, ns | 0.265 / 0.242 / 0.489 | 0.401 / 0.383 / 0.740 | 0.208 / 0.179 / 0.375 |
-| CLK low after a timeout, ns | 1.06 | 1.62 | 0.80 |
-| shortest controller clock interval at 2 mA, ns | 1.365 | 2.160 | 1.025 |
-| narrowest controller clock high / low at 2 mA, ns | 0.710 / 0.655 | 1.129 / 1.030 | 0.532 / 0.491 |
-| UP setup / hold at the controller clock at 2 mA, ns | 0.707 / 0.626 | 1.133 / 1.076 | 0.522 / 0.482 |
+| model decision time at 1 mV / transistors at 1 mV about VREF, ns | 0.433 / 0.501 | 1.350 / 1.262 | 0.306 / 0.402 |
+| model undershoot / transistor undershoot, worst of three steps, mV | 69.6 / 74.3 | 88.1 / 60.1 | 40.7 / 61.6 |
+| model loop period before the first step, ns | 1.536 | 2.891 | 1.163 |
 
-At tt and 1 mA the loop period is 1.389 ns and the controller draws 127.1 uA of the 475.8 uA.
+At tt and 1 mA the loop period is 1.647 ns, and the 390.2 uA divide into the controller 118.3,
+timer 137.7, comparator 100.1, unit_bias 22.5 and driver row 11.5 uA.
 
 ## Blocks
 
