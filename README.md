@@ -34,8 +34,8 @@ rearm when a decision near the reference takes too long.
 
 ## Results
 
-Every figure below is from one `make test` run on a clean clone of commit b3e6fb0 (2026-12-25,
-37 min on 8 cores; `SIGNOFF PASS` for the comparator and the timer, `SIGNOFF OPEN` for the whole
+Every figure below is from one `make test` run on a clean clone of commit f2d355c (2026-12-25,
+35 min on 8 cores; `SIGNOFF PASS` for the comparator and the timer, `SIGNOFF OPEN` for the whole
 circuit, because every row that fails there is listed in signoff/pending). The whole-circuit rows
 are extracted: the comparator and the timer are simulated from their drawn and extracted layouts,
 the unit bias, driver row, pass array and output capacitor from their schematics. The controller is
