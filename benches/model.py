@@ -121,7 +121,7 @@ def loop_timing(table, v_logic):
     winner = np.maximum(table["outp"], table["outm"])
     decided = crossings(t, winner, v_logic, True)
 
-    sums = {name: [] for name in ("decide", "done", "rearm", "reset", "floor", "rise", "ctl")}
+    sums = {name: [] for name in ("done", "rearm", "reset", "floor", "rise", "ctl")}
     decide = {}
     for window, (a, b) in TIMING_WINDOWS.items():
         rises = clk_rise[(clk_rise > a) & (clk_rise < b - 5e-9)]
@@ -150,7 +150,7 @@ def loop_timing(table, v_logic):
         edge = first_after(up_edges, switch, "UP edge")
         ups.append(edge - last_before(done_fall, edge, "completion"))
 
-    timing = {f"t_{name}_ns": float(np.mean(values)) * 1e9 for name, values in sums.items() if values}
+    timing = {f"t_{name}_ns": float(np.mean(values)) * 1e9 for name, values in sums.items()}
     timing["t_up_ns"] = float(np.mean(ups)) * 1e9
     timing["t_decide_1mv_ns"] = max(decide["above_1mv"], decide["below_1mv"]) * 1e9
     timing["t_decide_20mv_ns"] = max(decide["above_20mv"], decide["below_20mv"]) * 1e9
