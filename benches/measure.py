@@ -25,6 +25,20 @@ STEP_BAND = 0.020
 STARTUP_BAND = 0.040
 
 
+# Share of a pass unit's gate swing, from VIN towards VGON, at which its current is taken to move
+UNIT_SWITCH_SHARE = 0.5
+
+# Margin of the integral path's latency below the shortest steady period
+LATENCY_MARGIN = 0.1e-9
+
+# Controller pulse widths are held to this multiple of the flops' required widths
+PULSE_FACTOR = 1.3
+
+# Controller timing runs on the routed netlist, one kit Liberty corner each
+CONTROLLER_STA = "build/controller/sta_{library}.txt"
+CONTROLLER_FIGURES = ["register_path_ns", "up_setup_ns", "up_hold_ns", "pulse_high_ns", "pulse_low_ns"]
+
+
 class MeasureError(Exception):
     pass
 
@@ -331,10 +345,59 @@ def startup(table, options):
     return [("t_reg_ns", (settled - on) * 1e9)]
 
 
+def library_of(process, vdd):
+    """Kit Liberty corner nearest to a transistor corner, on the slow side where the kit has one."""
+    if process == "ss":
+        return "ss_n40C_1v60" if vdd < 1.71 else "ss_n40C_1v76"
+    if process == "ff":
+        return "ff_100C_1v95" if vdd > 1.89 else "ff_100C_1v65"
+    if process in ("tt", "sf", "fs"):
+        return "tt_025C_1v80"
+    raise MeasureError(f"no Liberty corner for process '{process}'")
+
+
+def bench_library(options):
+    """The Liberty corner named by --library, or the one nearest to the bench's corner."""
+    if options.library:
+        return options.library
+    process = os.environ.get("SIGNOFF_PROCESS")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not process or not vdd:
+        raise MeasureError("no --library and no SIGNOFF_PROCESS and SIGNOFF_VDD to choose one")
+    try:
+        return library_of(process, float(vdd))
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD '{vdd}' is not a number") from None
+
+
+def controller_bounds(library, pattern=CONTROLLER_STA):
+    """The routed controller's timing at one Liberty corner, in seconds."""
+    path = pattern.format(library=library)
+    if not os.path.isfile(path):
+        raise MeasureError(f"no controller timing {path} (make controller)")
+    figures = {}
+    for line in open(path).read().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name in CONTROLLER_FIGURES:
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}: {name} '{value}' is not a number") from None
+    missing = [name for name in CONTROLLER_FIGURES if name not in figures]
+    if missing:
+        raise MeasureError(f"{path} has no {', '.join(missing)}")
+    bad = [name for name in CONTROLLER_FIGURES if not np.isfinite(figures[name]) or figures[name] < 0
+           or figures[name] > 10]
+    if bad:
+        raise MeasureError(f"{path}: {', '.join(bad)} out of range")
+    return {name: value * 1e-9 for name, value in figures.items()}
+
+
 def clocking(table, options):
     t = table["time"]
     a, b = run_window(t, options.start)
     logic_supply(table, a, b)
+    bounds = controller_bounds(bench_library(options), options.sta)
 
     rises, falls = logic_edges(table, "clk_ctl", a, b)
     if len(rises) < 2:
@@ -362,12 +425,87 @@ def clocking(table, options):
     if not setups or not holds:
         raise MeasureError("no clk_ctl edge has a up change on both sides in the window")
 
+    interval = float(np.min(np.diff(rises)))
+    high, low, setup, hold = float(min(highs)), float(min(lows)), float(min(setups)), float(min(holds))
     return [
-        ("ctl_interval_min_ns", float(np.min(np.diff(rises))) * 1e9),
-        ("ctl_high_min_ns", float(min(highs)) * 1e9),
-        ("ctl_low_min_ns", float(min(lows)) * 1e9),
-        ("up_setup_min_ns", float(min(setups)) * 1e9),
-        ("up_hold_min_ns", float(min(holds)) * 1e9),
+        ("ctl_interval_min_ns", interval * 1e9),
+        ("ctl_high_min_ns", high * 1e9),
+        ("ctl_low_min_ns", low * 1e9),
+        ("up_setup_min_ns", setup * 1e9),
+        ("up_hold_min_ns", hold * 1e9),
+        ("ctl_interval_margin_ns", (interval - bounds["register_path_ns"]) * 1e9),
+        ("ctl_high_margin_ns", (high - PULSE_FACTOR * bounds["pulse_high_ns"]) * 1e9),
+        ("ctl_low_margin_ns", (low - PULSE_FACTOR * bounds["pulse_low_ns"]) * 1e9),
+        ("up_setup_margin_ns", (setup - bounds["up_setup_ns"]) * 1e9),
+        ("up_hold_margin_ns", (hold - bounds["up_hold_ns"]) * 1e9),
+    ]
+
+
+def rise_intervals(table, name, a, b):
+    rises, _ = logic_edges(table, name, a, b)
+    if len(rises) < 3:
+        raise MeasureError(f"{name} rises {len(rises)} times in the window, too few for its intervals")
+    return rises, np.diff(rises)
+
+
+def latency(table, options):
+    """CLK's rise to the moment the unit it moved crosses the middle of its gate swing."""
+    t = table["time"]
+    a, b = run_window(t, options.start)
+    logic_supply(table, a, b)
+    clock_rises, periods = rise_intervals(table, "clk", a, b)
+    ctl_rises, _ = logic_edges(table, "clk_ctl", a, b)
+    if len(ctl_rises) == 0:
+        raise MeasureError("clk_ctl never rises in the window")
+
+    # Take each unit gate's crossings of its switching level
+    level = table["vin"] - UNIT_SWITCH_SHARE * (table["vin"] - table["vgon"])
+    latencies = []
+    for k in range(32):
+        gate = table[f"g{k}"] - level
+        crossings = np.sort(np.concatenate((rising_crossings(t, gate), falling_crossings(t, gate))))
+        for moved in crossings[(crossings > a) & (crossings <= b)]:
+            clocks = ctl_rises[ctl_rises < moved]
+            if len(clocks) == 0:
+                continue
+            launches = clock_rises[clock_rises <= clocks[-1]]
+            if len(launches) == 0:
+                continue
+            latencies.append(moved - launches[-1])
+    if not latencies:
+        raise MeasureError("no unit gate switches after a controller clock in the window")
+
+    worst = float(max(latencies))
+    shortest = float(np.min(periods))
+    return [
+        ("latency_max_ns", worst * 1e9),
+        ("period_min_ns", shortest * 1e9),
+        ("latency_margin_ns", (shortest - LATENCY_MARGIN - worst) * 1e9),
+        ("unit_moves", len(latencies)),
+    ]
+
+
+def guard(table, options):
+    """The period guard alone: CLK's rise to rise with a decision at once after each rise."""
+    t = table["time"]
+    a, b = run_window(t, options.start)
+    logic_supply(table, a, b)
+    bounds = controller_bounds(bench_library(options), options.sta)
+    _, intervals = rise_intervals(table, "clk", a, b)
+    ctl_rises, ctl_falls = logic_edges(table, "clk_ctl", a, b)
+    highs = [f - r for r in ctl_rises for f in ctl_falls[ctl_falls > r][:1]]
+    lows = [r - f for f in ctl_falls for r in ctl_rises[ctl_rises > f][:1]]
+    if not highs or not lows:
+        raise MeasureError("clk_ctl has no whole high and low pulse in the window")
+    shortest, high, low = float(np.min(intervals)), float(min(highs)), float(min(lows))
+    return [
+        ("guard_ns", shortest * 1e9),
+        ("guard_spread_ns", float(np.max(intervals) - shortest) * 1e9),
+        ("guard_high_ns", high * 1e9),
+        ("guard_low_ns", low * 1e9),
+        ("guard_margin_ns", (shortest - bounds["register_path_ns"]) * 1e9),
+        ("guard_high_margin_ns", (high - PULSE_FACTOR * bounds["pulse_high_ns"]) * 1e9),
+        ("guard_low_margin_ns", (low - PULSE_FACTOR * bounds["pulse_low_ns"]) * 1e9),
     ]
 
 
@@ -380,6 +518,8 @@ BENCHES = {
     "step": (step, ["time", "vin", "vout", "iload"]),
     "startup": (startup, ["time", "vin", "vref", "vout", "en"]),
     "clocking": (clocking, ["time", "vin", "up", "clk_ctl"]),
+    "latency": (latency, ["time", "vin", "vgon", "clk", "clk_ctl"] + [f"g{k}" for k in range(32)]),
+    "guard": (guard, ["time", "vin", "clk", "clk_ctl"]),
 }
 
 
@@ -408,9 +548,15 @@ def parse(argv):
     for name in BENCHES:
         parsers[name] = benches.add_parser(name)
         parsers[name].add_argument("--file", help="table to read in place of $SIGNOFF_DIR/BENCH.txt")
-    for name in ("steady", "quiescent", "clocking"):
+    for name in ("steady", "quiescent", "clocking", "latency", "guard"):
         parsers[name].add_argument("--start", type=float, default=300e-9, metavar="SECONDS",
                                    help="start of the steady window (default 300e-9)")
+    for name in ("clocking", "guard"):
+        parsers[name].add_argument("--library", metavar="NAME",
+                                   help="kit Liberty corner of the controller's bounds (default: from "
+                                   "SIGNOFF_PROCESS and SIGNOFF_VDD)")
+        parsers[name].add_argument("--sta", default=CONTROLLER_STA, metavar="PATTERN",
+                                   help=f"controller timing file, with {{library}} (default {CONTROLLER_STA})")
     parsers["steady"].add_argument("--min-cycles", type=count, default=STEADY_MIN_CYCLES, metavar="N",
                                    help=f"fewest whole limit cycles in the window (default {STEADY_MIN_CYCLES})")
     parsers["quiescent"].add_argument("--cap", type=positive, default=300e-12, metavar="FARADS",

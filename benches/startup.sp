@@ -15,7 +15,7 @@ rload VOUT 0 1.4k
 
 .control
 set num_threads=1
-save v(VIN) v(VREF) v(VOUT) v(EN) v(xldo.VGON)
+save v(VIN) v(UP) v(CLK_CTL) v(VREF) v(VOUT) v(EN) v(xldo.VGON)
 tran 20p 500n
 
 * Print VGON's rest level, peak and movement after enable
@@ -41,5 +41,10 @@ let en = v(EN)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt vin vref vout en
+
+* Write the controller clock and UP for their timing
+let up = v(UP)
+let clk_ctl = v(CLK_CTL)
+wrdata clocking.txt vin up clk_ctl
 .endc
 .end

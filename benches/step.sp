@@ -20,7 +20,7 @@ iload vload 0 pwl(0 1m
 
 .control
 set num_threads=1
-save v(VIN) v(VOUT) i(vsense) v(xldo.VGON)
+save v(VIN) v(UP) v(CLK_CTL) v(VOUT) i(vsense) v(xldo.VGON)
 tran 20p 530n
 
 * Print VGON's rest level, peak and movement after enable
@@ -45,5 +45,10 @@ let iload = i(vsense)
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt vin vout iload
+
+* Write the controller clock and UP for their timing
+let up = v(UP)
+let clk_ctl = v(CLK_CTL)
+wrdata clocking.txt vin up clk_ctl
 .endc
 .end

@@ -32,6 +32,20 @@ cup UP 0 25f
 cctl CLK_CTL 0 11f
 crst RST_N 0 137f
 
+* Run the guard alone on a second timer
+* Kit inverters drive its OUTP from its own CLK, as a comparator that
+* decides at once, so its period is the guard with the rise after it.
+xgd1 GCLK 0 0 VIN VIN gclk_b sky130_fd_sc_hd__inv_1
+xgd2 gclk_b 0 0 VIN VIN GOUTP sky130_fd_sc_hd__inv_1
+rgm GOUTM 0 5k
+cgp GOUTP 0 5f
+cgm GOUTM 0 5f
+xguard GOUTP GOUTM EN GCLK GUP GCLK_CTL GRST_N VIN 0 timer
+cgclk GCLK 0 8f
+cgup GUP 0 25f
+cgctl GCLK_CTL 0 11f
+cgrst GRST_N 0 137f
+
 .csparam half={vdd/2}
 
 .control
@@ -52,5 +66,13 @@ echo "timeout_ns = $&timeout_ns"
 echo "clk_low_ns = $&clk_low_ns"
 echo "out_reset_ns = $&out_reset_ns"
 echo "ctl_swing_mv = $&ctl_swing_mv"
+
+* Write the guard alone for its measurement
+let vin = v(VIN)
+let clk = v(GCLK)
+let clk_ctl = v(GCLK_CTL)
+set wr_singlescale
+set wr_vecnames
+wrdata guard.txt vin clk clk_ctl
 .endc
 .end

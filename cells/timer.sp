@@ -87,41 +87,76 @@ xup4 up_d UP VIN VSS timer_inv4
 
 * Rearm the comparator clock
 * Reset-dominant latch in one complex gate: DONE_N or TO_N low forces the
-* clock low at once; the floor tap sets it, the clock holds it. TO_N is
-* also low while EN is low.
+* clock low at once; the guard sets it once DONE_N is high again, the
+* clock holds it. TO_N is also low while EN is low.
 * the decision's pull-up starts the clock's fall, so it alone is sized up
 xap1 clkb done_n VIN VIN sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
 xap2 clkb to_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xap3 am tap_f VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.42
+xap3 am gok VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.42
 xap4 clkb CLK am VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.42 ps=1.42
 * stack of three at twice the minimum width
 xan1 clkb done_n an1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=0.84
 xan2 an1 to_n an2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.12 pd=0.84 ps=0.84
-xan3 an2 tap_f VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=0.84 ps=2.26
+xan3 an2 gok VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=0.84 ps=2.26
 * holding device, minimum
 xan4 an2 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * drives the comparator's clock pin and the ramp switches, about 18 fF
 xckp CLK clkb VIN VIN sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xckn CLK clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
-* Run the floor ramp while CLK is low
-* The ramp starts as CLK falls and is held empty while CLK is high, so the
-* floor runs during the comparator's reset and restarts after a timeout.
-* About 91 kOhm on about 8 fF and the ramp's wiring set the floor. The
-* capacitor is a PMOS gate to VIN, not a MIM: its oxide is thicker at ss
-* and its channel starts to deplete near the tap at ss_cold, so the floor
-* is shortest where the rest of the loop is slowest.
-* minimum switches on CLK, small against the resistor
-xfp fs CLK VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 98 um keeps the period above the controller's slow path at ss with low
-* R and C; at 75 um the ripple there doubled (doc/attempts.md)
-xfr fs ramp_f VSS sky130_fd_pr__res_high_po w=0.35 l=98
-xfc VIN ramp_f VIN VIN sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.2 as=0.2 pd=1.98 ps=1.98
-xfn ramp_f CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* low-threshold NMOS tap at about 0.4 VIN, crossed where the ramp is steep
-xftp fa ramp_f VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xftn fa ramp_f VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xft2 fa tap_f VIN VSS timer_inv
+* Run the period guard from CLK's rise
+* The guard ramp falls from CLK's rise until its tap fires. The tap sets
+* a latch that CLK's rise clears, and the latch both rearms the clock and
+* precharges the ramp for the next period, so the guard overlaps the
+* evaluation and the comparator's reset. A timeout or a low EN holds the
+* ramp precharged and the latch clear, so the guard restarts once the
+* forced fall ends.
+* gok_n = not (clkb and to_n and (ready or gok))
+xkp1 gok_n clkb VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkp2 gok_n to_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkp3 km ready VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.42
+xkp4 gok_n gok km VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.42 ps=1.42
+xkn1 gok_n clkb kn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.42
+xkn2 kn1 to_n kn2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.06 pd=0.42 ps=0.42
+xkn3 kn2 ready VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.42 ps=1.42
+xkn4 kn2 gok VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.42 ps=1.42
+xki gok_n gok VIN VSS timer_inv
+xkb gok gokb VIN VSS timer_inv
+
+* Run the guard as two ramps in turn
+* Each ramp falls through high-resistance poly onto a PMOS gate, whose
+* capacitance is lower at ss and cold, so the RC hardly moves from tt to
+* ss_cold. The first ramp's tap is the guard's mid point; a logic delay
+* later it starts the second, whose tap ends the guard. The logic delay
+* holds the guard above the controller's register path at low R and C.
+* Both are precharged in the few gates from the latch to CLK's rise, so
+* their switches are wide.
+xhp ramp_h gokb VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xht ramp_h to_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhr ramp_h hr VSS sky130_fd_pr__res_high_po w=0.35 l=82
+xhc VIN ramp_h VIN VIN sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
+xhn hr gokb hm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.06 pd=0.42 ps=0.42
+xho hm to_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.42 ps=1.42
+* low-threshold taps switch within a few percent of the same share of VIN
+* at every corner, where standard ones slow down sharply at ss_cold
+xhtp mid ramp_h VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhtn mid ramp_h VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmi mid mid_n VIN VSS timer_inv
+
+xgp ramp_g gokb VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgt ramp_g to_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgr ramp_g gr VSS sky130_fd_pr__res_high_po w=0.35 l=64
+xgc VIN ramp_g VIN VIN sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
+* starts four light gates after the first ramp's tap has fired
+xld1 mid ld1 VIN VSS timer_inv
+xld2 ld1 ld2 VIN VSS timer_inv
+xld3 ld2 ld3 VIN VSS timer_inv
+xld4 ld3 ld4 VIN VSS timer_inv
+xgn gr ld4 gn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.06 pd=0.42 ps=0.42
+* and stops at once when the precharge clears the tap
+xgm gn mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.42 ps=1.42
+xrp ready ramp_g VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrn ready ramp_g VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * Run the timeout ramp while CLK is high
 * Precharged while CLK is low, then discharged through about 170 kOhm on
@@ -138,26 +173,32 @@ xtt2 tap_t enb to_n VIN VSS timer_nor2
 
 * Mask the controller clock after a timeout
 * Set by the timeout, cleared when CLK next rises, so a late decision
-* that lands while CLK is forced low cannot clock the controller.
+* that lands while CLK is forced low cannot arm the controller clock.
 xtm1 to_n tm_n tm VIN VSS timer_nand2
 xtm2 clkb tm eni tm_n VIN VSS timer_nand3_light
 
+* Arm the controller clock
+* A timeout disarms it at once; the guard's mid tap arms it again in the
+* first period that CLK started after the timeout, so ARM only changes
+* where mid_n holds the controller clock low.
+xar1 mid tm_n arm_n ar_s VIN VSS timer_nand3_light
+xar2 ar_s arm_n arm VIN VSS timer_nand2_light
+xar3 arm to_n arm_n VIN VSS timer_nand2_light
+
 * Clock the controller
-* CLK_CTL falls at an unmasked decision and rises with the floor tap, a
-* whole floor after CLK has fallen, so its low phase is never shorter than
-* the floor and UP has been stable for a whole floor at the rising edge.
-* The floor tap's pulse ends a few gates after CLK rises, before any
-* decision, so set and reset are never asserted together.
-xcl1 fa ccb cc VIN VSS timer_nand2_light
-* reset gate: CCB = not (CC and (DONE_N or TM)), minimum devices
-xcp1 ccb cc VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* the decision's series pull-up is doubled, since it starts the controller
-* clock's low phase
-xcp2 cm done_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=0.84
-xcp3 ccb tm cm VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=0.84 ps=2.26
-xcn1 ccb cc cn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.42
-xcn2 cn done_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.42 ps=1.42
-xcn3 cn tm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.42 ps=1.42
+* CLK_CTL rises with CLK when armed and falls at the guard's mid tap, so
+* both edges are set by CLK's rise and the guard, and UP has been stable
+* since the decision before. The ramp is precharged a few gates before
+* CLK rises, so mid_n is high over the rise.
+* ccb = not (mid_n and (CLK and arm or CLK_CTL))
+xcp1 ccb mid_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcp2 cp1 CLK VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=0.84
+xcp3 cp1 arm VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=0.84
+xcp4 ccb CLK_CTL cp1 VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=0.84 ps=2.26
+xcn1 ccb mid_n cn1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=0.84
+xcn2 cn1 CLK cn2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.12 pd=0.84 ps=0.84
+xcn3 cn2 arm VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=0.84 ps=2.26
+xcn4 cn1 CLK_CTL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * drives the controller's clock gates, about 11 fF
 xcbp CLK_CTL ccb VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcbn CLK_CTL ccb VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98

@@ -380,6 +380,79 @@ def clocking_cases():
     write_table("clocking_no_clk_ctl.txt", columns)
 
 
+# Controller timing at each Liberty corner, with a register path that tells the corners apart
+STA_LIBRARIES = {"ss_n40C_1v60": 1.9, "ss_n40C_1v76": 1.5, "tt_025C_1v80": 0.9, "ff_100C_1v95": 0.5,
+                 "ff_100C_1v65": 0.7}
+
+
+def sta_text(register_path, pulse_high=0.6, pulse_low=0.5, setup=0.35, hold=0.15):
+    return (f"register_path_ns = {register_path:.4f}\ngate_path_ns = 3.0000\nup_setup_ns = {setup:.4f}\n"
+            f"up_hold_ns = {hold:.4f}\npulse_high_ns = {pulse_high:.4f}\npulse_low_ns = {pulse_low:.4f}\n")
+
+
+def sta_cases():
+    for library, path in STA_LIBRARIES.items():
+        write_text(f"sta_{library}.txt", sta_text(path))
+    write_text("sta_no_pulse.txt", sta_text(1.9).replace("pulse_low_ns = 0.5000\n", ""))
+    write_text("sta_garbled.txt", sta_text(1.9).replace("up_hold_ns = 0.1500", "up_hold_ns = 0.1S00"))
+
+
+# Build latency cases: CLK every 2 ns with one 1.8 ns period, CLK_CTL 0.1 ns after chosen rises,
+# and units whose gates cross the middle of their swing a known time after the launching rise
+
+def latency_table(moves, end=30 * NS, drop=(), still=False):
+    vin, vgon = 1.62, 0.4
+    rises = [4 * NS + 2 * NS * k for k in range(6)] + [15.8 * NS + 2 * NS * k for k in range(7)]
+    clk = logic_points(sorted(rises + [r + 0.6 * NS for r in rises]), end, vin)
+    launches = sorted({rises[index] for index, _, _ in moves})
+    ctl = logic_points(sorted([r + 0.1 * NS for r in launches] + [r + 1.0 * NS for r in launches]), end, vin)
+    gates = {}
+    for index, unit, delay in ([] if still else moves):
+        crossing = rises[index] + delay
+        gates[unit] = [(0.0, vin), (crossing - 0.05 * NS, vin), (crossing + 0.05 * NS, vgon), (end, vgon)]
+    grid = make_grid(clk, ctl, *gates.values(), extra=np.linspace(0, end, 301))
+    columns = {"time": grid, "vin": np.full(grid.size, vin), "vgon": np.full(grid.size, vgon),
+               "clk": pwl(grid, clk), "clk_ctl": pwl(grid, ctl)}
+    for k in range(32):
+        columns[f"g{k}"] = pwl(grid, gates.get(k, [(0.0, vin), (end, vin)]))
+    for name in drop:
+        del columns[name]
+    return columns
+
+
+def latency_cases():
+    # A 1.9 ns latency from the rise at 8 ns and a 1.7 ns one from the rise at 17.8 ns
+    moves = [(2, 5, 1.9 * NS), (7, 6, 1.7 * NS)]
+    write_table("latency_first_worst.txt", latency_table(moves))
+    write_table("latency_last_worst.txt", latency_table([(2, 5, 1.7 * NS), (7, 6, 1.9 * NS)]))
+    write_table("latency_no_move.txt", latency_table(moves, still=True))
+    write_table("latency_no_g31.txt", latency_table(moves, drop=["g31"]))
+
+
+# Build guard cases: CLK rise-to-rise of 2.1, 2.0 and 2.2 ns, CLK_CTL high 0.9 to 1.1 ns
+
+def guard_table(intervals, highs, end=20 * NS, drop=()):
+    vin = 1.8
+    rises = list(8.5 * NS + np.concatenate(([0.0], np.cumsum(intervals))))
+    clk = logic_points(sorted(rises + [r + 0.4 * NS for r in rises]), end, vin)
+    ctl = logic_points(sorted([r + 0.1 * NS for r in rises] + [r + 0.1 * NS + h for r, h in zip(rises, highs)]),
+                       end, vin)
+    grid = make_grid(clk, ctl, extra=np.linspace(0, end, 201))
+    columns = {"time": grid, "vin": np.full(grid.size, vin), "clk": pwl(grid, clk), "clk_ctl": pwl(grid, ctl)}
+    for name in drop:
+        del columns[name]
+    return columns
+
+
+def guard_cases():
+    intervals = [2.1 * NS, 2.0 * NS, 2.2 * NS, 2.1 * NS]
+    highs = [1.0 * NS, 0.9 * NS, 1.1 * NS, 1.0 * NS, 1.0 * NS]
+    write_table("guard_forward.txt", guard_table(intervals, highs))
+    write_table("guard_reversed.txt", guard_table(intervals[::-1], highs[::-1]))
+    write_table("guard_no_clk_ctl.txt", guard_table(intervals, highs, drop=["clk_ctl"]))
+    write_table("guard_two_rises.txt", guard_table(intervals[:1], highs[:2]))
+
+
 # Build garbled tables
 
 def garbled_cases():
@@ -513,6 +586,9 @@ def main():
     step_cases()
     startup_cases()
     clocking_cases()
+    sta_cases()
+    latency_cases()
+    guard_cases()
     garbled_cases()
 
     # Check ten whole cycles of a 30 mV sawtooth centred 20 mV above the mean of VREF
@@ -590,20 +666,68 @@ def main():
     expect_failure("startup missing en", "startup", case("startup_no_en.txt"), "no column en")
 
     # Check controller clock edges at 10, 12, 13.4, 15.2 and 17 ns, then the same pulses reversed
-    expect("clocking shortest pulses", "clocking", case("clocking_forward.txt") + ["--start", "5e-9"],
+    # The margins are against ss_n40C_1v60's test bounds: register path 1.9 ns, pulses 1.3 times
+    # 0.6 and 0.5 ns, UP setup 0.35 ns and hold 0.15 ns
+    sta = ["--sta", CASES / "sta_{library}.txt"]
+    slow = sta + ["--library", "ss_n40C_1v60"]
+    expect("clocking shortest pulses", "clocking", case("clocking_forward.txt") + ["--start", "5e-9"] + slow,
            {"ctl_interval_min_ns": (1.4, 1e-4), "ctl_high_min_ns": (0.6, 1e-4),
             "ctl_low_min_ns": (0.8, 1e-4), "up_setup_min_ns": (0.3, 1e-4),
-            "up_hold_min_ns": (1.1, 1e-4)})
-    expect("clocking shortest pulses reversed", "clocking", case("clocking_reversed.txt") + ["--start", "5e-9"],
+            "up_hold_min_ns": (1.1, 1e-4), "ctl_interval_margin_ns": (-0.5, 1e-4),
+            "ctl_high_margin_ns": (-0.18, 1e-4), "ctl_low_margin_ns": (0.15, 1e-4),
+            "up_setup_margin_ns": (-0.05, 1e-4), "up_hold_margin_ns": (0.95, 1e-4)})
+    expect("clocking shortest pulses reversed", "clocking",
+           case("clocking_reversed.txt") + ["--start", "5e-9"] + slow,
            {"ctl_interval_min_ns": (1.4, 1e-4), "ctl_high_min_ns": (0.6, 1e-4),
             "ctl_low_min_ns": (0.5, 1e-4), "up_setup_min_ns": (0.3, 1e-4),
-            "up_hold_min_ns": (0.9, 1e-4)})
-    expect_failure("clocking up constant", "clocking", case("clocking_up_constant.txt") + ["--start", "5e-9"],
-                   "up never changes")
-    expect_failure("clocking one controller clock", "clocking", case("clocking_one_edge.txt") + ["--start", "5e-9"],
-                   "too few")
-    expect_failure("clocking missing clk_ctl", "clocking", case("clocking_no_clk_ctl.txt"),
+            "up_hold_min_ns": (0.9, 1e-4), "ctl_low_margin_ns": (-0.15, 1e-4)})
+    for process, vdd, library in [("ss", "1.62", "ss_n40C_1v60"), ("ss", "1.98", "ss_n40C_1v76"),
+                                  ("tt", "1.8", "tt_025C_1v80"), ("ff", "1.98", "ff_100C_1v95"),
+                                  ("ff", "1.62", "ff_100C_1v65"), ("sf", "1.8", "tt_025C_1v80")]:
+        corner_env = dict(os.environ, SIGNOFF_PROCESS=process, SIGNOFF_VDD=vdd)
+        expect(f"clocking bounds at {process} {vdd} V from {library}", "clocking",
+               case("clocking_forward.txt") + ["--start", "5e-9"] + sta,
+               {"ctl_interval_margin_ns": (1.4 - STA_LIBRARIES[library], 1e-4)}, env=corner_env)
+    no_corner = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    expect_failure("clocking without a corner", "clocking", case("clocking_forward.txt") + ["--start", "5e-9"] + sta,
+                   "no --library", env=no_corner)
+    expect_failure("clocking at an unknown process", "clocking", case("clocking_forward.txt") + ["--start", "5e-9"] + sta,
+                   "no Liberty corner", env=dict(no_corner, SIGNOFF_PROCESS="xx", SIGNOFF_VDD="1.8"))
+    expect_failure("clocking bounds missing", "clocking", case("clocking_forward.txt") + ["--start", "5e-9"] + slow[:1]
+                   + [CASES / "sta_none_{library}.txt"] + slow[2:], "no controller timing")
+    expect_failure("clocking bounds without a pulse width", "clocking", case("clocking_forward.txt")
+                   + ["--start", "5e-9", "--sta", CASES / "sta_no_pulse.txt", "--library", "any"], "has no pulse_low_ns")
+    expect_failure("clocking bounds garbled", "clocking", case("clocking_forward.txt")
+                   + ["--start", "5e-9", "--sta", CASES / "sta_garbled.txt", "--library", "any"], "not a number")
+    expect_failure("clocking up constant", "clocking",
+                   case("clocking_up_constant.txt") + ["--start", "5e-9"] + slow, "up never changes")
+    expect_failure("clocking one controller clock", "clocking",
+                   case("clocking_one_edge.txt") + ["--start", "5e-9"] + slow, "too few")
+    expect_failure("clocking missing clk_ctl", "clocking", case("clocking_no_clk_ctl.txt") + slow,
                    "no column clk_ctl")
+
+    # Check the integral path's latency: 1.9 ns worst, shortest period 1.8 ns, so 0.2 ns short
+    expect("latency worst first", "latency", case("latency_first_worst.txt") + ["--start", "2e-9"],
+           {"latency_max_ns": (1.9, 2e-3), "period_min_ns": (1.8, 1e-4), "latency_margin_ns": (-0.2, 2e-3),
+            "unit_moves": (2, 0)})
+    expect("latency worst last", "latency", case("latency_last_worst.txt") + ["--start", "2e-9"],
+           {"latency_max_ns": (1.9, 2e-3), "latency_margin_ns": (-0.2, 2e-3)})
+    expect_failure("latency with no unit moving", "latency", case("latency_no_move.txt") + ["--start", "2e-9"],
+                   "no unit gate switches")
+    expect_failure("latency missing g31", "latency", case("latency_no_g31.txt"), "no column g31")
+
+    # Check the guard alone: shortest rise to rise 2.0 ns, CLK_CTL high 0.9 ns and low 1.1 ns (0.9 ns
+    # reversed, where the longest high phase meets the shortest interval)
+    # against ss_n40C_1v60's test bounds
+    expect("guard forward", "guard", case("guard_forward.txt") + ["--start", "5e-9"] + slow,
+           {"guard_ns": (2.0, 1e-4), "guard_spread_ns": (0.2, 1e-4), "guard_high_ns": (0.9, 1e-4),
+            "guard_low_ns": (1.1, 1e-4), "guard_margin_ns": (0.1, 1e-4),
+            "guard_high_margin_ns": (0.12, 1e-4), "guard_low_margin_ns": (0.45, 1e-4)})
+    expect("guard reversed", "guard", case("guard_reversed.txt") + ["--start", "5e-9"] + slow,
+           {"guard_ns": (2.0, 1e-4), "guard_high_ns": (0.9, 1e-4), "guard_low_ns": (0.9, 1e-4)})
+    expect_failure("guard missing clk_ctl", "guard", case("guard_no_clk_ctl.txt") + slow, "no column clk_ctl")
+    expect_failure("guard two rises", "guard", case("guard_two_rises.txt") + ["--start", "5e-9"] + slow,
+                   "too few")
 
     # Reject garbled and missing inputs
     for name, message in [("garbled_token.txt", "not a number"), ("garbled_truncated.txt", "fields"),
