@@ -3,6 +3,9 @@
 SHELL := /bin/bash
 export TMPDIR := /tmp
 
+# The included makefiles define targets of their own, so name the main job
+.DEFAULT_GOAL := all
+
 include rtl/controller.mk
 include rtl/model.mk
 
@@ -50,11 +53,10 @@ kp-sweep: cells controller
 ss-cells-step: cells controller
 	scripts/ss_cells_step.sh
 
-# Step a decision across the timer's timeout at tt (not in CI)
-timeout-sweep: controller
+# Step a decision across the timer's timeout at three corners (not in CI)
+timeout-sweep: controller layout
 	python3 tests/test_timeout_sweep.py
-	python3 tests/test_model.py
-	python3 benches/timeout_sweep.py --out build/timeout_sweep
+	scripts/timeout_sweep.sh
 
 # Draw every laid-out block into build/layout (never committed)
 layout:

@@ -97,6 +97,6 @@ let g28 = v(xldo.G28)
 let g29 = v(xldo.G29)
 let g30 = v(xldo.G30)
 let g31 = v(xldo.G31)
-wrdata units.txt vin vgon clk clk_ctl g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31
+wrdata latency.txt vin vgon clk clk_ctl g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31
 .endc
 .end

@@ -26,9 +26,16 @@ PS = 1e-12
 # than solver noise, since it comes after that rise.
 RISE_TOLERANCE = 2 * PS
 
-# The code from the edge before the swept evaluation settles after that
-# evaluation's CLK rise, so the starting code is read this long after it.
-SETTLE = 0.8 * NS
+# The controller clock for the decision before the swept evaluation rises
+# with the swept evaluation's CLK, within this time of it.
+EARLY = 0.6 * NS
+
+# The code from that clock settles within this share of a guard, and the
+# next controller clock comes at least a guard after it.
+SETTLE_SHARE = 0.85
+
+# Kit cells of the controller and the bench, and the run's corner files
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 # Find edges
@@ -79,7 +86,7 @@ def code_at(table, when, vdd):
 
 # Measure one run from the swept evaluation's CLK rise to its end
 
-def analyse(table, evaluation, vdd):
+def analyse(table, evaluation, vdd, settle):
     t = table["time"]
     start, later_rises = evaluation_rise(table, evaluation, vdd)
     end = float(t[-1])
@@ -96,26 +103,33 @@ def analyse(table, evaluation, vdd):
         elif sense_before > 0 and sense_after < 0:
             highs.append(after - before)
 
-    # Sample the code once settled, at each CLK_CTL rise and at the end
-    settled = start + SETTLE
-    early = [time for time, _ in edges if start < time <= settled]
+    # The swept CLK rise brings the clock for the decision before it
+    rises = [time for time, sense in edges if sense > 0]
+    first = [time for time in rises if start - EARLY / 12 < time <= start + EARLY]
+    if len(first) != 1:
+        raise MeasureError(f"{len(first)} controller clocks rise within {EARLY / NS:.1f} ns of the swept "
+                           "evaluation's CLK rise, not the one for the decision before it")
+    later = [time for time in rises if time > start + EARLY]
+    settled = start + settle
+    early = [time for time in later if time <= settled]
     if early:
-        raise MeasureError(f"CLK_CTL switches at {early[0] / NS:.3f} ns, within "
-                           f"{SETTLE / NS:.1f} ns of the swept evaluation's CLK rise")
+        raise MeasureError(f"CLK_CTL rises at {early[0] / NS:.3f} ns, within the "
+                           f"{settle / NS:.3f} ns that the code takes to settle")
     if settled >= end:
         raise MeasureError(f"the run ends {(end - start) / NS:.3f} ns after the swept CLK rise")
-    rises = [time for time, sense in edges if sense > 0 and time > start]
-    samples = [settled] + rises + [end]
+
+    # Sample the code once settled, at each later controller clock and at the end
+    samples = [settled] + later + [end]
     codes = [code_at(table, when, vdd) for when in samples]
     undecided = sum(u for _, u in codes)
-    unclocked = codes[1 if rises else -1][0] - codes[0][0]
+    unclocked = codes[1 if later else -1][0] - codes[0][0]
     changes = [codes[k + 1][0] - codes[k][0] for k in range(1, len(samples) - 1)]
 
     return {
         "start": start,
         "lows": lows,
         "highs": highs,
-        "rises": len(rises),
+        "rises": len(later),
         "code_start": codes[0][0],
         "code_end": codes[-1][0],
         "changes": changes,
@@ -154,12 +168,12 @@ def summarise(results):
 
 def step_line(offset, to_timeout, result):
     changes = " ".join(f"{c:+d}" for c in result["changes"]) or "none"
-    return (f"offset_ns = {offset / NS:.3f}  to_timeout_ps = {to_timeout / PS:+.0f}  "
-            f"ctl_low_ns = {show_ns(narrowest(result['lows']))}  "
-            f"ctl_high_ns = {show_ns(narrowest(result['highs']))}  "
-            f"ctl_rises = {result['rises']}  code = {result['code_start']} -> {result['code_end']}  "
-            f"steps = {changes}  undecided = {result['undecided']}  "
-            f"unclocked = {result['unclocked']}  clk_after = {result['clk_after']}"
+    return (f"offset_ns: {offset / NS:.3f}  to_timeout_ps: {to_timeout / PS:+.0f}  "
+            f"ctl_low_ns: {show_ns(narrowest(result['lows']))}  "
+            f"ctl_high_ns: {show_ns(narrowest(result['highs']))}  "
+            f"ctl_rises: {result['rises']}  code: {result['code_start']} -> {result['code_end']}  "
+            f"steps: {changes}  undecided: {result['undecided']}  "
+            f"unclocked: {result['unclocked']}  clk_after: {result['clk_after']}"
             f"{'  BAD' if is_bad(result) else ''}")
 
 
@@ -175,14 +189,25 @@ def print_summary(summary):
 # Run the deck
 
 def snapshot(out_dir):
-    """Copy the deck and its project includes, so every step runs the same netlists."""
+    """Copy the deck and its project includes, and write the corner's includes beside them,
+    so every step runs the same netlists."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set; run the sweep through "
+                           "signoff sim (make timeout-sweep)")
+    kit = Path(os.environ.get("PDK_ROOT", "")) / KIT_CELLS
+    for name in (header, netlist, kit):
+        if not Path(name).is_file():
+            raise MeasureError(f"the deck needs {name}, which is missing")
     root = out_dir / "snapshot"
     if root.exists():
         shutil.rmtree(root)
+    root.mkdir(parents=True)
+    (root / "corner.inc").write_text(f".include {header}\n.include {netlist}\n.include {kit}\n")
     files = [DECK]
     for line in (ROOT / DECK).read_text().splitlines():
         fields = line.split()
-        if len(fields) == 2 and fields[0].lower() == ".include" and not fields[1].startswith("/"):
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1] != "corner.inc":
             files.append(fields[1])
     for name in files:
         source = ROOT / name
@@ -195,14 +220,14 @@ def snapshot(out_dir):
     return root
 
 
-def run_deck(root, out_dir, name, t_cross=None):
+def run_deck(root, out_dir, name, **parameters):
     table = out_dir / f"{name}.txt"
     log = out_dir / f"{name}.log"
     if table.exists():
         table.unlink()
     command = ["ngspice", "-b", "-D", f"out={table}"]
-    if t_cross is not None:
-        command += ["-D", f"t_cross={t_cross:.6e}"]
+    for key, value in parameters.items():
+        command += ["-D", f"{key}={value:.6e}"]
     command.append(DECK)
     with open(log, "w") as handle:
         status = subprocess.run(command, cwd=root, stdout=handle, stderr=subprocess.STDOUT).returncode
@@ -212,20 +237,38 @@ def run_deck(root, out_dir, name, t_cross=None):
     return read_table(str(table), ["time"] + COLUMNS)
 
 
+def corner_timing(table, evaluation, vdd):
+    """End the climb while CLK is low before the swept evaluation, and size the run and the
+    settling time from the corner's guard."""
+    t = table["time"]
+    rises = [time for time, sense in crossings(t, table["v(clk)"], vdd / 2) if sense > 0]
+    falls = [time for time, sense in crossings(t, table["v(clk)"], vdd / 2) if sense < 0]
+    if len(rises) < evaluation + 1:
+        raise MeasureError(f"CLK rises {len(rises)} times with the climb on, fewer than {evaluation + 1}")
+    before, swept = rises[evaluation - 2], rises[evaluation - 1]
+    fall = [time for time in falls if before < time < swept]
+    if not fall:
+        raise MeasureError("CLK does not fall between the last climbing evaluation and the swept one")
+    guard = swept - before
+    return {"climb_end": (fall[0] + swept) / 2, "t_stop": swept + 8 * guard, "settle": SETTLE_SHARE * guard}
+
+
 def sweep(options):
     out_dir = Path(options.out).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     vdd = options.vdd
 
-    # Time the swept evaluation with no decision in it
+    # Time the corner with the climb on, then the swept evaluation with no decision in it
     root = snapshot(out_dir)
-    reference = run_deck(root, out_dir, "reference")
+    timing = corner_timing(run_deck(root, out_dir, "climb"), options.evaluation, vdd)
+    runs = {"climb_end": timing["climb_end"], "t_stop": timing["t_stop"]}
+    reference = run_deck(root, out_dir, "reference", **runs)
     start, _ = evaluation_rise(reference, options.evaluation, vdd)
     timeout, clk_fall = timeout_after(reference, start, vdd)
-    base = analyse(reference, options.evaluation, vdd)
-    print(f"reference: clk_rise_ns = {start / NS:.3f}  timeout_ns = {(timeout - start) / NS:.3f}  "
-          f"clk_fall_ns = {(clk_fall - start) / NS:.3f}  code = {base['code_start']}  "
-          f"ctl_rises = {base['rises']}")
+    base = analyse(reference, options.evaluation, vdd, timing["settle"])
+    print(f"reference: clk_rise_ns: {start / NS:.3f}  timeout_ns: {(timeout - start) / NS:.3f}  "
+          f"clk_fall_ns: {(clk_fall - start) / NS:.3f}  code: {base['code_start']}  "
+          f"ctl_rises: {base['rises']}")
     if base["code_start"] != options.start_code:
         raise MeasureError(f"the climb reached code {base['code_start']}, not {options.start_code}")
     if base["rises"] != 0 or base["code_end"] != base["code_start"] or is_bad(base):
@@ -238,14 +281,14 @@ def sweep(options):
     crosses = [timeout + r for r in relative]
 
     def one(k):
-        return run_deck(root, out_dir, f"step{k:02d}", crosses[k])
+        return run_deck(root, out_dir, f"step{k:02d}", t_cross=crosses[k], **runs)
 
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         tables = list(pool.map(one, range(count)))
 
     results = []
     for k, table in enumerate(tables):
-        result = analyse(table, options.evaluation, vdd)
+        result = analyse(table, options.evaluation, vdd, timing["settle"])
         if abs(result["start"] - start) > RISE_TOLERANCE:
             raise MeasureError(f"step {k}: the swept evaluation's CLK rise moved to "
                                f"{result['start'] / NS:.4f} ns from {start / NS:.4f} ns")
@@ -263,7 +306,7 @@ def sweep(options):
 def check_table(options):
     """Measure one written table, as for one step."""
     table = read_table(options.table, ["time"] + COLUMNS)
-    result = analyse(table, options.evaluation, options.vdd)
+    result = analyse(table, options.evaluation, options.vdd, options.settle)
     print(step_line(0.0, 0.0, result))
     summary = summarise([result])
     print_summary(summary)
@@ -276,11 +319,14 @@ def parse(argv):
     parser.add_argument("--table", help="measure this table only, without running ngspice")
     parser.add_argument("--evaluation", type=int, default=5, help="CLK rise of the swept evaluation")
     parser.add_argument("--start-code", type=int, default=4)
-    parser.add_argument("--vdd", type=positive, default=1.8)
+    parser.add_argument("--vdd", type=positive, default=float(os.environ.get("SIGNOFF_VDD", 1.8)),
+                        help="supply (default $SIGNOFF_VDD, else 1.8)")
+    parser.add_argument("--settle", type=positive, default=1.5 * NS,
+                        help="code settling time after the swept CLK rise, with --table (default 1.5e-9)")
     parser.add_argument("--before", type=float, default=300 * PS)
     parser.add_argument("--after", type=float, default=300 * PS)
     parser.add_argument("--step", type=positive, default=20 * PS)
-    parser.add_argument("--jobs", type=int, default=max(1, min(6, os.cpu_count() or 1)))
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     return parser.parse_args(argv)
 
 

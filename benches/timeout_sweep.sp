@@ -1,24 +1,21 @@
 * Timer timeout and late decision bench
 
-* Load the kit, the timer and the controller cells (plain run at tt)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include cells/timer.sp
+* Load the corner, the timer and the controller cells
+* corner.inc is written by benches/timeout_sweep.py: the corner's models,
+* supply and temperature, the timer's netlist and the kit's cells.
+.include corner.inc
 .include build/controller/ldo_controller_cells.sp
-.temp 27
 
-* Set the supply and the decision timing
-* The climb makes four UP decisions (code 4) and ends while CLK is low;
-* the fifth evaluation is the swept one. t_cross is the centre of the
-* decision switch's gate edge; the default, far past the run, leaves the
-* swept evaluation to time out.
-.param vdd = 1.8
+* Set the decision timing
+* The climb makes four UP decisions and ends while CLK is low; the fifth
+* evaluation is the swept one. t_cross is the centre of the decision
+* switch's gate edge; the defaults, far past the run, keep the climb on
+* (for the run that times the corner) and leave the swept evaluation to
+* time out.
 .param edge = 50p
-.param climb_end = 5.9n
+.param climb_end = 1
 .param t_cross = 1
 .param decide = 0.3n
-.param t_stop = 10.5n
-.csparam t_stop = {t_stop}
 
 * Supply and enable
 vin vin_src 0 {vdd}
@@ -120,12 +117,20 @@ Xl31 t31 g31 VIN 0 row_inverter
 .control
 set num_threads=1
 
-* Take the decision time and the output file from the command line
-* (ngspice -D t_cross=... -D out=...); without them the swept
-* evaluation times out and the table goes to timeout_sweep.txt
+* Take the timing and the output file from the command line
+* (ngspice -D climb_end=... -D t_cross=... -D t_stop=... -D out=...);
+* the run stops at 30 ns unless t_stop is given
+if $?climb_end
+  alterparam climb_end = $climb_end
+end
 if $?t_cross
   alterparam t_cross = $t_cross
-  reset
+end
+reset
+if $?t_stop
+  set stop_time = $t_stop
+else
+  set stop_time = 30n
 end
 if $?out
   set table = $out
@@ -134,17 +139,17 @@ else
 end
 
 * Keep only the written vectors
-save v(clk) v(clk_ctl) v(outp) v(up) v(vin) v(xdut.to_n) v(xdut.tm_n) v(t0) v(t1) v(t2) v(t3)
+save v(clk) v(clk_ctl) v(outp) v(up) v(vin) v(xdut.to_n) v(t0) v(t1) v(t2) v(t3)
 + v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17)
 + v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31)
-tran 20p $&t_stop
+tran 20p $stop_time
 
-* Write the clocks, the decision, the timeout and its mask and every THERM
-* (the last two are probes inside the timer)
+* Write the clocks, the decision, the timeout and every THERM (TO_N is a
+* probe inside the timer, labelled in its layout)
 set wr_singlescale
 set wr_vecnames
 option numdgt = 7
-wrdata $table v(clk) v(clk_ctl) v(outp) v(up) v(vin) v(xdut.to_n) v(xdut.tm_n) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
+wrdata $table v(clk) v(clk_ctl) v(outp) v(up) v(vin) v(xdut.to_n) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 + v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21)
 + v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31)
 echo "timeout_sweep: wrote $table"

@@ -27,7 +27,7 @@ process = "ff"
 vdd = 1.62
 temp = 125
 
-# Shortest RC floor against the slowest controller path
+# Shortest RC guard against the slowest controller path
 [[corner]]
 name = "ss_cold_low_rc"
 process = "ss"
@@ -36,7 +36,7 @@ temp = -40
 res = "low"
 cap = "low"
 
-# Longest RC floor and timeout at the fastest transistors
+# Longest RC guard and timeout at the fastest transistors
 [[corner]]
 name = "ff_hot_high_rc"
 process = "ff"
@@ -68,7 +68,7 @@ for bench in $benches; do
   at=""
   [ "$bench" = steady ] && at="--at iload=2m"
   echo "crossings: $bench at $list"
-  signoff sim "$config" "$bench" --corner "$list" --samples 0 --schematic $at > "$out/$bench.log" 2>&1 || status=1
+  signoff sim "$config" "$bench" --corner "$list" --samples 0 $at > "$out/$bench.log" 2>&1 || status=1
   grep -E "^$bench |^row " "$out/$bench.log" || { tail -5 "$out/$bench.log"; status=1; }
 done
 exit $status

@@ -71,7 +71,7 @@ def case(name, clk_ctl_edges, code_changes, clk_edges=(1 * NS, 3 * NS, 4 * NS), 
          drop=None):
     columns = {
         "v(clk)": wave(False, clk_edges),
-        "v(clk_ctl)": wave(True, clk_ctl_edges),
+        "v(clk_ctl)": wave(False, clk_ctl_edges),
         "v(outp)": wave(False, [1.9 * NS, 3 * NS]),
         "v(xdut.to_n)": wave(True, [2.9 * NS, 3.3 * NS]),
     }
@@ -100,59 +100,67 @@ def near(text, expected, tolerance=0.005):
 
 
 # Measure the known answers
+# The swept evaluation's CLK rises at 1 ns and brings the controller clock for the decision
+# before it (rising at 1.02 ns, falling at the guard's mid point); the next CLK rise is at 4 ns.
+# The code is read 1.5 ns after the swept rise, then at each later controller clock.
 
 print("known answers")
-status, figures, out = run(case("timeout_one_unit.txt", [2.0 * NS, 2.3 * NS], [(2.7 * NS, 5)]))
+status, figures, out = run(case("timeout_one_unit.txt", [1.02 * NS, 1.92 * NS, 4.02 * NS], [(4.6 * NS, 5)]))
 check("one unit: passes", status == 0, out)
-check("one unit: low pulse 0.300 ns", near(figures.get("ctl_low_min_ns"), 0.300), figures)
-check("one unit: no whole high pulse", figures.get("ctl_high_min_ns") == "none", figures)
+check("one unit: low pulse 2.100 ns", near(figures.get("ctl_low_min_ns"), 2.100), figures)
+check("one unit: high pulse 0.900 ns", near(figures.get("ctl_high_min_ns"), 0.900), figures)
 check("one unit: step 1", figures.get("code_step_max") == "1", figures)
 check("one unit: no bad step", figures.get("code_bad_steps") == "0", figures)
 
-status, figures, out = run(case("timeout_runt_high.txt", [2.0 * NS, 2.25 * NS, 2.37 * NS, 2.77 * NS],
-                                [(2.6 * NS, 5), (3.1 * NS, 6)]))
+status, figures, out = run(case("timeout_runt_high.txt",
+                                [1.02 * NS, 1.92 * NS, 4.02 * NS, 4.14 * NS, 4.5 * NS, 5.4 * NS],
+                                [(4.3 * NS, 5), (5.0 * NS, 6)]))
 check("runt high: passes", status == 0, out)
-check("runt high: narrowest low 0.250 ns", near(figures.get("ctl_low_min_ns"), 0.250), figures)
+check("runt high: narrowest low 0.360 ns", near(figures.get("ctl_low_min_ns"), 0.360), figures)
 check("runt high: high pulse 0.120 ns", near(figures.get("ctl_high_min_ns"), 0.120), figures)
 check("runt high: step 1", figures.get("code_step_max") == "1", figures)
 
-status, figures, out = run(case("timeout_runt_reversed.txt", [2.0 * NS, 2.4 * NS, 2.52 * NS, 2.77 * NS],
-                                [(2.75 * NS, 5), (3.1 * NS, 6)]))
-check("reversed lows: narrowest low 0.250 ns", near(figures.get("ctl_low_min_ns"), 0.250), figures)
-check("reversed lows: high pulse 0.120 ns", near(figures.get("ctl_high_min_ns"), 0.120), figures)
+status, figures, out = run(case("timeout_runt_reversed.txt",
+                                [1.02 * NS, 1.14 * NS, 4.02 * NS, 4.38 * NS, 4.5 * NS, 5.4 * NS],
+                                [(4.3 * NS, 5), (5.0 * NS, 6)]))
+check("reversed: narrowest low 0.120 ns", near(figures.get("ctl_low_min_ns"), 0.120), figures)
+check("reversed: high pulse 0.120 ns", near(figures.get("ctl_high_min_ns"), 0.120), figures)
 
-status, figures, out = run(case("timeout_masked.txt", [], []))
+status, figures, out = run(case("timeout_masked.txt", [1.02 * NS, 1.92 * NS], []))
 check("masked: passes", status == 0, out)
-check("masked: no pulse", figures.get("ctl_low_min_ns") == "none", figures)
+check("masked: no low pulse", figures.get("ctl_low_min_ns") == "none", figures)
 check("masked: no step", figures.get("code_step_max") == "none", figures)
 
 # Catch the design faults
 print("design faults")
-status, figures, out = run(case("timeout_jump.txt", [2.0 * NS, 2.3 * NS], [(2.7 * NS, 6)]))
+status, figures, out = run(case("timeout_jump.txt", [1.02 * NS, 1.92 * NS, 4.02 * NS], [(4.6 * NS, 6)]))
 check("jump: fails with 2", status == 2, out)
 check("jump: step 2", figures.get("code_step_max") == "2", figures)
 check("jump: one bad step", figures.get("code_bad_steps") == "1", figures)
 
-status, figures, out = run(case("timeout_down.txt", [2.0 * NS, 2.3 * NS], [(2.7 * NS, 2)]))
+status, figures, out = run(case("timeout_down.txt", [1.02 * NS, 1.92 * NS, 4.02 * NS], [(4.6 * NS, 2)]))
 check("two down: fails with 2", status == 2, out)
 check("two down: step 2", figures.get("code_step_max") == "2", figures)
 
-status, figures, out = run(case("timeout_undecided.txt", [2.0 * NS, 2.3 * NS], [(2.7 * NS, 5)],
+status, figures, out = run(case("timeout_undecided.txt", [1.02 * NS, 1.92 * NS, 4.02 * NS], [(4.6 * NS, 5)],
                                 stuck=(5, 0.9)))
 check("undecided: fails with 2", status == 2, out)
 check("undecided: one bad step", figures.get("code_bad_steps") == "1", figures)
 
-status, figures, out = run(case("timeout_unclocked.txt", [], [(2.5 * NS, 5)]))
+status, figures, out = run(case("timeout_unclocked.txt", [1.02 * NS, 1.92 * NS], [(3.5 * NS, 5)]))
 check("unclocked: fails with 2", status == 2, out)
 check("unclocked: one bad step", figures.get("code_bad_steps") == "1", figures)
 
-status, figures, out = run(case("timeout_stuck.txt", [2.0 * NS, 2.3 * NS], [(2.7 * NS, 5)],
+status, figures, out = run(case("timeout_stuck.txt", [1.02 * NS, 1.92 * NS, 4.02 * NS], [(4.6 * NS, 5)],
                                 clk_edges=(1 * NS, 3 * NS)))
 check("stuck clock: fails with 2", status == 2, out)
 check("stuck clock: one stuck step", figures.get("stuck_steps") == "1", figures)
 
-status, _, out = run(case("timeout_early_edge.txt", [1.5 * NS, 1.7 * NS], [(2.1 * NS, 5)]))
-check("edge before the code settles: fails with 1", status == 1, out)
+status, _, out = run(case("timeout_early_edge.txt", [1.02 * NS, 1.5 * NS, 2.0 * NS], [(2.4 * NS, 5)]))
+check("controller clock before the code settles: fails with 1", status == 1, out)
+
+status, _, out = run(case("timeout_no_first_clock.txt", [4.02 * NS, 4.9 * NS], [(4.6 * NS, 5)]))
+check("no controller clock at the swept rise: fails with 1", status == 1, out)
 
 # Pick the worst over steps in both orders
 print("worst over steps")
@@ -172,22 +180,22 @@ print("missing and garbled input")
 status, _, out = run(CASES / "timeout_no_such_table.txt")
 check("missing table: fails with 1", status == 1, out)
 
-status, _, out = run(case("timeout_no_timeout_column.txt", [2.0 * NS, 2.3 * NS], [(2.7 * NS, 5)],
+status, _, out = run(case("timeout_no_timeout_column.txt", [1.02 * NS, 1.92 * NS, 4.02 * NS], [(4.6 * NS, 5)],
                           drop="v(xdut.to_n)"))
 check("missing column: fails with 1", status == 1, out)
 
-status, _, out = run(case("timeout_no_clock.txt", [2.0 * NS, 2.3 * NS], [(2.7 * NS, 5)], clk_edges=()))
+status, _, out = run(case("timeout_no_clock.txt", [1.02 * NS, 1.92 * NS, 4.02 * NS], [(4.6 * NS, 5)], clk_edges=()))
 check("no CLK rise: fails with 1", status == 1, out)
 
 garbled = CASES / "timeout_garbled.txt"
-lines = case("timeout_garbled.txt", [2.0 * NS, 2.3 * NS], [(2.7 * NS, 5)]).read_text().splitlines()
+lines = case("timeout_garbled.txt", [1.02 * NS, 1.92 * NS, 4.02 * NS], [(4.6 * NS, 5)]).read_text().splitlines()
 lines[500] = lines[500].replace("e", "x", 3)
 garbled.write_text("\n".join(lines) + "\n")
 status, _, out = run(garbled)
 check("garbled token: fails with 1", status == 1, out)
 
 truncated = CASES / "timeout_truncated.txt"
-lines = case("timeout_truncated.txt", [2.0 * NS, 2.3 * NS], [(2.7 * NS, 5)]).read_text().splitlines()
+lines = case("timeout_truncated.txt", [1.02 * NS, 1.92 * NS, 4.02 * NS], [(4.6 * NS, 5)]).read_text().splitlines()
 lines[-1] = lines[-1][: len(lines[-1]) // 2]
 truncated.write_text("\n".join(lines) + "\n")
 status, _, out = run(truncated)

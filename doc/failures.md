@@ -254,3 +254,45 @@ passes clean (1.153 ns at ss_cold), so the fault moved there.
 The input current came to 390.2 uA at tt once the drawn timer and comparator were in, and the
 pending row for input_current made the run fail because nothing failed under it. The row was
 removed.
+
+## Period guard: one-shot precharge too short at ss_cold
+The first guard ramp was precharged by a one-shot of three light inverters at CLK's rise. At
+ss_cold the pulse barely pulled its gate low, the ramps stayed near 0.2 V and CLK rose about 1 ns
+after each decision, with no guard at all. Three long-channel inverters made a pulse long enough,
+but the pulse generator alone then cost 67 fJ a cycle at tt. The precharge now comes from a latch
+that the guard's own tap sets and CLK's rise clears, so the ramps are refilled in the few gates
+between the tap and CLK's rise with no delay line.
+
+## Period guard: tap taken straight into the rearm gate
+To save two gates, the guard's tap also drove the rearm gate in parallel with its latch. CLK then
+rose before the latch had set, CLK's rise held the latch clear, and the ramps were never
+precharged, so every other period was 0.65 ns at tt. The rearm gate now takes the latch alone.
+
+## Period guard: precharge from the latch's inner node
+With the ramps' precharge switches on the latch's complex-gate output, the refilled ramp cleared
+the tap before the latch's inverter had turned on its holding device, and at ff_hot the latch fell
+back and the clock stopped. The precharge is driven from a second inverter after the latch
+(gokb), so it starts only once the latch holds.
+
+## Period guard: long NMOS as a corner-free current limit
+A 4 to 8 um long NMOS with its gate on VIN was tried in series with each ramp to make the guard
+depend on neither resistor nor capacitor corner. Its channel holds far more charge than the
+ramp node, so when its switch closed the ramp fell from 2.0 to 0.7 V at once, and at ff_hot the
+second ramp ended as soon as it started. A mirror from a long PMOS avoided that but spread the
+delay by 1.85 times between 1.62 and 1.98 V. Both were dropped; the guard's floor at low R and C
+comes from a chain of four light gates between the ramps.
+
+## Period guard: standard-threshold taps at ss_cold
+With standard-threshold inverters as taps, the RC ramps alone took the same time at tt and
+ss_cold (0.30 and 0.34 ns to half of VIN), but each tap switched 0.25 ns later at ss_cold, where
+VIN is close to the sum of the two thresholds and both devices are nearly off at the switching
+point. Low-threshold taps switch within a few percent of the same share of VIN at every corner.
+A low-threshold tap with a wide PMOS, tried for the mid point, conducted through most of the ramp
+and cost 40 fJ a cycle; the mid point now comes from a first ramp of its own with the same small
+tap as the end.
+
+## Period guard: second ramp started by the delayed tap alone
+The second ramp's switch first took only the four-gate delayed copy of the mid tap. When the
+precharge cleared the tap, the delayed copy stayed high for four gates and drained the freshly
+precharged second ramp, so every other guard was short. A second switch on the undelayed tap, in
+series, stops the ramp at once.
