@@ -42,6 +42,7 @@ refuse() {
 refuse tests/cases/model_missing.params "has no parameter 'c_out_pf'"
 refuse tests/cases/model_garbled.params "'2OO' is not a number"
 refuse tests/cases/model_no_equals.params "is not 'name = value': kp 6"
+refuse tests/cases/model_order.params "t_ctl_ns, t_mid_ns and t_guard_ns must rise in that order"
 refuse tests/cases/no_such.params "cannot open parameter file"
 
 # Run the closed loop

@@ -27,6 +27,7 @@ TIMING_WINDOWS = {
     "below_20mv": (130e-9, 160e-9),
 }
 UP_SWITCHES = (41e-9, 81e-9, 121e-9)
+TIMING_COLUMNS = ["vin", "clk", "outp", "outm", "done_n", "gok", "up", "clk_ctl", "to_clk"]
 
 # Unit deck events, seconds
 UNIT_ON, UNIT_OFF, PROP_ON, PROP_OFF = 20e-9, 60e-9, 100e-9, 140e-9
@@ -114,14 +115,15 @@ def loop_timing(table, v_logic):
     clk_fall = crossings(t, table["clk"], half, False)
     done_fall = crossings(t, table["done_n"], half, False)
     done_rise = crossings(t, table["done_n"], half, True)
-    tap_rise = crossings(t, table["tap_f"], half, True)
+    gok_rise = crossings(t, table["gok"], half, True)
     ctl_rise = crossings(t, table["clk_ctl"], half, True)
+    ctl_fall = crossings(t, table["clk_ctl"], half, False)
     up_edges = np.sort(np.concatenate([crossings(t, table["up"], half, True),
                                        crossings(t, table["up"], half, False)]))
     winner = np.maximum(table["outp"], table["outm"])
     decided = crossings(t, winner, v_logic, True)
 
-    sums = {name: [] for name in ("done", "rearm", "reset", "floor", "rise", "ctl")}
+    sums = {name: [] for name in ("done", "rearm", "reset", "guard", "rise", "ctl", "mid")}
     decide = {}
     for window, (a, b) in TIMING_WINDOWS.items():
         rises = clk_rise[(clk_rise > a) & (clk_rise < b - 5e-9)]
@@ -132,17 +134,23 @@ def loop_timing(table, v_logic):
             done = first_after(done_fall, rise, "completion")
             fall = first_after(clk_fall, done, "clock fall")
             clear = first_after(done_rise, fall, "completion clear")
-            tap = first_after(tap_rise, fall, "floor tap")
+            guard = first_after(gok_rise, rise, "guard end")
             nxt = first_after(clk_rise, fall, "clock rise")
-            ctl = first_after(ctl_rise, tap - 0.05e-9, "controller clock")
+            ctl = first_after(ctl_rise, rise, "controller clock")
+            mid = first_after(ctl_fall, ctl, "controller clock fall")
+            if ctl > nxt:
+                raise ModelError(f"no controller clock in the cycle from {rise * 1e9:.3f} ns")
+            if guard > nxt or mid > nxt:
+                raise ModelError(f"the cycle from {rise * 1e9:.3f} ns ends before its guard or mid tap")
             cross = last_before(decided, done, "output crossing")
             window_decide.append(done - rise)
             sums["done"].append(done - cross)
             sums["rearm"].append(fall - done)
             sums["reset"].append(clear - fall)
-            sums["floor"].append(tap - fall)
-            sums["rise"].append(nxt - max(clear, tap))
-            sums["ctl"].append(ctl - tap)
+            sums["guard"].append(guard - rise)
+            sums["rise"].append(nxt - max(clear, guard))
+            sums["ctl"].append(ctl - rise)
+            sums["mid"].append(mid - rise)
         decide[window] = float(np.mean(window_decide))
 
     ups = []
@@ -155,12 +163,15 @@ def loop_timing(table, v_logic):
     timing["t_decide_1mv_ns"] = max(decide["above_1mv"], decide["below_1mv"]) * 1e9
     timing["t_decide_20mv_ns"] = max(decide["above_20mv"], decide["below_20mv"]) * 1e9
 
+    # Time out the second timer and restart it
     to_rise = crossings(t, table["to_clk"], half, True)
     to_fall = crossings(t, table["to_clk"], half, False)
     if len(to_rise) < 3:
         raise ModelError("the timed-out timer made fewer than three clock edges")
     third = float(to_rise[2])
-    timing["t_timeout_ns"] = (first_after(to_fall, third, "forced fall") - third) * 1e9
+    forced = first_after(to_fall, third, "forced fall")
+    timing["t_timeout_ns"] = (forced - third) * 1e9
+    timing["t_restart_ns"] = (first_after(to_rise, forced, "clock rise after a timeout") - forced) * 1e9
     return timing
 
 
@@ -307,9 +318,9 @@ MODEL_SOURCES = ["rtl/ldo_controller.sv", "rtl/ldo_model.sv", "benches/model_ben
 
 PARAMETERS = ["vdd_v", "vref_v", "c_d_ff", "i_m23_ua", "gm_m23_us", "gm_m67_us", "i_m1011_ua",
               "c_load_ff", "v_thn_v", "gm_latch_us", "v_logic_v", "t_done_ns", "t_up_ns",
-              "t_rearm_ns", "t_reset_ns", "t_floor_ns", "t_rise_ns", "t_ctl_ns", "t_therm_ns",
-              "t_timeout_ns", "i_unit_ua", "di_dvout_ua_per_v", "di_dvgon_ua_per_v",
-              "vgon_kick_mv", "tau_vgon_ns", "kp", "units", "c_out_pf"]
+              "t_rearm_ns", "t_reset_ns", "t_guard_ns", "t_rise_ns", "t_ctl_ns", "t_mid_ns",
+              "t_therm_ns", "t_timeout_ns", "t_restart_ns", "i_unit_ua", "di_dvout_ua_per_v",
+              "di_dvgon_ua_per_v", "vgon_kick_mv", "tau_vgon_ns", "kp", "units", "c_out_pf"]
 
 
 def block_parameters(directory, vdd):
@@ -317,9 +328,7 @@ def block_parameters(directory, vdd):
                               ["i_m23_ua", "i_m1011_ua", "v_thn_v", "gm_m23_us", "gm_m67_us",
                                "gm_latch_us", "c_d_ff", "c_load_ff", "v_logic_v"], "comparator.sp")
     run_spice(render("timing.sp", directory), directory)
-    timing = loop_timing(measure.read_table(os.path.join(directory, "timing.txt"),
-                                            ["vin", "clk", "outp", "outm", "done_n", "tap_f", "up",
-                                             "clk_ctl", "to_clk"]),
+    timing = loop_timing(measure.read_table(os.path.join(directory, "timing.txt"), TIMING_COLUMNS),
                          comparator["v_logic_v"])
     unit_text = run_spice(render("unit.sp", directory), directory)
     unit_figures = read_figures(unit_text, ["di_dvout_ua_per_v", "di_dvgon_ua_per_v", "c_out_pf"],
@@ -337,11 +346,13 @@ def block_parameters(directory, vdd):
         "t_up_ns": timing["t_up_ns"] + unit["t_prop_ns"],
         "t_rearm_ns": timing["t_rearm_ns"],
         "t_reset_ns": timing["t_reset_ns"],
-        "t_floor_ns": timing["t_floor_ns"],
+        "t_guard_ns": timing["t_guard_ns"],
         "t_rise_ns": timing["t_rise_ns"],
         "t_ctl_ns": timing["t_ctl_ns"],
+        "t_mid_ns": timing["t_mid_ns"],
         "t_therm_ns": clock_to_therm + unit["t_unit_ns"],
         "t_timeout_ns": timing["t_timeout_ns"],
+        "t_restart_ns": timing["t_restart_ns"],
         "i_unit_ua": unit["i_unit_ua"],
         "di_dvout_ua_per_v": unit_figures["di_dvout_ua_per_v"],
         "di_dvgon_ua_per_v": unit_figures["di_dvgon_ua_per_v"],

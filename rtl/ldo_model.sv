@@ -14,7 +14,7 @@ module ldo_analog_model (
   input  real         iload
 );
 
-  localparam int Count = 28;
+  localparam int Count = 30;
   localparam real StepNs = 0.005;
   localparam real Never = 1.0e9;
 
@@ -36,19 +36,21 @@ module ldo_analog_model (
       12: return "t_up_ns";
       13: return "t_rearm_ns";
       14: return "t_reset_ns";
-      15: return "t_floor_ns";
+      15: return "t_guard_ns";
       16: return "t_rise_ns";
       17: return "t_ctl_ns";
-      18: return "t_therm_ns";
-      19: return "t_timeout_ns";
-      20: return "i_unit_ua";
-      21: return "di_dvout_ua_per_v";
-      22: return "di_dvgon_ua_per_v";
-      23: return "vgon_kick_mv";
-      24: return "tau_vgon_ns";
-      25: return "kp";
-      26: return "units";
-      27: return "c_out_pf";
+      18: return "t_mid_ns";
+      19: return "t_therm_ns";
+      20: return "t_timeout_ns";
+      21: return "t_restart_ns";
+      22: return "i_unit_ua";
+      23: return "di_dvout_ua_per_v";
+      24: return "di_dvgon_ua_per_v";
+      25: return "vgon_kick_mv";
+      26: return "tau_vgon_ns";
+      27: return "kp";
+      28: return "units";
+      29: return "c_out_pf";
       default: return "";
     endcase
   endfunction
@@ -74,11 +76,13 @@ module ldo_analog_model (
   real t_up_ns;
   real t_rearm_ns;
   real t_reset_ns;
-  real t_floor_ns;
+  real t_guard_ns;
   real t_rise_ns;
   real t_ctl_ns;
+  real t_mid_ns;
   real t_therm_ns;
   real t_timeout_ns;
+  real t_restart_ns;
 
   // Pass array and output, SI units
   real i_unit;
@@ -116,6 +120,10 @@ module ldo_analog_model (
     for (int k = 0; k < text.len(); k++)
       if (text[k] == character) return k;
     return -1;
+  endfunction
+
+  function automatic real later(input real a, input real b);
+    return a > b ? a : b;
   endfunction
 
   // Read the parameter file
@@ -176,8 +184,12 @@ module ldo_analog_model (
       if (!(value[k] > 0.0))
         $fatal(1, "ldo_model: %s: '%s' must be positive, not %g", path, name, value[k]);
     end
-    if (value[25] != $floor(value[25]) || value[26] != $floor(value[26]) || value[26] > 32.0)
+    if (value[27] != $floor(value[27]) || value[28] != $floor(value[28]) || value[28] > 32.0)
       $fatal(1, "ldo_model: %s: kp and units must be whole counts, units at most 32", path);
+    // The controller clock's edges, the guard and the timeout come in this order after CLK's rise
+    if (!(value[17] < value[18] && value[18] < value[15] && value[18] < value[20]))
+      $fatal(1, "ldo_model: %s: t_ctl_ns, t_mid_ns and t_guard_ns must rise in that order, t_mid_ns below t_timeout_ns",
+             path);
   endtask
 
   // Scale the parameters to SI units
@@ -197,19 +209,21 @@ module ldo_analog_model (
     t_up_ns      = value[12];
     t_rearm_ns   = value[13];
     t_reset_ns   = value[14];
-    t_floor_ns   = value[15];
+    t_guard_ns   = value[15];
     t_rise_ns    = value[16];
     t_ctl_ns     = value[17];
-    t_therm_ns   = value[18];
-    t_timeout_ns = value[19];
-    i_unit       = value[20] * 1e-6;
-    di_dvout     = value[21] * 1e-6;
-    di_dvgon     = value[22] * 1e-6;
-    vgon_kick    = value[23] * 1e-3;
-    tau_vgon     = value[24] * 1e-9;
-    kp           = int'(value[25]);
-    units        = int'(value[26]);
-    c_out        = value[27] * 1e-12;
+    t_mid_ns     = value[18];
+    t_therm_ns   = value[19];
+    t_timeout_ns = value[20];
+    t_restart_ns = value[21];
+    i_unit       = value[22] * 1e-6;
+    di_dvout     = value[23] * 1e-6;
+    di_dvgon     = value[24] * 1e-6;
+    vgon_kick    = value[25] * 1e-3;
+    tau_vgon     = value[26] * 1e-9;
+    kp           = int'(value[27]);
+    units        = int'(value[28]);
+    c_out        = value[29] * 1e-12;
   endtask
 
   // Solve the linear phase
@@ -264,61 +278,58 @@ module ldo_analog_model (
   int          code_at_units = 0;
   int          decisions = 0;
   int          timeouts = 0;
+  logic        armed = 1'b0;
   real         overdrive;
   real         t_decide_ns;
+  real         t_period_ns;
   real         vgon_excess = 0.0;
   event        decided;
-  event        floor_tap;
 
   initial rst_n = 1'bx;
 
   // Run the comparator and timer
-  // EN low holds the clock low with UP and the controller cleared, and
-  // restarts this block when it rises. RST_N first falls one step after
-  // time 0, so that the controller's reset flops see the edge that a
-  // power-up gives them.
+  // EN low holds CLK low, UP clear, the controller reset and the guard
+  // precharged, and restarts this block when it rises. RST_N first falls
+  // one step after time 0, so that the controller's reset flops see the
+  // edge that a power-up gives them.
   always begin : timer
     clk = 1'b0;
     clk_ctl = 1'b0;
     up = 1'b0;
+    armed = 1'b0;
     if ($realtime == 0.0) #(StepNs);
     rst_n = 1'b0;
     wait (loaded && en === 1'b1);
     rst_n = 1'b1;
-    #(t_rise_ns);
+    #(t_guard_ns + t_rise_ns);
 
     forever begin
-      real later_ns;
-
       // Sample VOUT as CLK rises
       clk = 1'b1;
       overdrive = vref - vout;
       t_decide_ns = decision_ns(overdrive);
 
-      // Decide, or time out and hold UP and the code
+      // Decide, then rise again once the comparator has reset and the guard has run
       if (t_decide_ns < t_timeout_ns) begin
+        t_period_ns = later(t_guard_ns, t_decide_ns + t_rearm_ns + t_reset_ns) + t_rise_ns;
         #(t_decide_ns);
         decision = overdrive > 0.0;
         decisions++;
         -> decided;
         #(t_rearm_ns);
         clk = 1'b0;
-        clk_ctl = 1'b0;
+        #(t_period_ns - t_decide_ns - t_rearm_ns);
       end else begin
+        // Time out, disarm the controller clock and hold UP and the code
+        t_period_ns = t_timeout_ns + t_restart_ns;
         #(t_timeout_ns);
         clk = 1'b0;
+        armed = 1'b0;
         timeouts++;
+        #(t_restart_ns);
       end
-
-      // Reset the comparator while the floor ramp runs
-      later_ns = t_reset_ns > t_floor_ns ? t_reset_ns : t_floor_ns;
-      #(t_floor_ns);
-      -> floor_tap;
-      #(later_ns - t_floor_ns + t_rise_ns);
     end
   end
-
-  always @(negedge en) disable timer;
 
   // Latch UP and switch the proportional units
   always @(decided) begin
@@ -326,11 +337,22 @@ module ldo_analog_model (
     if (en === 1'b1) up = decision;
   end
 
-  // Clock the controller from the floor tap
-  // After a timeout CLK_CTL is already high, so the tap makes no edge.
-  always @(floor_tap) begin
+  // Clock the controller from CLK's rise and the guard's mid tap
+  // The mid tap arms the next rise, so only a rise after a decision clocks
+  // the controller; a timeout disarms it after the mid tap.
+  always @(posedge clk) begin : controller_clock
+    logic rising;
+    rising = armed;
     #(t_ctl_ns);
-    if (en === 1'b1) clk_ctl = 1'b1;
+    if (rising) clk_ctl = 1'b1;
+    #(t_mid_ns - t_ctl_ns);
+    clk_ctl = 1'b0;
+    armed = 1'b1;
+  end
+
+  always @(negedge en) begin
+    disable timer;
+    disable controller_clock;
   end
 
   // Carry THERM to the pass units

@@ -76,11 +76,11 @@ def test_crossings():
 
 # Time a synthetic loop
 
-def synthetic_loop(decide_above, decide_below):
-    """One clock cycle a 2 ns, with known delays; each window decides at its own speed."""
+def synthetic_loop(decide_above, decide_below, guard=1.3 * NS, restart=1.4 * NS):
+    """CLK cycles with known timer delays; each window decides at its own speed."""
     vin = 1.8
     t = np.arange(0, 162 * NS, 2e-12)
-    clk, done, tap, ctl, up = [], [], [], [], []
+    clk, done, gok, ctl, up = [], [], [], [], []
     outp = np.zeros_like(t)
     rise = 3 * NS
     up_level = False
@@ -92,28 +92,31 @@ def synthetic_loop(decide_above, decide_below):
         d = rise + decide
         fall = d + 0.17 * NS
         clear = fall + 0.30 * NS
-        tp = fall + 0.70 * NS
+        ready = max(rise + guard, fall + 0.05 * NS)
         clk += [rise, fall]
         done += [d, clear]
-        tap += [fall + 0.1 * NS, tp]
-        ctl += [d + 0.05 * NS, tp + 0.25 * NS]
+        gok += [rise + 0.05 * NS, ready]
+        ctl += [rise + 0.16 * NS, rise + 0.65 * NS]
         if up_level == above:
             up.append(d + 0.28 * NS)
             up_level = not above
         outp = np.where((t > d - 0.11 * NS) & (t < fall),
                         np.minimum(1.8, (t - (d - 0.11 * NS)) / (0.05 * NS) * 0.9 + 0.9), outp)
-        rise = max(clear, tp) + 0.19 * NS
+        rise = max(clear, ready) + 0.19 * NS
+    timed_out = [3 * NS]
+    while len(timed_out) < 7:
+        timed_out += [timed_out[-1] + 2.3 * NS, timed_out[-1] + 2.3 * NS + restart]
     table = {
         "time": t,
         "vin": np.full_like(t, vin),
         "clk": square(t, clk, vin),
         "done_n": square(t, done, vin, start_high=True),
-        "tap_f": square(t, tap, vin, start_high=True),
-        "clk_ctl": square(t, ctl, vin, start_high=True),
+        "gok": square(t, gok, vin, start_high=True),
+        "clk_ctl": square(t, ctl, vin),
         "up": square(t, up, vin),
         "outp": outp,
         "outm": np.zeros_like(t),
-        "to_clk": square(t, [3 * NS, 5.3 * NS, 6.3 * NS, 8.6 * NS, 9.6 * NS, 11.9 * NS, 12.9 * NS], vin),
+        "to_clk": square(t, timed_out[:7], vin),
     }
     return table
 
@@ -122,18 +125,43 @@ def test_loop_timing():
     timing = model.loop_timing(synthetic_loop(0.5 * NS, 0.4 * NS), 0.9)
     check("timing rearm 0.17 ns", close(timing["t_rearm_ns"], 0.17, 0.005))
     check("timing reset 0.30 ns", close(timing["t_reset_ns"], 0.30, 0.005))
-    check("timing floor 0.70 ns", close(timing["t_floor_ns"], 0.70, 0.005))
-    check("timing rise after the floor 0.19 ns", close(timing["t_rise_ns"], 0.19, 0.005))
-    check("timing controller clock 0.25 ns", close(timing["t_ctl_ns"], 0.25, 0.005))
+    check("timing guard 1.3 ns", close(timing["t_guard_ns"], 1.3, 0.005))
+    check("timing rise after the guard 0.19 ns", close(timing["t_rise_ns"], 0.19, 0.005))
+    check("timing controller clock rise 0.16 ns", close(timing["t_ctl_ns"], 0.16, 0.005))
+    check("timing controller clock fall at the mid tap 0.65 ns", close(timing["t_mid_ns"], 0.65, 0.005))
     check("timing UP 0.28 ns", close(timing["t_up_ns"], 0.28, 0.005))
     check("timing completion 0.11 ns", close(timing["t_done_ns"], 0.11, 0.01))
     check("timing timeout 2.3 ns", close(timing["t_timeout_ns"], 2.3, 0.005))
+    check("timing restart 1.4 ns", close(timing["t_restart_ns"], 1.4, 0.005))
     check("timing slower side above", close(timing["t_decide_1mv_ns"], 0.5, 0.005))
     swapped = model.loop_timing(synthetic_loop(0.4 * NS, 0.5 * NS), 0.9)
     check("timing slower side below", close(swapped["t_decide_1mv_ns"], 0.5, 0.005))
+
+    # Rise after the comparator's reset where it ends after the guard
+    reset_later = model.loop_timing(synthetic_loop(0.5 * NS, 0.4 * NS, guard=0.8 * NS), 0.9)
+    check("timing guard 0.8 ns under a later reset", close(reset_later["t_guard_ns"], 0.8, 0.005))
+    check("timing rise after a later reset 0.19 ns", close(reset_later["t_rise_ns"], 0.19, 0.005))
+
     broken = synthetic_loop(0.5 * NS, 0.4 * NS)
     broken["clk"] = np.zeros_like(broken["time"])
     check("timing without a clock fails", fails(model.loop_timing, broken, 0.9))
+    broken = synthetic_loop(0.5 * NS, 0.4 * NS)
+    broken["gok"] = np.zeros_like(broken["time"])
+    check("timing without a guard end fails", fails(model.loop_timing, broken, 0.9))
+    broken = synthetic_loop(0.5 * NS, 0.4 * NS)
+    broken["clk_ctl"] = np.zeros_like(broken["time"])
+    check("timing without a controller clock fails", fails(model.loop_timing, broken, 0.9))
+    broken = synthetic_loop(0.5 * NS, 0.4 * NS)
+    broken["to_clk"] = square(broken["time"], [3 * NS, 5.3 * NS, 6.7 * NS, 9.0 * NS, 10.4 * NS, 12.7 * NS], 1.8)
+    check("timing without a rise after the timeout fails", fails(model.loop_timing, broken, 0.9))
+
+    # Refuse a table of the floor timer, which has no gok
+    try:
+        model.measure.read_table(CASES / "model_timing_tap_f.txt", model.TIMING_COLUMNS)
+        refused = False
+    except model.measure.MeasureError:
+        refused = True
+    check("timing table without gok fails", refused)
 
 
 # Read a pass unit's switching

@@ -47,7 +47,7 @@ cto_rst TO_RST 0 137f
 
 .control
 set num_threads=1
-save v(VIN) v(INM) v(INP) v(CLK) v(OUTP) v(OUTM) v(xtimer.done_n) v(xtimer.tap_f) v(UP) v(CLK_CTL) v(TO_CLK)
+save v(VIN) v(INM) v(INP) v(CLK) v(OUTP) v(OUTM) v(xtimer.done_n) v(xtimer.gok) v(UP) v(CLK_CTL) v(TO_CLK)
 tran 5p 160n 0 10p
 let vin = v(VIN)
 let inm = v(INM)
@@ -56,13 +56,13 @@ let clk = v(CLK)
 let outp = v(OUTP)
 let outm = v(OUTM)
 let done_n = v(xtimer.done_n)
-let tap_f = v(xtimer.tap_f)
+let gok = v(xtimer.gok)
 let up = v(UP)
 let clk_ctl = v(CLK_CTL)
 let to_clk = v(TO_CLK)
 set wr_singlescale
 set wr_vecnames
-wrdata timing.txt vin inm inp clk outp outm done_n tap_f up clk_ctl to_clk
+wrdata timing.txt vin inm inp clk outp outm done_n gok up clk_ctl to_clk
 .endc
 
 .end

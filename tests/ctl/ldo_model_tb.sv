@@ -94,6 +94,9 @@ module ldo_model_tb;
   end
 
   // Time every loop cycle against the timer's delays
+  // A decided cycle lasts the later of the guard and the comparator's
+  // reset, and a timed-out one the timeout and the restart. The cycle
+  // after a timeout must neither clock the controller nor move the code.
   real         rise_ns = -1.0;
   real         fall_ns = -1.0;
   real         cycle_decide_ns;
@@ -101,15 +104,23 @@ module ldo_model_tb;
   int          cycle_clk_ctl_edges;
   logic [31:0] cycle_therm;
   logic        cycle_up;
+  bit          cycle_follows_timeout = 1'b0;
   int          period_misses = 0;
   int          periods = 0;
+  int          guard_periods = 0;
+  int          reset_periods = 0;
   string       period_miss = "";
   int          timeout_cycles = 0;
+  int          after_timeout_cycles = 0;
   int          timeout_misses = 0;
   string       timeout_miss = "";
   int          rises_while_disabled = 0;
 
   real         disabled_ns = -1.0;
+
+  function automatic real later(input real a, input real b);
+    return a > b ? a : b;
+  endfunction
 
   always @(clk_ctl) cycle_clk_ctl_edges++;
   always @(negedge model.analog.clk) fall_ns = $realtime;
@@ -117,26 +128,39 @@ module ldo_model_tb;
 
   always @(posedge model.analog.clk) begin
     real expected_ns;
-    real later_ns;
+    real comparator_ns;
     real low_ns;
+    bit  timed_out;
     if (en !== 1'b1) rises_while_disabled++;
-    later_ns = model.analog.t_reset_ns > model.analog.t_floor_ns ? model.analog.t_reset_ns : model.analog.t_floor_ns;
 
     // Check the cycle that ends here, unless EN cut it short
+    timed_out = 1'b0;
     if (rise_ns >= 0.0 && fall_ns > rise_ns && disabled_ns < rise_ns) begin
-      if (model.analog.timeouts != cycle_timeouts) begin
-        expected_ns = model.analog.t_timeout_ns + later_ns + model.analog.t_rise_ns;
-        low_ns = $realtime - fall_ns;
+      timed_out = model.analog.timeouts != cycle_timeouts;
+      low_ns = $realtime - fall_ns;
+      if (timed_out) begin
+        expected_ns = model.analog.t_timeout_ns + model.analog.t_restart_ns;
         timeout_cycles++;
-        if (cycle_clk_ctl_edges != 0 || therm !== cycle_therm || up !== cycle_up
-            || low_ns < model.analog.t_floor_ns) begin
+        if (up !== cycle_up || low_ns < model.analog.t_guard_ns) begin
           if (timeout_misses == 0)
-            timeout_miss = $sformatf("cycle from %.3f ns: %0d controller clock edges, code %0d to %0d, UP %b to %b, CLK low %.3f ns",
-                                     rise_ns, cycle_clk_ctl_edges, code_of(cycle_therm), code_of(therm), cycle_up, up, low_ns);
+            timeout_miss = $sformatf("timed-out cycle from %.3f ns: UP %b to %b, CLK low %.3f ns",
+                                     rise_ns, cycle_up, up, low_ns);
           timeout_misses++;
         end
       end else begin
-        expected_ns = cycle_decide_ns + model.analog.t_rearm_ns + later_ns + model.analog.t_rise_ns;
+        comparator_ns = cycle_decide_ns + model.analog.t_rearm_ns + model.analog.t_reset_ns;
+        expected_ns = later(model.analog.t_guard_ns, comparator_ns) + model.analog.t_rise_ns;
+        if (comparator_ns > model.analog.t_guard_ns + 0.005) reset_periods++;
+        else if (comparator_ns < model.analog.t_guard_ns - 0.005) guard_periods++;
+      end
+      if (cycle_follows_timeout) begin
+        after_timeout_cycles++;
+        if (cycle_clk_ctl_edges != 0 || therm !== cycle_therm) begin
+          if (timeout_misses == 0)
+            timeout_miss = $sformatf("cycle from %.3f ns after a timeout: %0d controller clock edges, code %0d to %0d",
+                                     rise_ns, cycle_clk_ctl_edges, code_of(cycle_therm), code_of(therm));
+          timeout_misses++;
+        end
       end
       periods++;
       if (magnitude($realtime - rise_ns - expected_ns) > 0.005) begin
@@ -146,6 +170,7 @@ module ldo_model_tb;
         period_misses++;
       end
     end
+    cycle_follows_timeout = timed_out;
 
     // Start the next cycle, once the model has taken its decision time
     rise_ns = $realtime;
@@ -155,6 +180,50 @@ module ldo_model_tb;
     cycle_clk_ctl_edges = 0;
     cycle_therm = therm;
     cycle_up = up;
+  end
+
+  // Hold UP from the CLK rise that launches each controller clock
+  real up_change_ns = -1.0;
+  int  up_misses = 0;
+  int  ctl_clocks = 0;
+
+  always @(up) up_change_ns = $realtime;
+
+  always @(posedge clk_ctl) begin
+    ctl_clocks++;
+    if (!(up_change_ns < rise_ns && $realtime - rise_ns < model.analog.t_mid_ns)) up_misses++;
+  end
+
+  // Time the first CLK and controller clock after each enable
+  // The first rise comes a whole guard after EN, and the first controller
+  // clock with the second rise, after the first decision.
+  real enabled_ns = -1.0;
+  real second_rise_ns = -1.0;
+  int  rises_since_enable = 0;
+  int  clocks_since_enable = 0;
+  int  enables = 0;
+  int  enable_misses = 0;
+
+  always @(posedge en) begin
+    enabled_ns = $realtime;
+    rises_since_enable = 0;
+    clocks_since_enable = 0;
+    enables++;
+  end
+
+  always @(posedge model.analog.clk) begin
+    rises_since_enable++;
+    if (rises_since_enable == 1
+        && magnitude($realtime - enabled_ns - model.analog.t_guard_ns - model.analog.t_rise_ns) > 0.005)
+      enable_misses++;
+    if (rises_since_enable == 2) second_rise_ns = $realtime;
+  end
+
+  always @(posedge clk_ctl) begin
+    clocks_since_enable++;
+    if (clocks_since_enable == 1
+        && (rises_since_enable != 2 || magnitude($realtime - second_rise_ns - model.analog.t_ctl_ns) > 0.005))
+      enable_misses++;
   end
 
   // Count controller clocks at each end of the code
@@ -326,13 +395,19 @@ module ldo_model_tb;
                  $sformatf("%0d misses, first %s", code_misses, code_miss)));
     check("saturated code never moves past 0 or 32", saturation_misses == 0,
           $sformatf("%0d controller clocks", saturation_misses));
-    check("timeout cycles: no controller clock edge, code and UP held, CLK low a whole floor",
-          timeout_misses == 0 && timeout_cycles >= 5,
-          either(timeout_misses == 0, $sformatf("%0d timeout cycles", timeout_cycles),
+    check("timeouts: UP held, CLK low a whole guard, no controller clock edge or code change in the next cycle",
+          timeout_misses == 0 && timeout_cycles >= 5 && after_timeout_cycles >= 5,
+          either(timeout_misses == 0, $sformatf("%0d timed-out cycles, %0d after them", timeout_cycles, after_timeout_cycles),
                  $sformatf("%0d misses, first %s", timeout_misses, timeout_miss)));
     check("every cycle lasts its decision time and the timer's delays", period_misses == 0 && periods > 1000,
           either(period_misses == 0, $sformatf("%0d cycles", periods),
                  $sformatf("%0d misses, first %s", period_misses, period_miss)));
+    check("both the guard and the comparator's reset set cycles", guard_periods >= 100 && reset_periods >= 100,
+          $sformatf("%0d cycles set by the guard, %0d by the reset", guard_periods, reset_periods));
+    check("enable: first CLK rise a guard after EN, first controller clock with the second rise",
+          enable_misses == 0 && enables == 2, $sformatf("%0d misses in %0d enables", enable_misses, enables));
+    check("UP stable from the CLK rise before each controller clock, which comes before the mid tap",
+          up_misses == 0 && ctl_clocks > 100, $sformatf("%0d misses in %0d controller clocks", up_misses, ctl_clocks));
 
     $display("%0d passed, %0d failed", passed, failed);
     $display("failures = %0d", failed);
