@@ -125,11 +125,13 @@ def loop_timing(table, v_logic):
 
     sums = {name: [] for name in ("done", "rearm", "reset", "guard", "rise", "ctl", "mid")}
     decide = {}
+    period = {}
     for window, (a, b) in TIMING_WINDOWS.items():
         rises = clk_rise[(clk_rise > a) & (clk_rise < b - 5e-9)]
         if len(rises) < 3:
             raise ModelError(f"fewer than three clock edges in the {window} window")
         window_decide = []
+        window_period = []
         for rise in rises:
             done = first_after(done_fall, rise, "completion")
             fall = first_after(clk_fall, done, "clock fall")
@@ -144,6 +146,7 @@ def loop_timing(table, v_logic):
                 raise ModelError(f"the cycle from {rise * 1e9:.3f} ns ends before its guard or mid tap")
             cross = last_before(decided, done, "output crossing")
             window_decide.append(done - rise)
+            window_period.append(nxt - rise)
             sums["done"].append(done - cross)
             sums["rearm"].append(fall - done)
             sums["reset"].append(clear - fall)
@@ -152,6 +155,7 @@ def loop_timing(table, v_logic):
             sums["ctl"].append(ctl - rise)
             sums["mid"].append(mid - rise)
         decide[window] = float(np.mean(window_decide))
+        period[window] = float(np.mean(window_period))
 
     ups = []
     for switch in UP_SWITCHES:
@@ -162,6 +166,7 @@ def loop_timing(table, v_logic):
     timing["t_up_ns"] = float(np.mean(ups)) * 1e9
     timing["t_decide_1mv_ns"] = max(decide["above_1mv"], decide["below_1mv"]) * 1e9
     timing["t_decide_20mv_ns"] = max(decide["above_20mv"], decide["below_20mv"]) * 1e9
+    timing["t_period_1mv_ns"] = max(period["above_1mv"], period["below_1mv"]) * 1e9
 
     # Time out the second timer and restart it
     to_rise = crossings(t, table["to_clk"], half, True)
@@ -364,6 +369,7 @@ def block_parameters(directory, vdd):
     })
     extra = {"t_decide_transistor_ns": timing["t_decide_1mv_ns"],
              "t_decide_20mv_transistor_ns": timing["t_decide_20mv_ns"],
+             "t_period_1mv_transistor_ns": timing["t_period_1mv_ns"],
              "i_prop_ua": unit["i_prop_ua"]}
     return params, extra
 

@@ -141,6 +141,11 @@ def test_loop_timing():
     reset_later = model.loop_timing(synthetic_loop(0.5 * NS, 0.4 * NS, guard=0.8 * NS), 0.9)
     check("timing guard 0.8 ns under a later reset", close(reset_later["t_guard_ns"], 0.8, 0.005))
     check("timing rise after a later reset 0.19 ns", close(reset_later["t_rise_ns"], 0.19, 0.005))
+    check("timing period at 1 mV from the slower side above 1.16 ns",
+          close(reset_later["t_period_1mv_ns"], 1.16, 0.005))
+    reset_later = model.loop_timing(synthetic_loop(0.4 * NS, 0.5 * NS, guard=0.8 * NS), 0.9)
+    check("timing period at 1 mV from the slower side below 1.16 ns",
+          close(reset_later["t_period_1mv_ns"], 1.16, 0.005))
 
     broken = synthetic_loop(0.5 * NS, 0.4 * NS)
     broken["clk"] = np.zeros_like(broken["time"])
