@@ -160,7 +160,7 @@ def test_loop_timing():
     broken["to_clk"] = square(broken["time"], [3 * NS, 5.3 * NS, 6.7 * NS, 9.0 * NS, 10.4 * NS, 12.7 * NS], 1.8)
     check("timing without a rise after the timeout fails", fails(model.loop_timing, broken, 0.9))
 
-    # Refuse a table of the floor timer, which has no gok
+    # Refuse a timing table without gok
     try:
         model.measure.read_table(CASES / "model_timing_tap_f.txt", model.TIMING_COLUMNS)
         refused = False
