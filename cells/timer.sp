@@ -172,10 +172,11 @@ xtt1 ramp_t tap_t VIN VSS timer_tap
 xtt2 tap_t enb to_n VIN VSS timer_nor2
 
 * Mask the controller clock after a timeout
-* Set by the timeout, cleared when CLK next rises, so a late decision
-* that lands while CLK is forced low cannot arm the controller clock.
+* Set by the timeout and held through a low EN, cleared when CLK next
+* rises, so neither a late decision that lands while CLK is forced low nor
+* the first evaluation after enable can arm the controller clock.
 xtm1 to_n tm_n tm VIN VSS timer_nand2
-xtm2 clkb tm eni tm_n VIN VSS timer_nand3_light
+xtm2 clkb tm tm_n VIN VSS timer_nand2_light
 
 * Arm the controller clock
 * A timeout disarms it at once; the guard's mid tap arms it again in the
@@ -190,15 +191,19 @@ xar3 arm to_n arm_n VIN VSS timer_nand2_light
 * both edges are set by CLK's rise and the guard, and UP has been stable
 * since the decision before. The ramp is precharged a few gates before
 * CLK rises, so mid_n is high over the rise.
-* ccb = not (mid_n and (CLK and arm or CLK_CTL))
+* ccb = not (mid_n and (CLK and arm or CLK_CTL and to_n)); TO_N in the
+* holding branch clears CLK_CTL while EN is low, where mid_n alone would
+* leave the latch in either state
 xcp1 ccb mid_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcp2 cp1 CLK VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=0.84
 xcp3 cp1 arm VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=0.84
 xcp4 ccb CLK_CTL cp1 VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=0.84 ps=2.26
+xcp5 ccb to_n cp1 VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=0.84 ps=2.26
 xcn1 ccb mid_n cn1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=0.84
 xcn2 cn1 CLK cn2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.12 pd=0.84 ps=0.84
 xcn3 cn2 arm VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=0.84 ps=2.26
-xcn4 cn1 CLK_CTL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcn4 cn1 CLK_CTL cn4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.42
+xcn5 cn4 to_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.42 ps=1.42
 * drives the controller's clock gates, about 11 fF
 xcbp CLK_CTL ccb VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcbn CLK_CTL ccb VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98

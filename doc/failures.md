@@ -296,3 +296,13 @@ The second ramp's switch first took only the four-gate delayed copy of the mid t
 precharge cleared the tap, the delayed copy stayed high for four gates and drained the freshly
 precharged second ramp, so every other guard was short. A second switch on the undelayed tap, in
 series, stops the ramp at once.
+
+## Timer: controller clock at the first evaluation after enable
+The model bench showed CLK_CTL rising with the first CLK rise after EN, before any decision, and
+resting high while EN was low at ss_cold and ff_hot. The timeout mask's hold gate also took the
+buffered enable, which rises two gates after EN as TO_N does, so the mask could clear itself at
+enable. And with the guard precharged, nothing cleared the controller clock's latch while EN was
+low, so its state at power-up was either. The mask's hold gate no longer takes the enable (TO_N
+alone sets the mask while EN is low, and CLK's first rise clears it), and TO_N joins the controller
+clock latch's holding branch. CLK_CTL now rests low while EN is low at every corner, and its first
+rise comes with the second CLK rise, after the first decision.
