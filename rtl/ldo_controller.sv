@@ -12,21 +12,22 @@ module ldo_controller (
   localparam int Bits = 32;
   localparam int GroupSize = 4;
   localparam int Groups = Bits / GroupSize;
-  localparam int Halves = 2;
-  localparam int HalfGroups = Groups / Halves;
 
   // Every bit is stored true in a reset flop with both outputs. A bit's next
   // value is an inverting mux (mux2i) of its neighbours' inverted outputs, so
-  // one gate stands between flops and no flop is a set flop.
+  // one gate stands between flops and no flop is a set flop. Q_N drives only
+  // the two muxes, and Q drives THERM and the first of two inverters that
+  // copy the bit for the boundary gates, so neither flop output carries the
+  // enable logic.
   logic [Bits-1:0]   q;
   logic [Bits-1:0]   q_n;
+  logic [Bits-1:0]   window_q_n;
+  logic [Bits-1:0]   window_q;
   logic [Bits-1:0]   d;
   logic [Bits+1:0]   q_n_extended;
   logic [Groups-1:0] enable;
   logic [Groups-1:0] select_n;
   logic [Groups-1:0] group_clock;
-  logic [Halves-1:0] half_enable;
-  logic [Halves-1:0] half_clock;
 
   assign therm = q;
 
@@ -61,65 +62,82 @@ module ldo_controller (
 `endif
   end
 
+  // Copy each bit both ways for the boundary gates
+  // The top two bits sit only in the last group's window, which looks for
+  // zeros alone, so they need no true copy.
+  for (genvar i = 0; i < Bits; i++) begin : copy_bit
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__inv_1 invert (.A(q[i]), .Y(window_q_n[i]));
+    if (i < Bits - 2) begin : true_copy
+      sky130_fd_sc_hd__inv_1 restore (.A(window_q_n[i]), .Y(window_q[i]));
+    end
+`else
+    assign window_q_n[i] = !q[i];
+    assign window_q[i] = !window_q_n[i];
+`endif
+  end
+
   // Enable groups near a boundary
   // A group is clocked unless its window, the group and two bits either
   // side, is all ones or all zeros. One bit either side would do for the
   // next edge; the second makes the enable a cycle early. A code moves at
   // most one unit an edge, so a group whose narrow window differs after an
   // edge had a differing wide window before it: its enable is already high,
-  // and a single-bit move holds it high without a glitch (each half below
-  // sees only the true or only the inverted outputs). The enable therefore
-  // has two periods to settle, and a late fall clocks a group whose bits all
-  // equal their neighbours, which reloads the same code. This holds for any
-  // code, not only a thermometer one.
+  // and a single-bit move holds it high without a glitch (a bit sits in one
+  // half of a window, and a half's all-ones and all-zeros gates cannot both
+  // change). The enable therefore has two periods to settle, and a late fall
+  // clocks a group whose bits all equal their neighbours, which reloads the
+  // same code. This holds for any code, not only a thermometer one.
   for (genvar g = 0; g < Groups; g++) begin : boundary
     localparam int Low = GroupSize * g;
-    logic lower_ones;
-    logic upper_ones;
-    logic lower_zeros;
-    logic upper_zeros;
+    logic lower_not_ones;
+    logic upper_not_ones;
+    logic lower_not_zeros;
+    logic upper_not_zeros;
 
-    // The end groups hold virtual bits, so one of their conditions is
-    // constant and their halves are three bits.
+    // Take every condition as a NAND of the bit copies
+    // NAND gates stack their slow PMOS in parallel, so the enable settles
+    // well inside its two periods at ss. The end groups hold virtual bits, so
+    // one of their conditions is constant and their halves are three bits.
     if (g == 0) begin : first
 `ifdef SYNTHESIS
-      sky130_fd_sc_hd__nor3_1 lower (.A(q_n[0]), .B(q_n[1]), .C(q_n[2]), .Y(lower_ones));
-      sky130_fd_sc_hd__nor3_1 upper (.A(q_n[3]), .B(q_n[4]), .C(q_n[5]), .Y(upper_ones));
-      sky130_fd_sc_hd__nand2_1 either (.A(lower_ones), .B(upper_ones), .Y(enable[g]));
+      sky130_fd_sc_hd__nand3_1 lower (.A(window_q[0]), .B(window_q[1]), .C(window_q[2]), .Y(lower_not_ones));
+      sky130_fd_sc_hd__nand3_1 upper (.A(window_q[3]), .B(window_q[4]), .C(window_q[5]), .Y(upper_not_ones));
+      sky130_fd_sc_hd__or2_1 either (.A(lower_not_ones), .B(upper_not_ones), .X(enable[g]));
 `else
-      assign lower_ones = !(q_n[0] || q_n[1] || q_n[2]);
-      assign upper_ones = !(q_n[3] || q_n[4] || q_n[5]);
-      assign enable[g] = !(lower_ones && upper_ones);
+      assign lower_not_ones = !(&window_q[0 +: 3]);
+      assign upper_not_ones = !(&window_q[3 +: 3]);
+      assign enable[g] = lower_not_ones || upper_not_ones;
 `endif
     end else if (g == Groups - 1) begin : last
 `ifdef SYNTHESIS
-      sky130_fd_sc_hd__nor3_1 lower (.A(q[Low - 2]), .B(q[Low - 1]), .C(q[Low]), .Y(lower_zeros));
-      sky130_fd_sc_hd__nor3_1 upper (.A(q[Low + 1]), .B(q[Low + 2]), .C(q[Low + 3]), .Y(upper_zeros));
-      sky130_fd_sc_hd__nand2_1 either (.A(lower_zeros), .B(upper_zeros), .Y(enable[g]));
+      sky130_fd_sc_hd__nand3_1 lower (.A(window_q_n[Low - 2]), .B(window_q_n[Low - 1]), .C(window_q_n[Low]), .Y(lower_not_zeros));
+      sky130_fd_sc_hd__nand3_1 upper (.A(window_q_n[Low + 1]), .B(window_q_n[Low + 2]), .C(window_q_n[Low + 3]), .Y(upper_not_zeros));
+      sky130_fd_sc_hd__or2_1 either (.A(lower_not_zeros), .B(upper_not_zeros), .X(enable[g]));
 `else
-      assign lower_zeros = !(q[Low - 2] || q[Low - 1] || q[Low]);
-      assign upper_zeros = !(q[Low + 1] || q[Low + 2] || q[Low + 3]);
-      assign enable[g] = !(lower_zeros && upper_zeros);
+      assign lower_not_zeros = !(&window_q_n[Low - 2 +: 3]);
+      assign upper_not_zeros = !(&window_q_n[Low + 1 +: 3]);
+      assign enable[g] = lower_not_zeros || upper_not_zeros;
 `endif
     end else begin : middle
 `ifdef SYNTHESIS
-      sky130_fd_sc_hd__nor4_1 lower_one (
-        .A(q_n[Low - 2]), .B(q_n[Low - 1]), .C(q_n[Low]), .D(q_n[Low + 1]), .Y(lower_ones));
-      sky130_fd_sc_hd__nor4_1 upper_one (
-        .A(q_n[Low + 2]), .B(q_n[Low + 3]), .C(q_n[Low + 4]), .D(q_n[Low + 5]), .Y(upper_ones));
-      sky130_fd_sc_hd__nor4_1 lower_zero (
-        .A(q[Low - 2]), .B(q[Low - 1]), .C(q[Low]), .D(q[Low + 1]), .Y(lower_zeros));
-      sky130_fd_sc_hd__nor4_1 upper_zero (
-        .A(q[Low + 2]), .B(q[Low + 3]), .C(q[Low + 4]), .D(q[Low + 5]), .Y(upper_zeros));
-      sky130_fd_sc_hd__a22oi_1 neither (
-        .A1(lower_ones), .A2(upper_ones),
-        .B1(lower_zeros), .B2(upper_zeros), .Y(enable[g]));
+      sky130_fd_sc_hd__nand4_1 lower_one (
+        .A(window_q[Low - 2]), .B(window_q[Low - 1]), .C(window_q[Low]), .D(window_q[Low + 1]), .Y(lower_not_ones));
+      sky130_fd_sc_hd__nand4_1 upper_one (
+        .A(window_q[Low + 2]), .B(window_q[Low + 3]), .C(window_q[Low + 4]), .D(window_q[Low + 5]), .Y(upper_not_ones));
+      sky130_fd_sc_hd__nand4_1 lower_zero (
+        .A(window_q_n[Low - 2]), .B(window_q_n[Low - 1]), .C(window_q_n[Low]), .D(window_q_n[Low + 1]), .Y(lower_not_zeros));
+      sky130_fd_sc_hd__nand4_1 upper_zero (
+        .A(window_q_n[Low + 2]), .B(window_q_n[Low + 3]), .C(window_q_n[Low + 4]), .D(window_q_n[Low + 5]), .Y(upper_not_zeros));
+      sky130_fd_sc_hd__o22a_1 neither (
+        .A1(lower_not_ones), .A2(upper_not_ones),
+        .B1(lower_not_zeros), .B2(upper_not_zeros), .X(enable[g]));
 `else
-      assign lower_ones = !(|q_n[Low - 2 +: 4]);
-      assign upper_ones = !(|q_n[Low + 2 +: 4]);
-      assign lower_zeros = !(|q[Low - 2 +: 4]);
-      assign upper_zeros = !(|q[Low + 2 +: 4]);
-      assign enable[g] = !((lower_ones && upper_ones) || (lower_zeros && upper_zeros));
+      assign lower_not_ones = !(&window_q[Low - 2 +: 4]);
+      assign upper_not_ones = !(&window_q[Low + 2 +: 4]);
+      assign lower_not_zeros = !(&window_q_n[Low - 2 +: 4]);
+      assign upper_not_zeros = !(&window_q_n[Low + 2 +: 4]);
+      assign enable[g] = (lower_not_ones || upper_not_ones) && (lower_not_zeros || upper_not_zeros);
 `endif
     end
   end
@@ -134,61 +152,33 @@ module ldo_controller (
   // like the clock gate's, and UP loads one gate input a group.
   for (genvar g = 0; g < Groups; g++) begin : copy
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__nand2_1 up_copy (.A(enable[g]), .B(up), .Y(select_n[g]));
+    sky130_fd_sc_hd__nand2_4 up_copy (.A(up), .B(enable[g]), .Y(select_n[g]));
 `else
     assign select_n[g] = !(up && enable[g]);
 `endif
   end
 
-  // Enable each half
-  // A half is clocked when any of its groups is enabled, so a group's gater
-  // is clocked only while its half is: six gaters a clock instead of eight
-  // while the boundary stays in one half. The OR adds two gates to the
-  // enable's two-period path.
-  for (genvar h = 0; h < Halves; h++) begin : half_gate
-    localparam int First = HalfGroups * h;
-`ifdef SYNTHESIS
-    logic lower_idle;
-    logic upper_idle;
-
-    // Take the OR as NOR2 and NAND2; or4_1 would cost 1.5 ns at ss
-    sky130_fd_sc_hd__nor2_1 lower (.A(enable[First]), .B(enable[First + 1]), .Y(lower_idle));
-    sky130_fd_sc_hd__nor2_1 upper (.A(enable[First + 2]), .B(enable[First + 3]), .Y(upper_idle));
-    sky130_fd_sc_hd__nand2_1 any (.A(lower_idle), .B(upper_idle), .Y(half_enable[h]));
-    sky130_fd_sc_hd__dlclkp_2 clock_gate (
-      .CLK (clk),
-      .GATE(half_enable[h]),
-      .GCLK(half_clock[h])
-    );
-`else
-    logic enable_latched;
-
-    assign half_enable[h] = |enable[First +: HalfGroups];
-
-    always_latch
-      if (!clk) enable_latched = half_enable[h];
-
-    assign half_clock[h] = clk & enable_latched;
-`endif
-  end
-
   // Gate and register each group
+  // One gater level on the port's clock, and a buffer from each gater to its
+  // four flops. The buffer delays the flops' clock by about 0.25 ns at ss,
+  // which moves UP's setup inside the 0.5 ns that the loop leaves it before
+  // the clock; UP's hold stays below the 0.25 ns that UP is held after it.
+  // THERM comes as much later.
   for (genvar g = 0; g < Groups; g++) begin : group
     localparam int Low = GroupSize * g;
-    localparam int Half = g / HalfGroups;
 
-    // Synthesis places the kit's latch clock gate and flops; simulators
-    // (Verilator, Icarus) take the equivalent latch, AND and flops below.
-    // Both gater levels are dlclkp_2: a dlclkp_4 above them shrinks a 0.7 ns
-    // low clock phase to 0.60 ns at the flops at ss, below their 0.63 ns.
-    // The second gater delays THERM by about 0.45 ns at ss and gives UP's
-    // copy its setup.
+    // Synthesis places the kit's latch clock gate, buffer and flops;
+    // simulators (Verilator, Icarus) take the equivalent latch, AND and flops
+    // below.
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__dlclkp_2 clock_gate (
-      .CLK (half_clock[Half]),
+    logic gated_clock;
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+      .CLK (clk),
       .GATE(enable[g]),
-      .GCLK(group_clock[g])
+      .GCLK(gated_clock)
     );
+    sky130_fd_sc_hd__clkbuf_2 clock_buffer (.A(gated_clock), .X(group_clock[g]));
 
     for (genvar b = Low; b < Low + GroupSize; b++) begin : bit_flop
       sky130_fd_sc_hd__dfrbp_1 flop (
@@ -204,9 +194,9 @@ module ldo_controller (
     logic [GroupSize-1:0] stored;
 
     always_latch
-      if (!half_clock[Half]) enable_latched = enable[g];
+      if (!clk) enable_latched = enable[g];
 
-    assign group_clock[g] = half_clock[Half] & enable_latched;
+    assign group_clock[g] = clk & enable_latched;
 
     always_ff @(posedge group_clock[g] or negedge rst_n)
       if (!rst_n) stored <= '0;

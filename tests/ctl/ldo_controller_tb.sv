@@ -16,13 +16,14 @@ module ldo_controller_tb;
 
   always #5 clk = ~clk;
 
-  // Count half clock pulses and UP copy moves
-  int          half_pulses[2] = '{0, 0};
+  // Count group clock pulses and UP copy moves
+  int          group_pulses[8] = '{0, 0, 0, 0, 0, 0, 0, 0};
   int          copy_moves[8] = '{0, 0, 0, 0, 0, 0, 0, 0};
   logic [7:0]  last_copy = 8'hFF;
 
-  always @(posedge dut.half_clock[0]) half_pulses[0]++;
-  always @(posedge dut.half_clock[1]) half_pulses[1]++;
+  for (genvar g = 0; g < 8; g++) begin : pulse_count
+    always @(posedge dut.group_clock[g]) group_pulses[g]++;
+  end
 
   always @(dut.select_n) begin
     for (int g = 0; g < 8; g++)
@@ -30,8 +31,15 @@ module ldo_controller_tb;
     last_copy = dut.select_n;
   end
 
+  // Compare the group pulse counts with the groups expected to be clocked
+  function automatic bit only_groups(input logic [7:0] clocked, input int pulses);
+    for (int g = 0; g < 8; g++)
+      if (group_pulses[g] != (clocked[g] ? pulses : 0)) return 1'b0;
+    return 1'b1;
+  endfunction
+
   task automatic clear_counts();
-    half_pulses = '{0, 0};
+    group_pulses = '{0, 0, 0, 0, 0, 0, 0, 0};
     copy_moves = '{0, 0, 0, 0, 0, 0, 0, 0};
   endtask
 
@@ -160,7 +168,7 @@ module ldo_controller_tb;
       run("8 downs to mid code", 8, 0, 16);
     end
 
-    // Alternate about code 12: only groups 2 and 3 and the lower half move
+    // Alternate about code 12: only groups 2 and 3 move and are clocked
     // (their windows hold bits 6 to 17; groups 1 and 4 see bits 2 to 9 all
     // ones and 14 to 21 all zeros)
     begin
@@ -175,18 +183,18 @@ module ldo_controller_tb;
             $sformatf("moves %p", copy_moves));
       check("UP copies of groups 2 and 3 follow UP", copy_moves[2] >= 19 && copy_moves[3] >= 19,
             $sformatf("moves %p", copy_moves));
-      check("only the lower half is clocked about code 12", half_pulses[0] == 20 && half_pulses[1] == 0,
-            $sformatf("half pulses %p", half_pulses));
+      check("only groups 2 and 3 are clocked about code 12", only_groups(8'b0000_1100, 20),
+            $sformatf("group pulses %p", group_pulses));
       run("4 ups back to mid code", 4, 1, 16);
     end
 
-    // Alternate about code 24: only the upper half is clocked
+    // Alternate about code 24: only groups 5 and 6 are clocked
     begin
       run("8 ups to code 24", 8, 1, 24);
       clear_counts();
       for (int k = 0; k < 20; k++) clock(~k[0], agrees);
-      check("only the upper half is clocked about code 24", half_pulses[0] == 0 && half_pulses[1] == 20,
-            $sformatf("half pulses %p", half_pulses));
+      check("only groups 5 and 6 are clocked about code 24", only_groups(8'b0110_0000, 20),
+            $sformatf("group pulses %p", group_pulses));
       run("8 downs back to mid code", 8, 0, 16);
     end
 
