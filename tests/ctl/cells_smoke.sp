@@ -21,11 +21,14 @@
 .csparam climb = {climb}
 .csparam toggles = {toggles}
 
-* Supplies behind 0.5 ohm: the controller alone on its own, for its current
+* Supplies behind 0.5 ohm: the controller and its input drivers each on
+* their own, for their currents
 Vsupply supply 0 {vdd}
 Rsupply supply vin 0.5
 Vcontrol control_supply 0 {vdd}
 Rcontrol control_supply vctl 0.5
+Vdrive drive_supply 0 {vdd}
+Rdrive drive_supply vdrv 0.5
 
 * Drive the inputs from kit inverters (sources are the inverse of the signals)
 * reset released 2 ns before the first edge; UP high for the climb, then
@@ -33,9 +36,9 @@ Rcontrol control_supply vctl 0.5
 Vclock clock_n 0 pulse({vdd} 0 {first_edge} {edge} {edge} {high - edge} {period})
 Vreset reset_n 0 pwl(0 {vdd} {first_edge - 2n} {vdd} {first_edge - 2n + edge} 0)
 Vup up_n 0 pulse(0 {vdd} {first_edge + (climb - 1) * period + decision} {edge} {edge} {period - edge} {2 * period})
-Xclock clock_n 0 0 vin vin clk_ctl sky130_fd_sc_hd__inv_2
-Xreset reset_n 0 0 vin vin rst_n sky130_fd_sc_hd__inv_2
-Xup up_n 0 0 vin vin up sky130_fd_sc_hd__inv_2
+Xclock clock_n 0 0 vdrv vdrv clk_ctl sky130_fd_sc_hd__inv_2
+Xreset reset_n 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__inv_2
+Xup up_n 0 0 vdrv vdrv up sky130_fd_sc_hd__inv_2
 
 * Place the controller
 Xcontroller clk_ctl rst_n up t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
@@ -115,7 +118,7 @@ Bundecided undecided 0 V = u(v(t0)-lo)*u(hi-v(t0))+u(v(t1)-lo)*u(hi-v(t1))+u(v(t
 
 .control
 set num_threads=1
-save v(code) v(bubbles) v(undecided) v(clk_ctl) v(up) i(Vcontrol)
+save v(code) v(bubbles) v(undecided) v(clk_ctl) v(up) i(Vcontrol) i(Vdrive)
 let edges = climb + toggles
 let stop = first_edge + edges * period
 tran 5p $&stop
@@ -153,13 +156,17 @@ while k <= edges
   let k = k + 1
 end
 
-* Average the controller's current over the whole limit cycles
+* Average the controller's and its input drivers' currents over the whole
+* limit cycles (the drivers charge the CLK_CTL, UP and RST_N wires and pins)
 let window_start = first_edge + climb * period
 let icontrol = 1
+let idrive = 1
 meas tran icontrol avg i(Vcontrol) from=$&window_start to=$&stop
+meas tran idrive avg i(Vdrive) from=$&window_start to=$&stop
 let ictl_ua = -icontrol * 1e6
+let idrive_ua = -idrive * 1e6
 let checked = edges + 1
-print ictl_ua checked misses
+print ictl_ua idrive_ua checked misses
 if misses = 0
   echo cells_smoke PASS
   quit 0
