@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+SECTIONS = ("worst paths", "register path", "clock to therm")
+
 
 class ReportError(Exception):
     pass
@@ -52,46 +54,106 @@ def number(token, source):
     except ValueError:
         raise ReportError(f"{source}: {token!r} is not a number") from None
     if not math.isfinite(value) or abs(value) > 1e3:
-        raise ReportError(f"{source}: {token} is not a timed slack")
+        raise ReportError(f"{source}: {token} is not a timed figure")
     return value
 
 
-def worst_slacks(sta_log):
-    """Worst setup and hold slack of one OpenSTA session, in ns."""
+def session(sta_log):
+    """Split one OpenSTA session into its head and its marked sections."""
     text = read(sta_log)
     for line in text.splitlines():
         if line.startswith("Error"):
             raise ReportError(f"{sta_log}: {line}")
+    parts = re.split(r"^== (.+?)\s*$", text, flags=re.MULTILINE)
+    names = parts[1::2]
+    if names != list(SECTIONS):
+        raise ReportError(f"{sta_log}: sections {names}, expected {list(SECTIONS)}")
+    return parts[0], dict(zip(names, parts[2::2]))
 
-    # Check that the parasitics reached every driver but the tie cells
-    match = re.search(r"^Found (\d+) unannotated drivers\.\s*$", text, flags=re.MULTILINE)
+
+def check_annotation(head, sta_log):
+    """Check that the parasitics reached every driver but the tie cells."""
+    match = re.search(r"^Found (\d+) unannotated drivers\.\s*$", head, flags=re.MULTILINE)
     if not match:
         raise ReportError(f"{sta_log}: no parasitic annotation report")
-    listed = text[match.end():].splitlines()[1:int(match.group(1)) + 1]
+    listed = head[match.end():].splitlines()[1:int(match.group(1)) + 1]
     untied = [pin.strip() for pin in listed if not re.search(r"/(HI|LO)$", pin.strip())]
     if len(listed) != int(match.group(1)) or untied:
         raise ReportError(f"{sta_log}: drivers without parasitics: {' '.join(untied) or 'list cut short'}")
 
-    # Take the worst path of each type, then check OpenSTA's own figure
-    paths = {"max": [], "min": []}
-    for block in text.split("Startpoint:")[1:]:
-        kind = re.search(r"^Path Type: (max|min)\s*$", block, flags=re.MULTILINE)
-        slack = re.search(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$", block, flags=re.MULTILINE)
-        if not kind or not slack:
-            raise ReportError(f"{sta_log}: a path without its type or slack")
-        paths[kind.group(1)].append(number(slack.group(1), sta_log))
 
+def paths(section, sta_log):
+    """Parse every path of a report: type, endpoint, clock edges, arrival, required and slack."""
+    found = []
+    for block in section.split("Startpoint:")[1:]:
+        kind = re.search(r"^Path Type: (max|min)\s*$", block, flags=re.MULTILINE)
+        endpoint = re.search(r"^Endpoint: (\S+)", block, flags=re.MULTILINE)
+        slack = re.search(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$", block, flags=re.MULTILINE)
+        if not kind or not endpoint or not slack:
+            raise ReportError(f"{sta_log}: a path without its type, endpoint or slack")
+        edges = [number(m.group(1), sta_log) for m in re.finditer(
+            r"^\s*(?:\S+\s+)*?(\S+)\s+clock \S+ \((?:rise|fall) edge\)\s*$", block, flags=re.MULTILINE)]
+        arrival = re.search(r"^\s*(\S+)\s+data arrival time\s*$", block, flags=re.MULTILINE)
+        required = re.search(r"^\s*(\S+)\s+data required time\s*$", block, flags=re.MULTILINE)
+        found.append({
+            "type": kind.group(1), "endpoint": endpoint.group(1), "edges": edges,
+            "arrival": number(arrival.group(1), sta_log) if arrival else None,
+            "required": number(required.group(1), sta_log) if required else None,
+            "slack": number(slack.group(1), sta_log)})
+    return found
+
+
+def worst_slacks(sta_log):
+    """Worst setup and hold slack of one OpenSTA session, in ns."""
+    head, sections = session(sta_log)
+    check_annotation(head, sta_log)
+
+    # Take the worst path of each type, then check OpenSTA's own figure
+    text = sections["worst paths"]
+    found = paths(text, sta_log)
     slacks = {}
     for kind in ("max", "min"):
-        if not paths[kind]:
+        kind_slacks = [path["slack"] for path in found if path["type"] == kind]
+        if not kind_slacks:
             raise ReportError(f"{sta_log}: no {kind} path reported")
-        slacks[kind] = min(paths[kind])
+        slacks[kind] = min(kind_slacks)
         stated = re.findall(rf"^worst slack {kind} (\S+)\s*$", text, flags=re.MULTILINE)
         if len(stated) != 1:
             raise ReportError(f"{sta_log}: {len(stated)} 'worst slack {kind}' lines")
         if abs(number(stated[0], sta_log) - slacks[kind]) > 1e-4:
             raise ReportError(f"{sta_log}: worst slack {kind} {stated[0]} is not the worst path's")
     return slacks["max"], slacks["min"]
+
+
+def single_timed_path(sta_log, name):
+    """The one max path of a section, its figures checked against each other."""
+    _, sections = session(sta_log)
+    found = paths(sections[name], sta_log)
+    if len(found) != 1 or found[0]["type"] != "max":
+        raise ReportError(f"{sta_log}: the {name} section holds {len(found)} paths, not one max path")
+    path = found[0]
+    if len(path["edges"]) != 2 or path["arrival"] is None or path["required"] is None:
+        raise ReportError(f"{sta_log}: the {name} section lacks its clock edges, arrival or required time")
+    if abs(path["required"] - path["arrival"] - path["slack"]) > 2e-4:
+        raise ReportError(f"{sta_log}: the {name} slack is not the required less the arrival time")
+    return path
+
+
+def register_interval(sta_log):
+    """Clock interval that the worst flop to mux to flop path needs, in ns."""
+    path = single_timed_path(sta_log, "register path")
+    launch, capture = path["edges"]
+    if capture <= launch:
+        raise ReportError(f"{sta_log}: the register path is captured at {capture}, launched at {launch}")
+    return capture - launch - path["slack"]
+
+
+def clock_to_therm(sta_log):
+    """Latest THERM after the clock port's edge, in ns."""
+    path = single_timed_path(sta_log, "clock to therm")
+    if not path["endpoint"].startswith("therm["):
+        raise ReportError(f"{sta_log}: the clock to therm path ends at {path['endpoint']}")
+    return path["arrival"] - path["edges"][0]
 
 
 def main():
@@ -111,6 +173,8 @@ def main():
             setup, hold = worst_slacks(log)
             figures[f"setup_slack_{corner}_ns"] = setup
             figures[f"hold_slack_{corner}_ns"] = hold
+        figures["register_path_ns"] = register_interval(args.slow)
+        figures["clock_to_therm_ns"] = clock_to_therm(args.slow)
     except ReportError as error:
         print(f"ctl_flow_report: {error}", file=sys.stderr)
         return 1
@@ -120,6 +184,8 @@ def main():
         for kind in ("setup", "hold"):
             name = f"{kind}_slack_{corner}_ns"
             print(f"{name} = {figures[name]:.4f}")
+    for name in ("register_path_ns", "clock_to_therm_ns"):
+        print(f"{name} = {figures[name]:.4f}")
     return 0
 
 

@@ -27,17 +27,30 @@ def derive(name, text):
 
 
 known = case("sta_known.txt").read_text()
-head, *paths = known.split("Startpoint:")
+worst_start = known.index("== worst paths\n") + len("== worst paths\n")
+worst_end = known.index("== register path\n")
+head, worst, rest = known[:worst_start], known[worst_start:worst_end], known[worst_end:]
+paths = worst.split("Startpoint:")
 summary = paths[-1][paths[-1].index("worst slack"):]
 paths[-1] = paths[-1][:paths[-1].index("worst slack")]
-paths = ["Startpoint:" + path for path in paths]
-derive("sta_reversed.txt", head + paths[1] + paths[0] + paths[3] + paths[2] + summary)
+paths = ["Startpoint:" + path for path in paths[1:]]
+register = rest[:rest.index("== clock to therm\n")]
+derive("sta_reversed.txt", head + paths[1] + paths[0] + paths[3] + paths[2] + summary + rest)
 derive("sta_garbled.txt", known.replace("-0.8123   slack", "-0.8l23   slack"))
 derive("sta_disagrees.txt", known.replace("worst slack max -0.8123", "worst slack max 1.7757"))
 derive("sta_truncated.txt", known[:known.index("worst slack max")])
 derive("sta_unannotated.txt", known.replace(
     "Found 2 unannotated drivers.\n", "Found 3 unannotated drivers.\n group[4].bit_flop[16].flop/Q\n"))
 derive("sta_error.txt", "Error: judge.tcl, 6 cannot open '6_final.spef'.\n" + known)
+derive("sta_no_register.txt", known.replace(register, ""))
+derive("sta_register_twice.txt", known.replace(register, register + register[len("== register path\n"):]))
+derive("sta_register_slack.txt", known.replace("-0.7868   slack", "-0.6868   slack"))
+derive("sta_register_no_capture.txt", known.replace(
+    "                              1.0000    1.0000   clock clk (rise edge)\n"
+    "                              0.4764    1.4764", "                              0.4764    1.4764"))
+derive("sta_therm_endpoint.txt", known.replace("Endpoint: therm[5] (output port clocked by clk)",
+                                               "Endpoint: group[1].bit_flop[6].flop"))
+derive("sta_therm_garbled.txt", known.replace("    1.6456   data arrival time", "    1.64S6   data arrival time"))
 
 
 def refused(function, *args):
@@ -70,6 +83,15 @@ setup, hold = ctl_flow_report.worst_slacks(case("sta_reversed.txt"))
 check("reversed order: same setup slack", abs(setup - (-0.8123)) < 1e-6, setup)
 check("reversed order: same hold slack", abs(hold - 0.0500) < 1e-6, hold)
 
+# Read the register path and clock to THERM of a known session
+print("register path and clock to THERM")
+interval = ctl_flow_report.register_interval(case("sta_known.txt"))
+check("known register interval", abs(interval - 1.7868) < 1e-6, interval)
+latest = ctl_flow_report.clock_to_therm(case("sta_known.txt"))
+check("known clock to THERM", abs(latest - 1.6456) < 1e-6, latest)
+interval = ctl_flow_report.register_interval(case("sta_reversed.txt"))
+check("reversed worst paths: same register interval", abs(interval - 1.7868) < 1e-6, interval)
+
 # Count violations
 print("violations")
 count = ctl_flow_report.route_violations(case("drc_clean.rpt"), case("route_clean.txt"))
@@ -79,12 +101,13 @@ check("two route violations", count == 2, count)
 count = ctl_flow_report.antenna_violations(case("antenna_one.txt"), case("route_dirty.txt"))
 check("one antenna violation", count == 1, count)
 
-# Print the five figures
+# Print the seven figures
 print("figures")
 status, out, err = run()
 expected = ["violations = 0", "setup_slack_slow_ns = -0.8123", "hold_slack_slow_ns = 0.0500",
-            "setup_slack_fast_ns = -0.8123", "hold_slack_fast_ns = 0.0500"]
-check("clean run: five figures", status == 0 and out.splitlines() == expected, out + err)
+            "setup_slack_fast_ns = -0.8123", "hold_slack_fast_ns = 0.0500",
+            "register_path_ns = 1.7868", "clock_to_therm_ns = 1.6456"]
+check("clean run: seven figures", status == 0 and out.splitlines() == expected, out + err)
 status, out, err = run(drc="drc_two.rpt", antenna="antenna_one.txt", route_log="route_dirty.txt")
 check("dirty run: route and antenna violations add", status == 0 and out.startswith("violations = 3\n"),
       out + err)
@@ -95,6 +118,13 @@ for name in ("sta_garbled.txt", "sta_disagrees.txt", "sta_truncated.txt", "sta_u
              "sta_error.txt", "sta_no_such_session.txt"):
     ok, why = refused(ctl_flow_report.worst_slacks, case(name))
     check(f"{name}: refused", ok, why)
+for name in ("sta_no_register.txt", "sta_register_twice.txt", "sta_register_slack.txt",
+             "sta_register_no_capture.txt", "sta_truncated.txt", "sta_error.txt", "sta_no_such_session.txt"):
+    ok, why = refused(ctl_flow_report.register_interval, case(name))
+    check(f"{name}: register interval refused", ok, why)
+for name in ("sta_therm_endpoint.txt", "sta_therm_garbled.txt", "sta_truncated.txt"):
+    ok, why = refused(ctl_flow_report.clock_to_therm, case(name))
+    check(f"{name}: clock to THERM refused", ok, why)
 ok, why = refused(ctl_flow_report.route_violations, case("drc_two.rpt"), case("route_clean.txt"))
 check("report and log disagree: refused", ok, why)
 ok, why = refused(ctl_flow_report.route_violations, case("drc_clean.rpt"), case("route_no_count.txt"))
@@ -107,5 +137,8 @@ status, out, err = run(drc="drc_no_such_report.rpt")
 check("missing DRC report: fails with 1 and prints no figure", status == 1 and out == "", out + err)
 status, out, err = run(fast="sta_garbled.txt")
 check("garbled session: fails with 1 and prints no figure", status == 1 and out == "", out + err)
+status, out, err = run(slow="sta_no_register.txt")
+check("slow session without its register path: fails with 1 and prints no figure",
+      status == 1 and out == "", out + err)
 
 sys.exit(finish())
