@@ -5,7 +5,7 @@ import math
 import re
 import sys
 
-from controller_spice import fail, kit_pin_orders, load_design, net_capacitances, read_spef, sinks_by_net
+from controller_spice import kit_pin_orders, load_design, net_capacitances, read_spef, sinks_by_net
 
 CORNERS = [("ss", "ss_n40C_1v60", "{vdd} < 1.71"), ("ff", "ff_100C_1v95", "{vdd} > 1.89"), ("tt", "tt_025C_1v80", "1")]
 FIGURES = ["register_path_ns", "gate_path_ns", "gate_interval_ns", "select_path_ns", "select_interval_ns",
@@ -15,6 +15,11 @@ FIGURES = ["register_path_ns", "gate_path_ns", "gate_interval_ns", "select_path_
 LIBRARY = "$ROOT/build/controller/ldo_controller_cosim.so"
 INPUTS = ["CLK_CTL", "RST_N", "UP"]
 BUFFER = "sky130_fd_sc_hd__buf_1"
+
+
+def fail(message):
+    print(f"controller_cosim: {message}", file=sys.stderr)
+    sys.exit(1)
 
 
 def read_figures(path):
