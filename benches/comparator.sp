@@ -39,11 +39,11 @@ xcmp clk inp inm outp outm vin_cmp 0 comparator
 xtimer outp outm en clk up clk_ctl rst_n vin_tim 0 timer
 
 * Load the timer's outputs with their next stages
-* The controller's inputs load UP with 25 fF, CLK_CTL with 11 fF and RST_N
-* with 137 fF.
-cup up 0 25f
-cctl clk_ctl 0 11f
-crst rst_n 0 137f
+* The controller's inputs load UP with 80 fF, CLK_CTL with 46 fF and RST_N
+* with 140 fF (routed, rtl/controller_cosim.inc).
+cup up 0 80f
+cctl clk_ctl 0 46f
+crst rst_n 0 140f
 
 * Probe the completion threshold on a second timer
 * Both of its outputs ramp together through the latch's output resistance

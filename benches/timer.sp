@@ -24,13 +24,13 @@ cop OUTP 0 5f
 com OUTM 0 5f
 
 * Load the outputs with their next stages
-* The controller's inputs load UP with 25 fF, CLK_CTL with 11 fF and RST_N
-* with 137 fF.
+* The controller's inputs load UP with 80 fF, CLK_CTL with 46 fF and RST_N
+* with 140 fF (routed, rtl/controller_cosim.inc).
 xdut OUTP OUTM EN CLK UP CLK_CTL RST_N VIN 0 timer
 cclk CLK 0 8f
-cup UP 0 25f
-cctl CLK_CTL 0 11f
-crst RST_N 0 137f
+cup UP 0 80f
+cctl CLK_CTL 0 46f
+crst RST_N 0 140f
 
 * Run the guard alone on a second timer
 * Kit inverters drive its OUTP from its own CLK, as a comparator that
@@ -42,9 +42,9 @@ cgp GOUTP 0 5f
 cgm GOUTM 0 5f
 xguard GOUTP GOUTM EN GCLK GUP GCLK_CTL GRST_N VIN 0 timer
 cgclk GCLK 0 8f
-cgup GUP 0 25f
-cgctl GCLK_CTL 0 11f
-cgrst GRST_N 0 137f
+cgup GUP 0 80f
+cgctl GCLK_CTL 0 46f
+cgrst GRST_N 0 140f
 
 .csparam half={vdd/2}
 

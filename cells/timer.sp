@@ -14,6 +14,12 @@ xp Y A VIN VIN sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends timer_inv4
 
+.subckt timer_inv2 A Y VIN VSS
+* twice the light gate, to drive the UP driver's inputs
+xp Y A VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends timer_inv2
+
 .subckt timer_nand2 A B Y VIN VSS
 xpa Y A VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpb Y B VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -82,8 +88,11 @@ xsp2 sm_n OUTM VIN VIN sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3
 xsn2 sm_n OUTM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xup1 sp_n upb upi VIN VSS timer_nand2_light
 xup2 sm_n upi eni upb VIN VSS timer_nand3_light
-xup3 upi up_d VIN VSS timer_inv
+* UP carries the controller's eight select copies and their wire (about
+* 80 fF) and the proportional driver's input, so its driver is doubled
+xup3 upi up_d VIN VSS timer_inv2
 xup4 up_d UP VIN VSS timer_inv4
+xup5 up_d UP VIN VSS timer_inv4
 
 * Rearm the comparator clock
 * Reset-dominant latch in one complex gate: DONE_N or TO_N low forces the
@@ -133,7 +142,7 @@ xkb gok gokb VIN VSS timer_inv
 * their switches are wide.
 xhp ramp_h gokb VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xht ramp_h to_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhr ramp_h hr VSS sky130_fd_pr__res_high_po w=0.35 l=82
+xhr ramp_h hr VSS sky130_fd_pr__res_high_po w=0.35 l=95
 xhc VIN ramp_h VIN VIN sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
 xhn hr gokb hm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.06 pd=0.42 ps=0.42
 xho hm to_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.42 ps=1.42
@@ -145,7 +154,7 @@ xmi mid mid_n VIN VSS timer_inv
 
 xgp ramp_g gokb VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgt ramp_g to_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xgr ramp_g gr VSS sky130_fd_pr__res_high_po w=0.35 l=64
+xgr ramp_g gr VSS sky130_fd_pr__res_high_po w=0.35 l=74
 xgc VIN ramp_g VIN VIN sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
 * starts four light gates after the first ramp's tap has fired
 xld1 mid ld1 VIN VSS timer_inv
@@ -204,8 +213,8 @@ xcn2 cn1 CLK cn2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.12 pd=0.
 xcn3 cn2 arm VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=0.84 ps=2.26
 xcn4 cn1 CLK_CTL cn4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.42
 xcn5 cn4 to_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.42 ps=1.42
-* drives the controller's clock gates, about 11 fF
-xcbp CLK_CTL ccb VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcbn CLK_CTL ccb VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
+* drives the controller's eight clock gates and their wire, about 50 fF
+xcbp CLK_CTL ccb VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcbn CLK_CTL ccb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 .ends timer

@@ -24,10 +24,10 @@ xtimer OUTP OUTM EN CLK UP CLK_CTL RST_N VIN 0 timer
 
 * Load the timer's outputs with their next stages
 * UP drives the driver row's proportional inverter and the controller
-* (25 fF), CLK_CTL 11 fF and RST_N 137 fF.
-cup UP 0 25f
-cctl CLK_CTL 0 11f
-crst RST_N 0 137f
+* (80 fF), CLK_CTL 46 fF and RST_N 140 fF.
+cup UP 0 80f
+cctl CLK_CTL 0 46f
+crst RST_N 0 140f
 
 * Time out a second timer whose outputs never decide
 * As the timer bench: the outputs sit at the metastable level while CLK is
@@ -41,9 +41,9 @@ xto_rm TO_M to_clk_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 cto_p TO_P 0 5f
 cto_m TO_M 0 5f
 xto TO_P TO_M EN TO_CLK TO_UP TO_CTL TO_RST VIN 0 timer
-cto_up TO_UP 0 25f
-cto_ctl TO_CTL 0 11f
-cto_rst TO_RST 0 137f
+cto_up TO_UP 0 80f
+cto_ctl TO_CTL 0 46f
+cto_rst TO_RST 0 140f
 
 .control
 set num_threads=1
