@@ -19,7 +19,7 @@ The analog level (cells/ldo_analog.sp) has these ports:
 | EN | input | enable, active high |
 | VSS | supply | ground |
 | UP | output to the controller | latest decision, high when VOUT is below VREF |
-| CLK_CTL | output to the controller | controller clock, rising one period floor after each decision |
+| CLK_CTL | output to the controller | controller clock, rising with the comparator clock after each decided period and falling half a guard later |
 | RST_N | output to the controller | controller reset, low while EN is low |
 | THERM0 to THERM31 | input from the controller | thermometer code, THERM[i] high turns pass unit i on |
 
@@ -35,7 +35,8 @@ The controller (rtl/ldo_controller.sv) connects to the analog level as follows:
 ## Using the regulator
 
 You supply VIN and VREF before you assert EN. The bias block that sets the on-gate level runs
-whenever VIN is present, so its level has settled by the time the loop starts. VREF should come from
+whenever VIN is present and needs up to 3.1 us after VIN is up to settle, so assert EN at least
+5 us after VIN. VREF should come from
 a source of about 5 kΩ or lower, which is what the testbenches use. While EN is low the comparator
 clock is held low, the proportional units are off and the controller holds code 0, so VOUT may sit
 anywhere between 0 and VIN.
@@ -45,7 +46,7 @@ a cycle until VOUT reaches VREF. From then on the loop runs as a limit cycle aro
 carries about 0.25 mA at every corner, so the array covers the 0.5 to 4 mA load range with room to
 spare. A load step is met first by the proportional units and then by the code, which keeps
 climbing one unit a cycle. If a decision takes longer than the timeout, the clock is forced low,
-the code holds, and the next cycle starts after a whole period floor.
+the code holds, and the next cycle starts after a whole period guard.
 
 The load connects between VOUT and VSS. No external capacitor is needed, and none is assumed.
 
