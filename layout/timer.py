@@ -4,30 +4,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import IMPLANT, PAD_GAP, WELL, Drawing, cut, licons, mim, pad, tap_strip  # noqa: E402
+from devices import IMPLANT, LVTN, PAD_GAP, WELL, Drawing, cut, licons, mim, pad, tap_strip  # noqa: E402
 
-# Device widths from cells/timer.sp in nm, PMOS then NMOS. A device wider
-# than the row allows is drawn as two equal fingers.
-INVERTER = (840, 420)         # timer_inv, timer_tap
-INVERTER4 = (1680, 840)       # timer_inv4, one finger
-NAND = (840, 840)             # timer_nand2
-LIGHT = (420, 420)            # light gates and ramp switches
-NOR = (1680, 420)             # timer_nor2
-COMPLETION = (1500, 440)      # xdp1 and xdp2 (one finger), xdn1 and xdn2
-SKEW = (1500, 420)            # xsp, xsn
-REARM_DECISION = (1200, 840)  # xap1, xan1
-REARM_INPUT = (420, 840)      # xap2, xan2 and xap3, xan3
-HOLD = (420, 420)             # xap4, xan4
-CLOCK = (1260, 630)           # xckp, xckn, one finger
-DECISION = (840, 420)         # xcp2, xcn2 and xcp3, xcn3
-CONTROL = (1000, 700)         # xcbp, xcbn
-FLOOR_TAP = (420, 840)        # xftp, xftn (low threshold)
-FLOOR_CAP = (700, 500)        # xfc width and length
-MIN_L = 150
-RAMP_W = 350
-FLOOR_L, TIMEOUT_L = 98000, 180000
-FLOOR_FINGERS, TIMEOUT_FINGERS = 10, 22
-MIM_SIDE = 1300
+SCHEMATIC = Path(__file__).resolve().parent.parent / "cells" / "timer.sp"
 
 # Row: VSS rail on y = 0, then NMOS, gate pads, PMOS and the VIN rail. Both
 # kinds are aligned on the pad row, which keeps gate poly over field and
@@ -39,8 +18,9 @@ P_BOTTOM = Y_PAD + 165 + PAD_GAP
 Y_VIN = P_BOTTOM + P_MAX + 480
 N_PIN, P_PIN = N_TOP - 210, P_BOTTOM + 210
 
-# Source and drain regions: plain, beside a width step, or carrying a pin
-# column (0.41 um from the gate's own pin column either side)
+# Source and drain regions: plain, beside a width step or a low-threshold
+# gate, or carrying a pin column (0.41 um from the gate's own pin column
+# either side)
 PLAIN, STEP, PIN = 330, 450, 670
 BAR = 410                     # gate-joining poly bars, between the substrate tap and the NMOS
 STEP_BACK = 80
@@ -53,109 +33,267 @@ PITCH = 560
 WIRE = 140
 COLUMN_PITCH = 410
 
-# Ramp resistors: serpentines of vertical fingers with a dummy either side,
-# every end at the bottom
+# Resistors, 0.35 um high-resistance poly at 0.83 um pitch
+RESISTOR_W = 350
 FINGER_PITCH = 830
 HEAD = 2080
+HEAD_CONTACT = 2000
+
+# Timeout resistor: a serpentine of vertical fingers with a dummy either
+# side, every end at the bottom
 HEAD_LOW = 800
 BODY_LOW = HEAD_LOW + HEAD
 HEAD_PIN = BODY_LOW - 100
-BLOCK_GAP = 900
+BLOCK_GAP = 1500               # room for the supply straps before the timeout resistor
+
+# Guard resistors: a hairpin along the row's outer edge whose two ends
+# rise beside the row's first island, so the ramp end and the switch end
+# both meet their lines at the island. The inner arm keeps poly-resistor
+# spacing from the substrate tap.
+HOOK_INNER = -860
+HOOK_OUTER = HOOK_INNER - FINGER_PITCH
+HOOK_BODY_TOP = 1000
+HOOK_CLEAR = 1000              # inner column to the row's first island: Magic grows each column's RPM to 1.27 um
+CORNER = 175                   # length that Magic drops at each right-angle bend
 
 RAIL = {"p": "VIN", "n": "VSS"}
-INTERNAL = {"m", "m1", "m2", "am", "an1", "cm"}      # series nodes, no contacts
-LINKED = {"dm", "an2", "cn"}                         # joined inside their island
+INTERNAL = {"m", "m1", "m2", "am", "an1", "km", "kn1", "hm", "gn", "cn2"}    # series nodes, no contacts
+LINKED = {"dm", "an2", "kn2", "cp1"}                                       # joined inside their island
 # dm's link runs near the top of its fingers, clear of the done_n pin between them
-LINK_HEIGHT = {"dm": P_BOTTOM + COMPLETION[0] - 210}
-# The ramps stay out of the channel: each is one first-metal line at the
-# pin height on this side, running on to its resistor
-RAMPS = {"ramp_t": "p", "ramp_f": "n"}
+LINK_HEIGHT = {"dm": P_PIN + 1080}
+# Nets drawn as one first-metal line at the pin height on their side,
+# through the island to the resistor end beside it, and kept out of the
+# channel: the ramps, and the guard resistors' switch ends
+LINES = {"ramp_h": "p", "ramp_g": "p", "ramp_t": "p", "hr": "n", "gr": "n"}
 PORTS = ["OUTP", "OUTM", "EN", "CLK", "UP", "CLK_CTL", "RST_N"]
-LONE = {"OUTP", "OUTM", "EN", "UP", "CLK_CTL", "RST_N"}       # ports with one pin
+PROBED = ["done_n", "gok"]
+LONE = {"OUTP", "OUTM", "EN", "UP", "RST_N"}       # ports with one pin
 
 
-def gate(net, widths, length=MIN_L, lvt=False, pin=True, row=False, bar=False, pad=True):
-    """A gate column. Row joins its pad along the pad row to the same net's neighbours; bar joins
+def gate(net, p=None, n=None, pin=True, row=False, bar=False, pad=True):
+    """A gate column over the PMOS p and the NMOS n, named as in cells/timer.sp ("xup1.xpa"; "xckp/2" is
+    one of two equal fingers). Row joins its pad along the pad row to the same net's neighbours; bar joins
     it to every other barred gate of its net by a poly bar under the NMOS."""
-    return {"net": net, "p": widths[0], "n": widths[1], "l": length, "lvt": lvt, "pin": pin, "row": row, "bar": bar,
-            "pad": pad}
+    return {"net": net, "devices": {"p": p, "n": n}, "pin": pin, "row": row, "bar": bar, "pad": pad}
 
 
 # Regions are (PMOS net, NMOS net), with "row" when the strap is joined
 # along the pad row instead of having a pin, and "link" when it is joined
 # in first metal to the same net's other linked regions in its island
 ISLANDS = {
-    "enable": [("enb", "enb"), gate("EN", INVERTER), ("VIN", "VSS"), gate("enb", INVERTER), ("eni", "eni")],
-    "reset": [("rstb", "rstb"), gate("eni", INVERTER), ("VIN", "VSS"), gate("rstb", INVERTER4), ("RST_N", "RST_N"),
-              gate("rstb", INVERTER4), ("VIN", "VSS")],
-    "up driver": [("VIN", "VSS"), gate("up_d", INVERTER4), ("UP", "UP"), gate("up_d", INVERTER4), ("VIN", "VSS"),
-                  gate("upi", INVERTER), ("up_d", "up_d")],
+    "enable": [("enb", "enb"), gate("EN", "xen1.xp", "xen1.xn"), ("VIN", "VSS"), gate("enb", "xen2.xp", "xen2.xn"),
+               ("eni", "eni")],
+    "reset": [("rstb", "rstb"), gate("eni", "xrst1.xp", "xrst1.xn"), ("VIN", "VSS"),
+              gate("rstb", "xrst2.xp/2", "xrst2.xn/2"), ("RST_N", "RST_N"), gate("rstb", "xrst2.xp/2", "xrst2.xn/2"),
+              ("VIN", "VSS")],
+    "up driver": [("VIN", "VSS"), gate("up_d", "xup4.xp/2", "xup4.xn/2"), ("UP", "UP"),
+                  gate("up_d", "xup4.xp/2", "xup4.xn/2"), ("VIN", "VSS"), gate("upi", "xup3.xp", "xup3.xn"),
+                  ("up_d", "up_d")],
     # NAND2 and the NAND3 mirrored about their shared rails
-    "up latch": [("VIN", "upi"), gate("sp_n", LIGHT), ("upi", "m"), gate("upb", LIGHT), ("VIN", "VSS"),
-                 gate("eni", LIGHT), ("upb", "m2"), gate("upi", LIGHT), ("VIN", "m1"), gate("sm_n", LIGHT),
+    "up latch": [("VIN", "upi"), gate("sp_n", "xup1.xpa", "xup1.xna"), ("upi", "m"), gate("upb", "xup1.xpb", "xup1.xnb"),
+                 ("VIN", "VSS"), gate("eni", "xup2.xpc", "xup2.xnc"), ("upb", "m2"),
+                 gate("upi", "xup2.xpb", "xup2.xnb"), ("VIN", "m1"), gate("sm_n", "xup2.xpa", "xup2.xna"),
                  ("upb", "upb")],
     # The comparator's outputs take no channel and see mirrored loads: each
     # pair of NOR fingers shares its pad-row join with its skewed input gate,
     # which carries the one pin for the label. dm sits at both ends and in
     # the middle, so the two pairs never interleave.
-    "outp input": [("sp_n", "sp_n"), gate("OUTP", SKEW, row=True), ("VIN", "VSS")],
-    "completion": [("dm", None), gate("OUTP", (COMPLETION[0], 0), pin=False, row=True), ("VIN", "VSS"),
-                   gate("OUTP", COMPLETION, pin=False, row=True), ("dm", "done_n"),
-                   gate("OUTM", COMPLETION, pin=False, row=True), ("done_n", "VSS"),
-                   gate("OUTM", (COMPLETION[0], 0), pin=False, row=True), ("dm", None)],
-    "outm input": [("VIN", "VSS"), gate("OUTM", SKEW, row=True), ("sm_n", "sm_n")],
-    "control reset": [("ccb", "ccb"), gate("cc", LIGHT), ("VIN", "cn"), gate("done_n", DECISION), ("cm", "VSS"),
-                      gate("tm", DECISION), ("ccb", "cn")],
-    "control set": [("VIN", "cc"), gate("fa", LIGHT), ("cc", "m"), gate("ccb", LIGHT), ("VIN", "VSS"),
-                    gate("ccb", CONTROL), ("CLK_CTL", "CLK_CTL")],
-    "mask": [("tm_n", "tm_n"), gate("clkb", LIGHT), ("VIN", "m1"), gate("tm", LIGHT), ("tm_n", "m2"),
-             gate("eni", LIGHT), ("VIN", "VSS"), gate("tm_n", NAND), ("tm", "m"), gate("to_n", NAND), ("VIN", "tm")],
-    "rearm": [("VIN", "an2"), gate("tap_f", REARM_INPUT), ("am", "VSS"), gate("CLK", HOLD), ("clkb", "an2", "link"),
-              gate("to_n", REARM_INPUT), ("VIN", "an1"), gate("done_n", REARM_DECISION),
+    "outp input": [("sp_n", "sp_n"), gate("OUTP", "xsp1", "xsn1", row=True), ("VIN", "VSS")],
+    "completion": [("dm", None), gate("OUTP", "xdp1/2", pin=False, row=True), ("VIN", "VSS"),
+                   gate("OUTP", "xdp1/2", "xdn1", pin=False, row=True), ("dm", "done_n"),
+                   gate("OUTM", "xdp2/2", "xdn2", pin=False, row=True), ("done_n", "VSS"),
+                   gate("OUTM", "xdp2/2", pin=False, row=True), ("dm", None)],
+    "outm input": [("VIN", "VSS"), gate("OUTM", "xsp2", "xsn2", row=True), ("sm_n", "sm_n")],
+    "rearm": [("VIN", "an2"), gate("gok", "xap3", "xan3"), ("am", "VSS"), gate("CLK", "xap4", "xan4"),
+              ("clkb", "an2", "link"), gate("to_n", "xap2", "xan2"), ("VIN", "an1"), gate("done_n", "xap1", "xan1"),
               ("clkb", "clkb", "row", "link")],
     # clkb arrives along the pad row, with no column beside the CLK output
-    "clock driver": [("VIN", "VSS"), gate("clkb", CLOCK, pin=False, row=True, bar=True), ("CLK", "CLK"),
-                     gate("clkb", CLOCK, pin=False, bar=True, pad=False), ("VIN", "VSS")],
-    # switches, the gate capacitor and the low-threshold tap on the ramp line
-    "floor": [("fs", "VSS"), gate("CLK", LIGHT), ("VIN", "ramp_f"), gate("ramp_f", (FLOOR_CAP[0], 0), FLOOR_CAP[1]),
-              ("VIN", "VSS"), gate("ramp_f", FLOOR_TAP, lvt=True), ("fa", "fa", "row")],
-    "floor buffer": [("VIN", "VSS"), gate("fa", INVERTER, row=True), ("tap_f", "tap_f")],
-    "timeout nor": [("to_n", "VSS"), gate("enb", NOR), ("m", "to_n"), gate("tap_t", NOR, pin=False, row=True),
-                    ("VIN", "VSS")],
+    "clock driver": [("VIN", "VSS"), gate("clkb", "xckp/2", "xckn/2", pin=False, row=True, bar=True), ("CLK", "CLK"),
+                     gate("clkb", "xckp/2", "xckn/2", pin=False, bar=True, pad=False), ("VIN", "VSS")],
+    # The same complex gate as the rearm gate, at the minimum width
+    "guard latch": [("VIN", "kn2"), gate("ready", "xkp3", "xkn3"), ("km", "VSS"), gate("gok", "xkp4", "xkn4"),
+                    ("gok_n", "kn2", "link"), gate("to_n", "xkp2", "xkn2"), ("VIN", "kn1"),
+                    gate("clkb", "xkp1", "xkn1"), ("gok_n", "gok_n", "row", "link")],
+    "guard output": [("VIN", "VSS"), gate("gok_n", "xki.xp", "xki.xn", pin=False, row=True), ("gok", "gok", "row")],
+    "guard output bar": [("VIN", "VSS"), gate("gok", "xkb.xp", "xkb.xn", row=True), ("gokb", "gokb")],
+    # The two ramps share one plan: precharge pair, gate capacitor and
+    # low-threshold tap on the ramp line, the resistor end beside them.
+    # The first ramp's switches sit under its precharge pair.
+    "ramp h": [("VIN", "VSS"), gate("to_n", "xht", "xho"), ("ramp_h", "hm"), gate("gokb", "xhp", "xhn"), ("VIN", "hr"),
+               gate("ramp_h", "xhc"), ("VIN", "VSS"), gate("ramp_h", "xhtp", "xhtn"), ("mid", "mid", "row")],
+    "ramp g": [("VIN", None), gate("to_n", "xgt"), ("ramp_g", None), gate("gokb", "xgp"), ("VIN", None),
+               gate("ramp_g", "xgc"), ("VIN", "VSS"), gate("ramp_g", "xrp", "xrn"), ("ready", "ready")],
+    "ramp g switch": [(None, "gr"), gate("ld4", n="xgn"), (None, "gn"), gate("mid", n="xgm"), (None, "VSS")],
+    # the delay from the first tap to the second ramp, joined along the pad row
+    "delay 1": [("VIN", "VSS"), gate("mid", "xld1.xp", "xld1.xn", row=True), ("ld1", "ld1", "row")],
+    "delay 2": [("VIN", "VSS"), gate("ld1", "xld2.xp", "xld2.xn", pin=False, row=True), ("ld2", "ld2", "row")],
+    "delay 3": [("VIN", "VSS"), gate("ld2", "xld3.xp", "xld3.xn", pin=False, row=True), ("ld3", "ld3", "row")],
+    "delay 4": [("VIN", "VSS"), gate("ld3", "xld4.xp", "xld4.xn", pin=False, row=True), ("ld4", "ld4")],
+    "mid inverter": [("VIN", "VSS"), gate("mid", "xmi.xp", "xmi.xn"), ("mid_n", "mid_n")],
+    "mask": [("tm_n", "tm_n"), gate("clkb", "xtm2.xpa", "xtm2.xna"), ("VIN", "m1"), gate("tm", "xtm2.xpb", "xtm2.xnb"),
+             ("tm_n", "m2"), gate("eni", "xtm2.xpc", "xtm2.xnc"), ("VIN", "VSS"), gate("tm_n", "xtm1.xpb", "xtm1.xnb"),
+             ("tm", "m"), gate("to_n", "xtm1.xpa", "xtm1.xna"), ("VIN", "tm")],
+    # NAND2 and the NAND3 of the arm latch mirrored about their shared rails, then its second NAND2
+    "arm latch": [("VIN", "arm_n"), gate("arm", "xar3.xpa", "xar3.xna"), ("arm_n", "m"),
+                  gate("to_n", "xar3.xpb", "xar3.xnb"), ("VIN", "VSS"), gate("arm_n", "xar1.xpc", "xar1.xnc"),
+                  ("ar_s", "m2", "link"), gate("tm_n", "xar1.xpb", "xar1.xnb"), ("VIN", "m1"),
+                  gate("mid", "xar1.xpa", "xar1.xna"), ("ar_s", "ar_s", "row", "link")],
+    "arm set": [("VIN", "arm"), gate("ar_s", "xar2.xpa", "xar2.xna", pin=False, row=True), ("arm", "m"),
+                gate("arm_n", "xar2.xpb", "xar2.xnb"), ("VIN", "VSS")],
+    # ccb = not (mid_n and (CLK and arm or CLK_CTL)); CLK_CTL's pull-down sits
+    # with the driver, since no gate order serves both networks
+    "controller gate": [("VIN", "VSS"), gate("arm", "xcp3", "xcn3"), ("cp1", "cn2"), gate("CLK", "xcp2", "xcn2"),
+                        ("VIN", "cn1"), gate("mid_n", "xcp1", "xcn1"), ("ccb", "ccb"), gate("CLK_CTL", "xcp4"),
+                        ("cp1", None)],
+    "controller driver": [(None, "cn1"), gate("CLK_CTL", n="xcn4"), ("VIN", "VSS"), gate("ccb", "xcbp", "xcbn"),
+                          ("CLK_CTL", "CLK_CTL")],
+    "timeout nor": [("to_n", "VSS"), gate("enb", "xtt2.xpb", "xtt2.xnb"), ("m", "to_n"),
+                    gate("tap_t", "xtt2.xpa", "xtt2.xna", pin=False, row=True), ("VIN", "VSS")],
     # the tap and the precharge switch; the discharge switch apart, at the resistor's far end
-    "timeout tap": [("tap_t", "tap_t", "row"), gate("ramp_t", INVERTER), ("VIN", "VSS"), gate("CLK", (LIGHT[0], 0)),
-                    ("ramp_t", None)],
-    "timeout return": [(None, "ts"), gate("CLK", (0, LIGHT[1])), (None, "VSS")],
+    "timeout tap": [("tap_t", "tap_t", "row"), gate("ramp_t", "xtt1.xp", "xtt1.xn"), ("VIN", "VSS"),
+                    gate("CLK", "xtp"), ("ramp_t", None)],
+    "timeout return": [(None, "ts"), gate("CLK", n="xtn"), (None, "VSS")],
 }
 
-# Ramp resistors by the switches that drive their ramp ends: fingers, length
-# and ends left to right
-RESISTORS = {
-    "floor resistor": (FLOOR_FINGERS, FLOOR_L, ("fs", "ramp_f")),
-    "timeout resistor": (TIMEOUT_FINGERS, TIMEOUT_L, ("ramp_t", "ts")),
-}
+# Resistors by name in the rows: the device, then its ends (ramp end first)
+HOOKS = {"guard h resistor": ("xhr", "ramp_h", "hr"), "guard g resistor": ("xgr", "ramp_g", "gr")}
+SERPENTINES = {"timeout resistor": ("xtr", "ramp_t", "ts")}
+TIMEOUT_CAP = "xtc"
 
-# The lower row holds the loop's clock core between the two resistors: the
-# floor ramp, rearm gate, clock driver, mask and timeout ramp. The NOR, the
-# controller clock and the UP and enable gates sit in the upper row,
-# mirrored over the channel, with the NOR above the rearm gate.
-LOWER = ["floor resistor", "floor", "floor buffer", "rearm", "clock driver", "mask", "timeout return", "timeout nor",
-         "timeout tap", "timeout resistor"]
-UPPER = ["control set", "control reset", "outp input", "completion", "outm input", "up latch", "up driver", "enable",
-         "reset"]
+# The lower row holds the first guard ramp and its delay, the loop's clock
+# core and the timeout; the upper row, mirrored over the channel, the
+# second guard ramp and the guard latch, the controller clock, the NOR
+# and the UP and enable gates. Both guard resistors sit at the left end,
+# mirror images of each other, and the timeout resistor at the right.
+LOWER = ["guard h resistor", "ramp h", "delay 1", "delay 2", "delay 3", "delay 4", "rearm", "clock driver",
+         "mid inverter", "mask", "arm latch", "arm set", "timeout return", "timeout nor", "timeout tap",
+         "timeout resistor"]
+UPPER = ["guard g resistor", "ramp g", "ramp g switch", "guard latch", "guard output", "guard output bar", "outp input",
+         "completion", "outm input", "controller gate", "controller driver", "up latch", "up driver", "enable", "reset"]
 
 # Nets routed first, on the shortest trunks
-LOOP_NETS = ["done_n", "OUTP", "OUTM", "CLK", "clkb", "to_n", "tap_f", "fa", "tm", "cc", "ccb"]
+LOOP_NETS = ["done_n", "OUTP", "OUTM", "CLK", "clkb", "to_n", "gok", "gokb", "mid", "ready", "tm", "ccb"]
 
 # First-metal tracks inside a row: one between the substrate tap and the
 # NMOS pins, three over the PMOS. The resistors' heads block the lowest of
-# those three, dm's link the other two over the NOR.
+# those three, dm's link the other two over the NOR, and no track runs
+# over a ramp's devices.
 IN_ROW = (530, 2780, 3250, 3720)
-IN_ROW_BLOCKED = {"completion": (3250, 3720)}
+IN_ROW_BLOCKED = {"completion": (3250, 3720), "ramp h": (2780, 3250, 3720), "ramp g": (2780, 3250, 3720),
+                  "timeout tap": (2780, 3250, 3720)}
 
 # Well spacing between the rows, and the straps that join their rails
 WELL_SPACE = 1270
 SUPPLY_STRAP = 260
+
+
+def read_schematic(path):
+    """Every device of the timer subcircuit, its subcircuits flattened ("xup1.xpa"), with pins and sizes in nm."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cells, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = cells[words[1]] = {"ports": words[2:], "lines": []}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current["lines"].append(words)
+    if "timer" not in cells:
+        raise SystemExit(f"{path}: no timer subcircuit")
+
+    def flatten(name, prefix, outside):
+        devices = {}
+        for words in cells[name]["lines"]:
+            plain = [word for word in words if "=" not in word]
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            nets = [outside.get(net, prefix + net if prefix else net) for net in plain[1:-1]]
+            model = plain[-1]
+            if model in cells:
+                devices.update(flatten(model, prefix + plain[0] + ".", dict(zip(cells[model]["ports"], nets))))
+                continue
+            sizes = {}
+            for key in ("w", "l"):
+                if key in values:
+                    try:
+                        sizes[key] = round(float(values[key]) * 1000)
+                    except ValueError:
+                        raise SystemExit(f"{path}: {prefix + plain[0]} has {key}={values[key]}, not a plain number")
+            devices[prefix + plain[0]] = {"model": model, "pins": nets, **sizes}
+        return devices
+
+    return flatten("timer", "", {})
+
+
+class Schematic:
+    """The schematic's devices, each handed out once to the drawing."""
+
+    def __init__(self, path):
+        self.path = path
+        self.devices = read_schematic(path)
+        self.drawn = {}
+
+    def device(self, name, kind):
+        device = self.devices.get(name)
+        if device is None:
+            raise SystemExit(f"{self.path}: no device {name}, which the timer layout draws")
+        if kind not in device["model"]:
+            raise SystemExit(f"{self.path}: {name} is a {device['model']}, the layout draws a {kind}")
+        return device
+
+    def take(self, name, kind, share=1.0):
+        device = self.device(name, kind)
+        self.drawn[name] = self.drawn.get(name, 0.0) + share
+        return device
+
+    def finger(self, reference, kind, net):
+        """Width, length and threshold of one finger of a transistor, whose gate must be net."""
+        name, _, count = reference.partition("/")
+        count = int(count or 1)
+        device = self.take(name, kind, 1.0 / count)
+        if device["pins"][1] != net:
+            raise SystemExit(f"{self.path}: {name}'s gate is {device['pins'][1]}, the layout draws {net}")
+        width = device["w"] // count
+        if width * count != device["w"] or width % 5:
+            raise SystemExit(f"{self.path}: {name} (w = {device['w']} nm) does not split into {count} fingers on the grid")
+        return width, device["l"], device["model"].endswith("_lvt")
+
+    def check(self):
+        """Every device drawn exactly once."""
+        missing = sorted(name for name in self.devices if abs(self.drawn.get(name, 0.0) - 1.0) > 1e-9)
+        if missing:
+            raise SystemExit(f"{self.path}: the timer layout draws these devices other than once: {', '.join(missing)}")
+
+
+def resolve(schematic):
+    """Fill every gate column of the islands with its sizes from the schematic."""
+    for columns in ISLANDS.values():
+        for item in columns:
+            if not isinstance(item, dict):
+                continue
+            thresholds = set()
+            for side, kind, limit in (("p", "pfet", P_MAX), ("n", "nfet", N_MAX)):
+                reference = item["devices"][side]
+                if reference is None:
+                    item[side], item["l" + side] = 0, 0
+                    continue
+                width, length, lvt = schematic.finger(reference, kind, item["net"])
+                if width > limit:
+                    raise SystemExit(f"{reference} is {width} nm wide, over the row's {limit} nm")
+                item[side], item["l" + side] = width, length
+                thresholds.add(lvt)
+            if len(thresholds) > 1:
+                raise SystemExit(f"the gate column of {item['devices']} mixes threshold implants")
+            item["lvt"] = thresholds == {True}
+            item["l"] = max(item["lp"], item["ln"])
 
 
 class Flipped(Drawing):
@@ -180,8 +318,8 @@ def role(net, side):
         return "internal"
     if net in LINKED:
         return "linked"
-    if net in RAMPS:
-        return "ramp"
+    if net in LINES:
+        return "line"
     return "pin"
 
 
@@ -203,9 +341,9 @@ def island(top, x, columns, wiring):
     """Draw one diffusion island from x and return its right edge.
 
     Wiring collects the pins for the channel and the places that join along
-    the pad row, on the ramp lines and by poly bars.
+    the pad row, on the lines and by poly bars.
     """
-    pins, row, ramps = wiring["pins"], wiring["row"], wiring["ramps"]
+    pins, row, lines = wiring["pins"], wiring["row"], wiring["lines"]
     # Place the columns
     places = []
     for i, item in enumerate(columns):
@@ -217,10 +355,12 @@ def island(top, x, columns, wiring):
         right = columns[i + 1] if i + 1 < len(columns) else None
         roles = [role(item[0], "p"), role(item[1], "n")]
         step = any(left and right and left[s] and right[s] and left[s] != right[s] for s in "pn")
+        # A low-threshold gate keeps its implant clear of the next gate
+        step = step or any(left and right and side["lvt"] for side in (left, right))
         # A pin on one side only needs the room just beside a gate that has a pin of its own;
         # local interconnect across the pad row always does, to clear the gate pads
         crosses = "row" in item or item[0] == item[1]
-        crowded = any(isinstance(side, dict) and side["pin"] and side["pad"] and side["net"] not in RAMPS
+        crowded = any(isinstance(side, dict) and side["pin"] and side["pad"] and side["net"] not in LINES
                       for side in (left, right))
         width = PIN if "pin" in roles and (crosses or crowded) else STEP if step else PLAIN
         places.append((x, x + width))
@@ -297,12 +437,12 @@ def island(top, x, columns, wiring):
                 cut(top, "mcon", middle, y)
             if kind == "linked" or kind == "pin" and linked:
                 links.setdefault((net, y), []).append(middle)
-            if kind == "ramp":
-                if side != RAMPS[net]:
-                    raise ValueError(f"{net} has a drain on the wrong side")
+            if kind == "line":
+                if side != LINES[net]:
+                    raise ValueError(f"{net} has a region on the wrong side")
                 cut(top, "mcon", middle, y)
                 top.box("met1", middle - 160, y - 130, middle + 160, y + 130)
-                ramps.setdefault(net, []).append(middle)
+                lines.setdefault(net, []).append(middle)
 
     # Nets joined inside the island
     for (net, y), xs in links.items():
@@ -311,33 +451,38 @@ def island(top, x, columns, wiring):
 
 
 def draw_gate(top, x, item, wiring):
-    """Poly across whichever devices the gate has, and its pad in the pad row."""
-    pins, row, ramps = wiring["pins"], wiring["row"], wiring["ramps"]
+    """Poly across whichever devices the gate has, each at its own length, and its pad in the pad row."""
+    pins, row, lines = wiring["pins"], wiring["row"], wiring["lines"]
     half = item["l"] // 2
-    y1 = N_TOP - item["n"] - 130 if item["n"] else Y_PAD - 165
-    y2 = P_BOTTOM + item["p"] + 130 if item["p"] else Y_PAD + 165
-    top.box("poly", x - half, y1, x + half, y2)
     for side in "pn":
-        if item[side]:
-            z1, z2 = band(side, item[side])
-            top.box("diff", x - half, z1, x + half, z2)
+        if not item[side]:
+            continue
+        z1, z2 = band(side, item[side])
+        top.box("diff", x - half, z1, x + half, z2)
+        length = item["l" + side]
+        if side == "p":
+            top.box("poly", x - length // 2, Y_PAD, x + length // 2, z2 + 130)
+        else:
+            top.box("poly", x - length // 2, z1 - 130, x + length // 2, Y_PAD)
+    if item["lvt"]:
+        y1 = N_TOP - item["n"] - LVTN if item["n"] else Y_PAD
+        y2 = P_BOTTOM + item["p"] + LVTN if item["p"] else Y_PAD
+        top.box("lvtn", x - half - LVTN, y1, x + half + LVTN, y2)
     if item["bar"]:
         wiring["bars"].setdefault(item["net"], []).append((x, item))
     if not item["pad"]:
         return
     pad(top, x, Y_PAD, item["l"])
-    if item["net"] in RAMPS:
+    if item["net"] in LINES:
         cut(top, "mcon", x, Y_PAD)
-        y = P_PIN if RAMPS[item["net"]] == "p" else N_PIN
+        y = P_PIN if LINES[item["net"]] == "p" else N_PIN
         top.box("met1", x - 130, min(y, Y_PAD) - 170, x + 130, max(y, Y_PAD) + 170)
-        ramps.setdefault(item["net"], []).append(x)
+        lines.setdefault(item["net"], []).append(x)
     elif item["pin"]:
         landing(top, x, Y_PAD, item["net"])
         pins.append((item["net"], x, Y_PAD))
     if item["row"]:
         row.setdefault(item["net"], []).append((x, "gate"))
-    if item["lvt"]:
-        top.box("lvtn", x - half - 180, N_TOP - item["n"] - 180, x + half + 180, N_TOP + 180)
 
 
 def segment(top, start, end):
@@ -353,14 +498,58 @@ def segment(top, start, end):
 
 
 def head(top, x, y_body, down):
-    """A resistor end: poly past the body, the long contact under local interconnect, a first-metal pad by the body."""
+    """A resistor end: poly past the body and the long contact under local interconnect."""
     sign = -1 if down else 1
     y_end = y_body + sign * HEAD
     top.box("poly", x - 175, y_body, x + 175, y_end)
-    top.box("licon", x - 95, y_body + sign * 2000, x + 95, y_body)
+    top.box("licon", x - 95, y_body + sign * HEAD_CONTACT, x + 95, y_body)
     top.box("li", x - 175, y_end, x + 175, y_body - sign * 80)
-    cut(top, "mcon", x, y_body + sign * 100)
-    top.box("met1", x - 130, y_body + sign * 280, x + 130, y_body - sign * 80)
+
+
+def resistor_marks(top, x1, y1, x2, y2):
+    """Implant, nitride cut and resistor marker around a resistor's poly box."""
+    top.box("psdm", x1 - 110, y1 - 110, x2 + 110, y2 + 110)
+    top.box("npc", x1 - 95, y1 - 95, x2 + 95, y2 + 95)
+    top.box("rpm", x1 - 200, y1 - 200, x2 + 200, y2 + 200)
+
+
+def hook(top, x_inner, length):
+    """A guard resistor: two columns rising from a hairpin along the row's outer edge to heads beside the row.
+
+    The inner column at x_inner carries the ramp end, the outer one the
+    switch end. Returns the right end of the hairpin.
+    """
+    x_outer = x_inner - FINGER_PITCH
+    # The drawn centre line, less CORNER at each of the four bends, is the schematic's length
+    reach = (length + 4 * CORNER - 2 * HOOK_BODY_TOP + 2 * HOOK_OUTER + x_inner + x_outer) / 2
+    x_far = int(round(reach / 5.0)) * 5
+    if x_far < x_inner + FINGER_PITCH:
+        raise SystemExit(f"a guard resistor of {length} nm is too short for its hairpin")
+    half = RESISTOR_W // 2
+    shapes = [
+        (x_inner - half, HOOK_INNER - half, x_inner + half, HOOK_BODY_TOP),
+        (x_inner - half, HOOK_INNER - half, x_far + half, HOOK_INNER + half),
+        (x_far - half, HOOK_OUTER - half, x_far + half, HOOK_INNER + half),
+        (x_outer - half, HOOK_OUTER - half, x_far + half, HOOK_OUTER + half),
+        (x_outer - half, HOOK_OUTER - half, x_outer + half, HOOK_BODY_TOP),
+    ]
+    for shape in shapes:
+        top.box("poly", *shape)
+        top.box("polyres", *shape)
+    for x in (x_inner, x_outer):
+        head(top, x, HOOK_BODY_TOP, False)
+
+    # Ends: the ramp at its line's height, the switch end at the NMOS pins'
+    for x, y in ((x_inner, P_PIN), (x_outer, N_PIN)):
+        cut(top, "mcon", x, y)
+        top.box("met1", x - 130, y - 160, x + 130, y + 160)
+
+    resistor_marks(top, x_outer - half, HOOK_OUTER - half, x_far + half, HOOK_INNER + half)
+    resistor_marks(top, x_outer - half, HOOK_OUTER - half, x_inner + half, HOOK_BODY_TOP + HEAD)
+    # The column's implant reaches the row's, so the two merge with no narrow gap
+    top.box("psdm", x_inner + half, HOOK_OUTER - half - 110, x_inner + HOOK_CLEAR - IMPLANT, HOOK_BODY_TOP + HEAD + 110)
+    top.box("psdm", x_outer - half - 110, HOOK_INNER, x_far + half + 110, 0)
+    return x_far + half
 
 
 def serpentine(top, columns, body):
@@ -370,25 +559,28 @@ def serpentine(top, columns, body):
         for layer in ("poly", "polyres"):
             top.box(layer, column - 175, BODY_LOW, column + 175, y_top)
             if i < len(columns) - 1:
-                y = y_top if i % 2 == 0 else BODY_LOW - RAMP_W
-                top.box(layer, column - 175, y, column + FINGER_PITCH + 175, y + RAMP_W)
+                y = y_top if i % 2 == 0 else BODY_LOW - RESISTOR_W
+                top.box(layer, column - 175, y, column + FINGER_PITCH + 175, y + RESISTOR_W)
     for column in (columns[0], columns[-1]):
         head(top, column, BODY_LOW, True)
+        cut(top, "mcon", column, HEAD_PIN)
+        top.box("met1", column - 130, HEAD_PIN - 180, column + 130, BODY_LOW + 80)
 
 
-def resistor(top, x, fingers, length):
-    """A serpentine with a two-finger dummy either side, every end at the bottom.
+def resistor(top, x, length, top_limit):
+    """A serpentine with a two-finger dummy either side, every end at the bottom, below top_limit.
 
     Returns the finger centres; the first two and the last two are dummies.
     """
-    if fingers % 2:
-        raise ValueError("an even number of fingers keeps both ends at the bottom")
+    fingers = 2
+    while BODY_LOW + (length - (fingers - 1) * FINGER_PITCH) / fingers + RESISTOR_W > top_limit:
+        fingers += 2
     body = round((length - (fingers - 1) * FINGER_PITCH) / fingers / 5) * 5
     columns = [x + 175 + i * FINGER_PITCH for i in range(fingers + 4)]
     for group in (columns[:2], columns[2:-2], columns[-2:]):
         serpentine(top, group, body)
 
-    # Both ends of each dummy go down to the VSS rail in second metal, over any ramp line
+    # Both ends of each dummy go down to the VSS rail in second metal, over any line
     for column in columns[:2] + columns[-2:]:
         for y in (0, HEAD_PIN):
             cut(top, "via1", column, y)
@@ -396,22 +588,20 @@ def resistor(top, x, fingers, length):
 
     # Implants over the whole block, the p implant down to the substrate tap's
     x1, x2 = columns[0] - 175, columns[-1] + 175
-    y1, y2 = HEAD_LOW, BODY_LOW + body + RAMP_W
-    top.box("psdm", x1 - 110, 0, x2 + 110, y2 + 110)
-    top.box("npc", x1 - 95, y1 - 95, x2 + 95, y2 + 95)
-    top.box("rpm", x1 - 200, y1 - 200, x2 + 200, y2 + 200)
+    y2 = BODY_LOW + body + RESISTOR_W
+    resistor_marks(top, x1, HEAD_LOW, x2, y2)
+    top.box("psdm", x1 - 110, 0, x2 + 110, HEAD_LOW)
     return columns
 
 
-def ramp_line(top, xs, x_head, side):
-    """A ramp's thin first-metal line through its drains and gates to the resistor end beside them."""
-    y = P_PIN if side == "p" else N_PIN
-    top.wire("met1", min(xs + [x_head]), y, max(xs + [x_head]), y, WIRE)
-    top.box("met1", x_head - 70, y - 70, x_head + 70, HEAD_PIN)
+def line(top, net, xs, x_end):
+    """A net's thin first-metal line through its regions and gates to the resistor end beside them."""
+    y = P_PIN if LINES[net] == "p" else N_PIN
+    top.wire("met1", min(xs + [x_end]), y, max(xs + [x_end]), y, WIRE)
 
 
-def capacitor(top, x_tie, x_dummy, y_ramp):
-    """The MIM over a dummy.
+def capacitor(top, x_tie, x_dummy, y_ramp, side):
+    """The timeout MIM over a dummy.
 
     Its top plate comes down to the ramp line at x_tie, its bottom plate to the dummy's strap.
     """
@@ -421,9 +611,9 @@ def capacitor(top, x_tie, x_dummy, y_ramp):
     top.box("met3", x_tie - 200, y_ramp - 200, x_tie + 200, y_ramp + 400)
     top.box("met4", x_tie - 200, y_ramp - 200, x_tie + 200, y_ramp + 400)
     x0, y0 = x_tie - 200, y_ramp + 400 + 1340 + 100
-    mim(top, x0, y0, MIM_SIDE, MIM_SIDE)
-    top.box("met3", x0 - 140, y0 - 140, max(x0 + MIM_SIDE, x_dummy + 300) + 140, y0 + MIM_SIDE + 700)
-    tie = y0 + MIM_SIDE + 440
+    mim(top, x0, y0, side, side)
+    top.box("met3", x0 - 140, y0 - 140, max(x0 + side, x_dummy + 300) + 140, y0 + side + 700)
+    tie = y0 + side + 440
     top.square("met2", x_dummy, tie, 600)
     top.box("met2", x_dummy - 130, HEAD_PIN, x_dummy + 130, tie)
     cut(top, "via2", x_dummy, tie)
@@ -438,49 +628,101 @@ def columns_clash(first, second):
     return low1 - 160 < high2 + 160 + 140 and low2 - 160 < high1 + 160 + 140
 
 
-class Unrouted(ValueError):
-    pass
+def route(lower, upper, height_of):
+    """Give every net with two or more pins a first-metal trunk and a second-metal column from each pin to it.
 
-
-def route(pins, trunks, order):
-    """Give every net with two or more pins a first-metal trunk and a column from each pin to it.
-
-    Trunks are the in-row tracks of either row and the channel tracks. Nets
-    are placed in the given order, each on the free trunk that takes the
-    least metal, so the loop's nets come first and get the shortest.
+    A net with its pins in one row takes a free track inside that row where
+    one has room; the others take channel tracks. A channel net whose pin
+    in the lower row lies within a column pitch of another net's pin in the
+    upper row must run below that net, and the channel is filled from the
+    bottom track up, left edge first, under those constraints. Returns the
+    nets' points, their trunks (track index, x1, x2), the tracks and the
+    distance between the rows.
     """
+    rows = {"lower": lower["pins"], "upper": upper["pins"]}
     nets = {}
-    for net, x, y in pins:
-        nets.setdefault(net, []).append((x, y))
-    # A lone pin's landing still blocks other columns
-    columns = [(x, y, y) for points in nets.values() if len(points) == 1 for x, y in points]
+    for side, pins in rows.items():
+        for net, x, y in pins:
+            nets.setdefault(net, []).append((side, x, y))
+    lone = [(side, x, y) for points in nets.values() if len(points) == 1 for side, x, y in points]
     nets = {net: points for net, points in nets.items() if len(points) > 1}
-    order = [net for net in order if net in nets] + sorted(
-        (net for net in nets if net not in order),
-        key=lambda net: min(x for x, _ in nets[net]) - max(x for x, _ in nets[net]))
 
-    placed, spans = {}, {index: [] for index in range(len(trunks))}
+    # Row-local nets on their row's tracks, the longest first
+    local, channel = {}, []
+    in_row = {"lower": trunks_of(lower), "upper": trunks_of(upper)}
+    used = {"lower": [[] for _ in IN_ROW], "upper": [[] for _ in IN_ROW]}
+    columns = {"lower": [(x, y, y) for side, x, y in lone if side == "lower"],
+               "upper": [(x, y, y) for side, x, y in lone if side == "upper"]}
+    order = sorted(nets, key=lambda net: min(x for _, x, _ in nets[net]) - max(x for _, x, _ in nets[net]))
     for net in order:
-        points = nets[net]
-        x1, x2 = min(x for x, _ in points), max(x for x, _ in points)
+        sides = {side for side, _, _ in nets[net]}
+        if len(sides) > 1:
+            channel.append(net)
+            continue
+        side = sides.pop()
+        x1, x2 = min(x for _, x, _ in nets[net]), max(x for _, x, _ in nets[net])
         best = None
-        for index, trunk in enumerate(trunks):
-            y = trunk["y"]
-            if any(x1 < b + 470 and a < x2 + 470 for a, b in spans[index] + trunk["blocked"]):
+        for index, trunk in enumerate(in_row[side]):
+            if any(x1 < b + 470 and a < x2 + 470 for a, b in used[side][index] + trunk["blocked"]):
                 continue
-            mine = [(x, min(y, py), max(y, py)) for x, py in points]
-            if any(columns_clash(column, other) for column in mine for other in columns):
+            mine = [(x, min(y, trunk["y"]), max(y, trunk["y"])) for _, x, y in nets[net]]
+            if any(columns_clash(column, other) for column in mine for other in columns[side]):
                 continue
-            cost = x2 - x1 + sum(high - low for _, low, high in mine)
+            cost = sum(high - low for _, low, high in mine)
             if best is None or cost < best[0]:
                 best = (cost, index, mine)
         if best is None:
-            raise Unrouted(net)
+            channel.append(net)
+            continue
         _, index, mine = best
-        placed[net] = (index, x1, x2)
-        spans[index].append((x1, x2))
-        columns.extend(mine)
-    return nets, placed
+        local[net] = (side, index, x1, x2)
+        used[side][index].append((x1, x2))
+        columns[side].extend(mine)
+
+    # Channel nets: which must run below which
+    below = {net: set() for net in channel}
+    for a in channel:
+        for b in channel:
+            if a == b:
+                continue
+            if any(abs(xa - xb) < COLUMN_PITCH for side_a, xa, _ in nets[a] if side_a == "lower"
+                   for side_b, xb, _ in nets[b] if side_b == "upper"):
+                below[b].add(a)
+    tracks, placed_on, remaining = [], {}, list(channel)
+    while remaining:
+        ready = sorted((net for net in remaining if all(other in placed_on for other in below[net])),
+                       key=lambda net: min(x for _, x, _ in nets[net]))
+        if not ready:
+            raise SystemExit(f"timer: the channel nets {', '.join(remaining)} wait on each other; move an island")
+        track, right = [], None
+        for net in ready:
+            x1 = min(x for _, x, _ in nets[net])
+            if right is not None and x1 < right + 470:
+                continue
+            track.append(net)
+            right = max(x for _, x, _ in nets[net])
+        for net in track:
+            placed_on[net] = len(tracks)
+            remaining.remove(net)
+        tracks.append(track)
+
+    # Tracks: channel from the bottom, then each row's own
+    height = height_of(len(tracks))
+    trunks = [{"y": TRACK0 + k * PITCH} for k in range(len(tracks))]
+    base = {"lower": len(trunks)}
+    trunks += [{"y": y} for y in IN_ROW]
+    base["upper"] = len(trunks)
+    trunks += [{"y": height - y} for y in IN_ROW]
+    placed, points = {}, {}
+    for net, members in nets.items():
+        points[net] = [(x, height - y if side == "upper" else y) for side, x, y in members]
+        xs = [x for _, x, _ in members]
+        if net in local:
+            side, index, _, _ = local[net]
+            placed[net] = (base[side] + index, min(xs), max(xs))
+        else:
+            placed[net] = (placed_on[net], min(xs), max(xs))
+    return points, placed, trunks, height
 
 
 def draw_routes(top, nets, placed, trunks):
@@ -498,68 +740,94 @@ def draw_routes(top, nets, placed, trunks):
     return middles
 
 
-def draw_row(top, order, x0=0, after=0):
-    """Islands and resistors left to right from x = 0, with their substrate tap and joins.
+def draw_row(top, order, schematic, after=0, top_limit=None):
+    """Islands and resistors left to right, the first island at x = 0, with their substrate tap and joins.
 
     Returns the wiring, with the pins in this row's own coordinates, and the runs of islands.
     """
-    wiring = {"pins": [], "row": {}, "ramps": {}, "bars": {}}
-    pins, row, ramps, ends = wiring["pins"], wiring["row"], wiring["ramps"], {}
+    wiring = {"pins": [], "row": {}, "lines": {}, "bars": {}, "islands": {}, "resistors": [], "ends": {}}
+    pins, row, lines, ends = wiring["pins"], wiring["row"], wiring["lines"], wiring["ends"]
 
-    # Islands in runs between the resistors
-    edge, start = x0 - ISLAND_GAP, x0
+    # Islands in runs, a guard resistor before them and the timeout resistor after
+    edge, start = -ISLAND_GAP, 0
     runs = []
     for name in order:
-        if name in RESISTORS:
+        if name in HOOKS:
+            device, ramp, low = HOOKS[name]
+            resistor_device = schematic.take(device, "res_high_po")
+            if {resistor_device["pins"][0], resistor_device["pins"][1]} != {ramp, low}:
+                raise SystemExit(f"{schematic.path}: {device} joins {resistor_device['pins'][:2]}, "
+                                 f"the layout draws {ramp} and {low}")
+            if resistor_device["w"] != RESISTOR_W:
+                raise SystemExit(f"{schematic.path}: {device} is {resistor_device['w']} nm wide, the layout draws "
+                                 f"{RESISTOR_W} nm")
+            x_inner = -HOOK_CLEAR
+            right = hook(top, x_inner, resistor_device["l"])
+            ends[ramp], ends[low] = x_inner, x_inner - FINGER_PITCH
+            wiring["hook"] = (x_inner - FINGER_PITCH - 175, right)
+            continue
+        if name in SERPENTINES:
             runs.append((start, edge))
-            fingers, length, nets = RESISTORS[name]
-            # A resistor after the islands clears the other row too
-            x = x0 if edge < x0 else max(edge + BLOCK_GAP, after + BLOCK_GAP)
-            columns = resistor(top, x, fingers, length)
-            ends[nets[0]] = (columns[2], columns[0])
-            ends[nets[1]] = (columns[-3], columns[-1])
-            wiring.setdefault("resistors", []).append((columns[0] - 175, columns[-1] + 175))
+            device, ramp, low = SERPENTINES[name]
+            resistor_device = schematic.take(device, "res_high_po")
+            if {resistor_device["pins"][0], resistor_device["pins"][1]} != {ramp, low}:
+                raise SystemExit(f"{schematic.path}: {device} joins {resistor_device['pins'][:2]}, "
+                                 f"the layout draws {ramp} and {low}")
+            if resistor_device["w"] != RESISTOR_W:
+                raise SystemExit(f"{schematic.path}: {device} is {resistor_device['w']} nm wide, the layout draws "
+                                 f"{RESISTOR_W} nm")
+            x = max(edge, after) + BLOCK_GAP
+            columns = resistor(top, x, resistor_device["l"], top_limit)
+            ends[ramp] = columns[2]
+            ends[low] = columns[-3]
+            wiring["dummy"] = columns[0]
+            wiring["resistors"].append((columns[0] - 175, columns[-1] + 175))
+            for column, net in ((columns[2], ramp), (columns[-3], low)):
+                if net not in LINES:
+                    cut(top, "via1", column, HEAD_PIN)
+                    top.box("met2", column - 130, HEAD_PIN - 160, column + 130, HEAD_PIN + 160)
+                    pins.append((net, column, HEAD_PIN))
             edge, start = columns[-1] + 175 + BLOCK_GAP - ISLAND_GAP, None
             continue
         if start is None:
             start = edge + ISLAND_GAP
         left = edge + ISLAND_GAP
         edge = island(top, left, ISLANDS[name], wiring)
-        wiring.setdefault("islands", {})[name] = (left, edge)
+        wiring["islands"][name] = (left, edge)
     runs.append((start, edge))
     runs = [(a, b) for a, b in runs if a is not None and b > a]
     for a, b in runs:
         segment(top, a, b)
 
-    # Substrate tap along the row, its rail on to the strap that joins the rows
-    right = max([edge] + [b for _, b in wiring.get("resistors", [])])
-    for x, y in tap_strip(top, "p", x0, -205, right, 205):
+    # Substrate tap along the row, its rail on to the end
+    right = max([edge] + [b for _, b in wiring["resistors"]])
+    for x, y in tap_strip(top, "p", 0, -205, right, 205):
         cut(top, "mcon", x, y)
-    top.box("li", x0, -85, right, 85)
-    top.wire("met1", -SUPPLY_STRAP - 400, 0, right, 0, 480)
+    top.box("li", 0, -85, right, 85)
+    top.wire("met1", 0, 0, right, 0, 480)
 
-    # Pad-row joins and poly bars; the ramp ends on their lines, the other ends to the channel
+    # Pad-row joins and poly bars, then each line to its resistor end
     for net, places in row.items():
         xs = [x for x, _ in places]
         top.box("li", min(xs) - 85, Y_PAD - 85, max(xs) + 85, Y_PAD + 85)
     for net, gates in wiring["bars"].items():
         xs = [x for x, _ in gates]
-        top.box("poly", min(xs) - MIN_L // 2, BAR, max(xs) + MIN_L // 2, BAR + 150)
+        top.box("poly", min(xs) - 75, BAR, max(xs) + 75, BAR + 150)
         for x, item in gates:
             reach = N_TOP - item["n"] if item["n"] else Y_PAD - 165
-            top.box("poly", x - item["l"] // 2, BAR, x + item["l"] // 2, reach)
-    for net, (x_head, x_dummy) in ends.items():
-        if net in RAMPS:
-            ramp_line(top, ramps[net], x_head, RAMPS[net])
-            if net == "ramp_t":
-                # The MIM's tie sits in the gap, just clear of the dummy's strap
-                capacitor(top, x_dummy - 470, x_dummy, P_PIN)
-        else:
-            cut(top, "via1", x_head, HEAD_PIN)
-            top.box("met2", x_head - 130, HEAD_PIN - 160, x_head + 130, HEAD_PIN + 160)
-            pins.append((net, x_head, HEAD_PIN))
+            top.box("poly", x - item["ln"] // 2, BAR, x + item["ln"] // 2, reach)
+    for net, xs in lines.items():
+        if net not in ends:
+            raise SystemExit(f"{net} has a line in the row but no resistor end")
+        line(top, net, xs, ends[net])
+        if net in SERPENTINES_RAMPS:
+            top.box("met1", ends[net] - 70, P_PIN - 70, ends[net] + 70, HEAD_PIN)
     wiring["runs"] = runs
+    wiring["right"] = right
     return wiring
+
+
+SERPENTINES_RAMPS = {ramp for _, ramp, _ in SERPENTINES.values()}
 
 
 def supply_strap(top, x, y1, y2):
@@ -575,7 +843,7 @@ def trunks_of(wiring, flip=None):
     for y in IN_ROW:
         blocked = []
         if y == IN_ROW[1]:
-            blocked += wiring.get("resistors", [])
+            blocked += wiring["resistors"]
         for name, heights in IN_ROW_BLOCKED.items():
             if name in wiring["islands"] and y in heights:
                 blocked.append(wiring["islands"][name])
@@ -584,64 +852,71 @@ def trunks_of(wiring, flip=None):
 
 
 def build(path):
+    schematic = Schematic(SCHEMATIC)
+    resolve(schematic)
     top = Drawing("timer")
 
-    # Lower row, then the upper row once for its pins alone
-    print("timer: drawing the loop row and the ramp resistors")
-    scratch = draw_row(Drawing("scratch"), LOWER)
-    x_upper = scratch["islands"]["floor"][0]
-    upper = draw_row(Drawing("scratch"), UPPER, x_upper)
-    lower = draw_row(top, LOWER, after=upper["runs"][-1][1] + 600)
-
-    # The two rows' wells keep their spacing
+    # The two rows' wells keep their spacing, and the timeout resistor stays
+    # below the upper row's substrate tap at that spacing
     least = 2 * (Y_VIN + 205 + WELL) + WELL_SPACE
+    top_limit = least + 200
 
-    # Add channel tracks until every net has a trunk
-    for count in range(1, 16):
-        height = max(least, 2 * TRACK0 + (count - 1) * PITCH)
-        height = -(-height // 10) * 10
-        trunks = [{"y": TRACK0 + k * PITCH, "blocked": []} for k in range(count)]
-        trunks += trunks_of(lower) + trunks_of(upper, height)
-        pins = lower["pins"] + [(net, x, height - y) for net, x, y in upper["pins"]]
-        # A net left without a trunk goes first in the next try
-        order = list(LOOP_NETS)
-        for attempt in range(40):
-            try:
-                nets, placed = route(pins, trunks, order)
-                break
-            except Unrouted as failed:
-                net = failed.args[0]
-                order = [net] + [other for other in order if other != net]
-        else:
-            continue
-        break
-    print(f"timer: {count} channel tracks, rows {height / 1000:.2f} um apart")
+    # Both rows once for their pins alone
+    print("timer: placing the rows")
+    upper = draw_row(Drawing("scratch"), UPPER, Schematic(SCHEMATIC))
+    upper_end = upper["runs"][-1][1]
+    lower = draw_row(Drawing("scratch"), LOWER, Schematic(SCHEMATIC), after=upper_end, top_limit=top_limit)
 
-    # Upper row for real, mirrored over the channel
-    print("timer: drawing the upper row")
+    # Route, then space the rows for the channel's tracks
+    def height_of(count):
+        return -(-max(least, 2 * TRACK0 + (count - 1) * PITCH) // 10) * 10
+
+    nets, placed, trunks, height = route(lower, upper, height_of)
+    print(f"timer: {len(trunks) - 2 * len(IN_ROW)} channel tracks, rows {height / 1000:.2f} um apart")
+
+    # Both rows for real, the upper one mirrored over the channel
+    print("timer: drawing the rows and the resistors")
     flipped = Flipped(top, height)
-    draw_row(flipped, UPPER, x_upper)
+    draw_row(flipped, UPPER, schematic)
+    lower = draw_row(top, LOWER, schematic, after=upper_end, top_limit=top_limit)
+    cap = schematic.take(TIMEOUT_CAP, "cap_mim")
+    if cap["pins"][0] != "ramp_t":
+        raise SystemExit(f"{schematic.path}: {TIMEOUT_CAP}'s top plate is {cap['pins'][0]}, the layout draws ramp_t")
+    if cap["w"] != cap["l"]:
+        raise SystemExit(f"{schematic.path}: {TIMEOUT_CAP} is not square")
+    capacitor(top, lower["dummy"] - 470, lower["dummy"], P_PIN, cap["w"])
+    schematic.check()
 
-    # Supply rails and the straps that join the rows: VSS at the left, VIN past the lower row's end
-    lower_end, upper_end = lower["runs"][-1][1], upper["runs"][-1][1]
-    strap = (Y_VIN, height - Y_VIN)
+    # Supply straps past both rows' islands, clear of the routes' columns:
+    # VIN across the channel, VSS from rail to rail
+    lower_end = lower["runs"][-1][1]
+    columns = [(x, min(y, trunks[placed[net][0]]["y"]), max(y, trunks[placed[net][0]]["y"]))
+               for net, points in nets.items() for x, y in points]
+    pins = lower["pins"] + [(net, x, height - y) for net, x, y in upper["pins"]]
     x_vin = upper_end + 300
-    while any(columns_clash((x_vin, *strap), (x, min(y, trunks[placed[net][0]]["y"]), max(y, trunks[placed[net][0]]["y"])))
-              for net, points in nets.items() for x, y in points):
+    while any(columns_clash((x_vin, Y_VIN, height - Y_VIN), column) for column in columns):
         x_vin += 10
-    top.wire("met1", lower["runs"][0][0], Y_VIN, x_vin + SUPPLY_STRAP, Y_VIN, 480)
-    flipped.wire("met1", upper["runs"][0][0], Y_VIN, x_vin + SUPPLY_STRAP, Y_VIN, 480)
-    supply_strap(top, x_vin, *strap)
-    supply_strap(top, -SUPPLY_STRAP, 0, height)
+    x_vss = max(lower_end, upper_end, x_vin) + 300 + SUPPLY_STRAP // 2
+    while any(columns_clash((x_vss, 0, height), column) for column in columns):
+        x_vss += 10
+    if x_vss + SUPPLY_STRAP // 2 + 300 > lower["resistors"][-1][0]:
+        raise SystemExit("timer: no room for the supply straps before the timeout resistor")
+    top.wire("met1", 0, Y_VIN, max(lower_end, x_vin + SUPPLY_STRAP), Y_VIN, 480)
+    flipped.wire("met1", 0, Y_VIN, max(upper_end, x_vin + SUPPLY_STRAP), Y_VIN, 480)
+    supply_strap(top, x_vin, Y_VIN, height - Y_VIN)
+    flipped.wire("met1", upper["right"], 0, x_vss + SUPPLY_STRAP, 0, 480)
+    supply_strap(top, x_vss, 0, height)
 
     print("timer: drawing the routes")
     middles = draw_routes(top, nets, placed, trunks)
     singles = {net: (x, y) for net, x, y in pins}
-    for net in PORTS:
-        x, y = middles.get(net, singles[net])
+    for net in PORTS + PROBED:
+        x, y = middles.get(net, singles.get(net, (None, None)))
+        if x is None:
+            raise SystemExit(f"timer: {net} has no pin to label")
         top.label("met1", net, x, y)
     top.label("met1", "VSS", 0, 0)
-    top.label("met1", "VIN", lower["runs"][0][0], Y_VIN)
+    top.label("met1", "VIN", 0, Y_VIN)
 
     top.finish(path, "timer")
 
