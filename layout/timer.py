@@ -44,7 +44,7 @@ HEAD_CONTACT = 2000
 HEAD_LOW = 800
 BODY_LOW = HEAD_LOW + HEAD
 HEAD_PIN = BODY_LOW - 100
-BLOCK_GAP = 1500               # room for the supply straps before the timeout resistor
+BLOCK_GAP = 900
 
 # Guard resistors: a hairpin along the row's outer edge whose two ends
 # rise beside the row's first island, so the ramp end and the switch end
@@ -165,14 +165,14 @@ TIMEOUT_CAP = "xtc"
 # second guard ramp and the guard latch, the controller clock, the NOR
 # and the UP and enable gates. Both guard resistors sit at the left end,
 # mirror images of each other, and the timeout resistor at the right.
-LOWER = ["guard h resistor", "ramp h", "delay 1", "delay 2", "delay 3", "delay 4", "rearm", "clock driver",
-         "mid inverter", "mask", "arm latch", "arm set", "timeout return", "timeout nor", "timeout tap",
-         "timeout resistor"]
-UPPER = ["guard g resistor", "ramp g", "ramp g switch", "guard latch", "guard output", "guard output bar", "outp input",
-         "completion", "outm input", "controller gate", "controller driver", "up latch", "up driver", "enable", "reset"]
+LOWER = ["guard h resistor", "ramp h", "delay 1", "delay 2", "delay 3", "delay 4", "arm latch", "arm set",
+         "mid inverter", "controller gate", "timeout return", "controller driver", "reset", "enable", "timeout nor",
+         "timeout tap", "timeout resistor"]
+UPPER = ["guard g resistor", "ramp g", "ramp g switch", "guard latch", "guard output", "guard output bar", "mask",
+         "rearm", "clock driver", "outp input", "completion", "outm input", "up latch", "up driver"]
 
-# Nets routed first, on the shortest trunks
-LOOP_NETS = ["done_n", "OUTP", "OUTM", "CLK", "clkb", "to_n", "gok", "gokb", "mid", "ready", "tm", "ccb"]
+# The timeout tap and its NOR, kept beside the timeout resistor
+TAIL = ("timeout nor", "timeout tap")
 
 # First-metal tracks inside a row: one between the substrate tap and the
 # NMOS pins, three over the PMOS. The resistors' heads block the lowest of
@@ -647,15 +647,21 @@ def route(lower, upper, height_of):
     lone = [(side, x, y) for points in nets.values() if len(points) == 1 for side, x, y in points]
     nets = {net: points for net, points in nets.items() if len(points) > 1}
 
-    # Row-local nets on their row's tracks, the longest first
+    # Row-local nets on their row's tracks: a resistor's far end first, since
+    # only the track under the substrate tap passes below the resistor, then
+    # the longest first
     local, channel = {}, []
     in_row = {"lower": trunks_of(lower), "upper": trunks_of(upper)}
     used = {"lower": [[] for _ in IN_ROW], "upper": [[] for _ in IN_ROW]}
     columns = {"lower": [(x, y, y) for side, x, y in lone if side == "lower"],
                "upper": [(x, y, y) for side, x, y in lone if side == "upper"]}
-    order = sorted(nets, key=lambda net: min(x for _, x, _ in nets[net]) - max(x for _, x, _ in nets[net]))
+    order = sorted(nets, key=lambda net: (all(y != HEAD_PIN for _, _, y in nets[net]),
+                                          min(x for _, x, _ in nets[net]) - max(x for _, x, _ in nets[net])))
     for net in order:
         sides = {side for side, _, _ in nets[net]}
+        under = any(y == HEAD_PIN for _, _, y in nets[net])
+        if len(sides) > 1 and under:
+            raise SystemExit(f"timer: {net} runs from a resistor end to the other row; keep its islands in the row")
         if len(sides) > 1:
             channel.append(net)
             continue
@@ -663,6 +669,8 @@ def route(lower, upper, height_of):
         x1, x2 = min(x for _, x, _ in nets[net]), max(x for _, x, _ in nets[net])
         best = None
         for index, trunk in enumerate(in_row[side]):
+            if under and index:
+                continue
             if any(x1 < b + 470 and a < x2 + 470 for a, b in used[side][index] + trunk["blocked"]):
                 continue
             mine = [(x, min(y, trunk["y"]), max(y, trunk["y"])) for _, x, y in nets[net]]
@@ -671,6 +679,8 @@ def route(lower, upper, height_of):
             cost = sum(high - low for _, low, high in mine)
             if best is None or cost < best[0]:
                 best = (cost, index, mine)
+        if best is None and under:
+            raise SystemExit(f"timer: {net} finds no room on the track below its resistor")
         if best is None:
             channel.append(net)
             continue
@@ -679,32 +689,87 @@ def route(lower, upper, height_of):
         used[side][index].append((x1, x2))
         columns[side].extend(mine)
 
-    # Channel nets: which must run below which
-    below = {net: set() for net in channel}
-    for a in channel:
-        for b in channel:
-            if a == b:
+    # Channel nets: which must run below which. A net caught in a cycle of
+    # these is split into a lower and an upper trunk, joined by a jog whose
+    # place both halves reserve in both rows, so every other net's column
+    # there ends short of it.
+    virtual, parts_of = {net: [] for net in channel}, {net: net for net in channel}
+
+    def span(net):
+        xs = [x for _, x, _ in nets[net]] + virtual[net]
+        return min(xs), max(xs)
+
+    def constraints():
+        ends = {net: ([x for side, x, _ in nets[net] if side == "lower"] + virtual[net],
+                      [x for side, x, _ in nets[net] if side == "upper"] + virtual[net]) for net in channel}
+        below = {net: set() for net in channel}
+        for a in channel:
+            for b in channel:
+                if parts_of[a] != parts_of[b] and any(abs(xa - xb) < COLUMN_PITCH for xa in ends[a][0]
+                                                      for xb in ends[b][1]):
+                    below[b].add(a)
+        return below
+
+    split = {}
+    below = constraints()
+    while True:
+        cycle = find_cycle(below)
+        if not cycle:
+            break
+        done = False
+        for net in sorted(cycle, key=lambda name: span(name)[1] - span(name)[0]):
+            if "/" in net:
                 continue
-            if any(abs(xa - xb) < COLUMN_PITCH for side_a, xa, _ in nets[a] if side_a == "lower"
-                   for side_b, xb, _ in nets[b] if side_b == "upper"):
-                below[b].add(a)
+            low, high = f"{net}/lower", f"{net}/upper"
+            points = nets.pop(net)
+            channel.remove(net)
+            for part, side in ((low, "lower"), (high, "upper")):
+                nets[part] = [point for point in points if point[0] == side]
+                channel.append(part)
+                parts_of[part] = net
+            x1, x2 = min(x for _, x, _ in points), max(x for _, x, _ in points)
+            left = min(x for members in nets.values() for _, x, _ in members)
+            right = max(x for members in nets.values() for _, x, _ in members)
+            # The net's own pins first, then the places that add the least trunk
+            places = sorted({x for _, x, _ in points}) + sorted(range(left, right + 1, 10),
+                                                                 key=lambda x: max(0, x1 - x, x - x2))
+            for x in places:
+                # A jog beside one of the net's own columns would merge their vias
+                if any(0 < abs(x - px) < COLUMN_PITCH for _, px, _ in points):
+                    continue
+                virtual[low], virtual[high] = [x], [x]
+                trial = constraints()
+                if net not in [parts_of[other] for other in (find_cycle(trial) or [])]:
+                    split[net] = (low, high, x)
+                    below, done = trial, True
+                    break
+            if done:
+                break
+            for part in (low, high):
+                del nets[part], virtual[part], parts_of[part]
+                channel.remove(part)
+            nets[net] = points
+            channel.append(net)
+        if not done:
+            raise SystemExit(f"timer: the channel nets {', '.join(cycle)} wait on each other; move an island")
+
     tracks, placed_on, remaining = [], {}, list(channel)
     while remaining:
         ready = sorted((net for net in remaining if all(other in placed_on for other in below[net])),
-                       key=lambda net: min(x for _, x, _ in nets[net]))
-        if not ready:
-            raise SystemExit(f"timer: the channel nets {', '.join(remaining)} wait on each other; move an island")
+                       key=lambda net: span(net)[0])
         track, right = [], None
         for net in ready:
-            x1 = min(x for _, x, _ in nets[net])
-            if right is not None and x1 < right + 470:
+            if right is not None and span(net)[0] < right + 470:
                 continue
             track.append(net)
-            right = max(x for _, x, _ in nets[net])
+            right = span(net)[1]
         for net in track:
             placed_on[net] = len(tracks)
             remaining.remove(net)
         tracks.append(track)
+    jogs = {net: (x, min(placed_on[low], placed_on[high]), max(placed_on[low], placed_on[high]))
+            for net, (low, high, x) in split.items()}
+    reach = {net: span(net) for net in channel}
 
     # Tracks: channel from the bottom, then each row's own
     height = height_of(len(tracks))
@@ -716,13 +781,39 @@ def route(lower, upper, height_of):
     placed, points = {}, {}
     for net, members in nets.items():
         points[net] = [(x, height - y if side == "upper" else y) for side, x, y in members]
-        xs = [x for _, x, _ in members]
         if net in local:
-            side, index, _, _ = local[net]
-            placed[net] = (base[side] + index, min(xs), max(xs))
+            side, index, x1, x2 = local[net]
+            placed[net] = (base[side] + index, x1, x2)
         else:
-            placed[net] = (placed_on[net], min(xs), max(xs))
-    return points, placed, trunks, height
+            placed[net] = (placed_on[net], *reach[net])
+    joins = [(x, trunks[bottom]["y"], trunks[top]["y"]) for x, bottom, top in jogs.values()]
+    return points, placed, trunks, height, joins
+
+
+def find_cycle(below):
+    """A list of nets that each must run below the next, round to the first, or None."""
+    state, stack = {}, []
+
+    def visit(net):
+        state[net] = "open"
+        stack.append(net)
+        for other in below[net]:
+            if state.get(other) == "open":
+                return stack[stack.index(other):]
+            if other not in state:
+                found = visit(other)
+                if found:
+                    return found
+        stack.pop()
+        state[net] = "done"
+        return None
+
+    for net in below:
+        if net not in state:
+            found = visit(net)
+            if found:
+                return found
+    return None
 
 
 def draw_routes(top, nets, placed, trunks):
@@ -731,11 +822,15 @@ def draw_routes(top, nets, placed, trunks):
     for net, (index, x1, x2) in placed.items():
         y = trunks[index]["y"]
         top.wire("met1", x1, y, x2, y, WIRE)
+        vias = []
         for x, py in nets[net]:
             top.box("met1", x - 160, y - 130, x + 160, y + 130)
-            cut(top, "via1", x, y)
             top.box("met2", x - 130, y - 160, x + 130, y + 160)
             top.wire("met2", x, py, x, y, WIRE)
+            # Columns from both rows can meet the trunk a few nanometres apart; one via serves both
+            if all(abs(x - other) >= 300 for other in vias):
+                cut(top, "via1", x, y)
+                vias.append(x)
         middles[net] = ((x1 + x2) // 2, y)
     return middles
 
@@ -743,15 +838,23 @@ def draw_routes(top, nets, placed, trunks):
 def draw_row(top, order, schematic, after=0, top_limit=None):
     """Islands and resistors left to right, the first island at x = 0, with their substrate tap and joins.
 
-    Returns the wiring, with the pins in this row's own coordinates, and the runs of islands.
+    The islands of TAIL move right as far as the other row's end (after),
+    so the timeout tap stays beside its resistor; top_limit gives the
+    highest poly of the timeout resistor for its left edge. Returns the
+    wiring, with the pins in this row's own coordinates, and the runs of
+    islands.
     """
     wiring = {"pins": [], "row": {}, "lines": {}, "bars": {}, "islands": {}, "resistors": [], "ends": {}}
     pins, row, lines, ends = wiring["pins"], wiring["row"], wiring["lines"], wiring["ends"]
+    scratch = {"pins": [], "row": {}, "lines": {}, "bars": {}}
+    tail = sum(island(Drawing("tail"), 0, ISLANDS[name], scratch) + ISLAND_GAP for name in order if name in TAIL)
 
     # Islands in runs, a guard resistor before them and the timeout resistor after
     edge, start = -ISLAND_GAP, 0
     runs = []
     for name in order:
+        if name == TAIL[0]:
+            edge = max(edge, after - tail)
         if name in HOOKS:
             device, ramp, low = HOOKS[name]
             resistor_device = schematic.take(device, "res_high_po")
@@ -777,7 +880,7 @@ def draw_row(top, order, schematic, after=0, top_limit=None):
                 raise SystemExit(f"{schematic.path}: {device} is {resistor_device['w']} nm wide, the layout draws "
                                  f"{RESISTOR_W} nm")
             x = max(edge, after) + BLOCK_GAP
-            columns = resistor(top, x, resistor_device["l"], top_limit)
+            columns = resistor(top, x, resistor_device["l"], top_limit(x))
             ends[ramp] = columns[2]
             ends[low] = columns[-3]
             wiring["dummy"] = columns[0]
@@ -856,29 +959,39 @@ def build(path):
     resolve(schematic)
     top = Drawing("timer")
 
-    # The two rows' wells keep their spacing, and the timeout resistor stays
-    # below the upper row's substrate tap at that spacing
+    # The two rows' wells keep their spacing; the channel's tracks may part them further
     least = 2 * (Y_VIN + 205 + WELL) + WELL_SPACE
-    top_limit = least + 200
 
-    # Both rows once for their pins alone
-    print("timer: placing the rows")
-    upper = draw_row(Drawing("scratch"), UPPER, Schematic(SCHEMATIC))
-    upper_end = upper["runs"][-1][1]
-    lower = draw_row(Drawing("scratch"), LOWER, Schematic(SCHEMATIC), after=upper_end, top_limit=top_limit)
-
-    # Route, then space the rows for the channel's tracks
     def height_of(count):
         return -(-max(least, 2 * TRACK0 + (count - 1) * PITCH) // 10) * 10
 
-    nets, placed, trunks, height = route(lower, upper, height_of)
+    # The timeout resistor rises into the guard resistors' band where the upper hairpin leaves it
+    # room (marker spacing), and otherwise stops at poly-resistor spacing below it
+    def timeout_top(height, upper):
+        return lambda x: (height + 205 if x - 200 < upper["hook"][1] + 200 + 840
+                          else height - HOOK_OUTER + 175 - 200)
+
+    # Place and route until the rows' distance settles, since the timeout resistor's fingers follow it
+    print("timer: placing and routing the rows")
+    height = least
+    for attempt in range(4):
+        upper = draw_row(Drawing("scratch"), UPPER, Schematic(SCHEMATIC))
+        upper_end = upper["runs"][-1][1]
+        lower = draw_row(Drawing("scratch"), LOWER, Schematic(SCHEMATIC), after=upper_end,
+                         top_limit=timeout_top(height, upper))
+        nets, placed, trunks, routed, joins = route(lower, upper, height_of)
+        if routed == height:
+            break
+        height = routed
+    else:
+        raise SystemExit("timer: the rows' distance does not settle")
     print(f"timer: {len(trunks) - 2 * len(IN_ROW)} channel tracks, rows {height / 1000:.2f} um apart")
 
     # Both rows for real, the upper one mirrored over the channel
     print("timer: drawing the rows and the resistors")
     flipped = Flipped(top, height)
-    draw_row(flipped, UPPER, schematic)
-    lower = draw_row(top, LOWER, schematic, after=upper_end, top_limit=top_limit)
+    upper = draw_row(flipped, UPPER, schematic)
+    lower = draw_row(top, LOWER, schematic, after=upper_end, top_limit=timeout_top(height, upper))
     cap = schematic.take(TIMEOUT_CAP, "cap_mim")
     if cap["pins"][0] != "ramp_t":
         raise SystemExit(f"{schematic.path}: {TIMEOUT_CAP}'s top plate is {cap['pins'][0]}, the layout draws ramp_t")
@@ -887,31 +1000,40 @@ def build(path):
     capacitor(top, lower["dummy"] - 470, lower["dummy"], P_PIN, cap["w"])
     schematic.check()
 
-    # Supply straps past both rows' islands, clear of the routes' columns:
-    # VIN across the channel, VSS from rail to rail
-    lower_end = lower["runs"][-1][1]
-    columns = [(x, min(y, trunks[placed[net][0]]["y"]), max(y, trunks[placed[net][0]]["y"]))
-               for net, points in nets.items() for x, y in points]
+    # Supply straps between the routes' columns, from the rows' ends leftward
+    # and clear of the lines: VIN across the channel, VSS from rail to rail
     pins = lower["pins"] + [(net, x, height - y) for net, x, y in upper["pins"]]
-    x_vin = upper_end + 300
-    while any(columns_clash((x_vin, Y_VIN, height - Y_VIN), column) for column in columns):
-        x_vin += 10
-    x_vss = max(lower_end, upper_end, x_vin) + 300 + SUPPLY_STRAP // 2
-    while any(columns_clash((x_vss, 0, height), column) for column in columns):
-        x_vss += 10
-    if x_vss + SUPPLY_STRAP // 2 + 300 > lower["resistors"][-1][0]:
-        raise SystemExit("timer: no room for the supply straps before the timeout resistor")
-    top.wire("met1", 0, Y_VIN, max(lower_end, x_vin + SUPPLY_STRAP), Y_VIN, 480)
-    flipped.wire("met1", 0, Y_VIN, max(upper_end, x_vin + SUPPLY_STRAP), Y_VIN, 480)
+    columns = [(x, min(y, trunks[placed[net][0]]["y"]), max(y, trunks[placed[net][0]]["y"]))
+               for net, points in nets.items() for x, y in points] + joins + [(x, y, y) for _, x, y in pins]
+    quiet = [(min(xs + [row["ends"][net]]) - 400, max(xs + [row["ends"][net]]) + 400)
+             for row in (lower, upper) for net, xs in row["lines"].items()]
+    row_end = min(lower["runs"][-1][1], upper["runs"][-1][1])
+
+    def slot(y1, y2):
+        for x in range(row_end - 300, 300, -10):
+            if not any(a < x < b for a, b in quiet) and not any(columns_clash((x, y1, y2), c) for c in columns):
+                columns.append((x, y1, y2))
+                return x
+        raise SystemExit("timer: no slot for a supply strap between the routes")
+
+    x_vin = slot(Y_VIN, height - Y_VIN)
+    x_vss = slot(0, height)
+    top.wire("met1", 0, Y_VIN, lower["runs"][-1][1], Y_VIN, 480)
+    flipped.wire("met1", 0, Y_VIN, upper["runs"][-1][1], Y_VIN, 480)
     supply_strap(top, x_vin, Y_VIN, height - Y_VIN)
-    flipped.wire("met1", upper["right"], 0, x_vss + SUPPLY_STRAP, 0, 480)
     supply_strap(top, x_vss, 0, height)
 
     print("timer: drawing the routes")
     middles = draw_routes(top, nets, placed, trunks)
+    for x, y1, y2 in joins:
+        for y in (y1, y2):
+            top.box("met1", x - 160, y - 130, x + 160, y + 130)
+            cut(top, "via1", x, y)
+            top.box("met2", x - 130, y - 160, x + 130, y + 160)
+        top.wire("met2", x, y1, x, y2, WIRE)
     singles = {net: (x, y) for net, x, y in pins}
     for net in PORTS + PROBED:
-        x, y = middles.get(net, singles.get(net, (None, None)))
+        x, y = middles.get(net, middles.get(net + "/lower", singles.get(net, (None, None))))
         if x is None:
             raise SystemExit(f"timer: {net} has no pin to label")
         top.label("met1", net, x, y)
