@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import IMPLANT, LVTN, PAD_GAP, WELL, Drawing, cut, licons, mim, pad, tap_strip  # noqa: E402
+from devices import IMPLANT, LVTN, PAD_GAP, WELL, Drawing, cut, licons, pad, snap, tap_strip  # noqa: E402
 
 SCHEMATIC = Path(__file__).resolve().parent.parent / "cells" / "timer.sp"
 
@@ -44,7 +44,6 @@ HEAD_CONTACT = 2000
 HEAD_LOW = 800
 BODY_LOW = HEAD_LOW + HEAD
 HEAD_PIN = BODY_LOW - 100
-BLOCK_GAP = 900
 
 # Guard resistors: a hairpin along the row's outer edge whose two ends
 # rise beside the row's first island, so the ramp end and the switch end
@@ -70,11 +69,13 @@ PROBED = ["done_n", "gok"]
 LONE = {"OUTP", "OUTM", "EN", "UP", "RST_N"}       # ports with one pin
 
 
-def gate(net, p=None, n=None, pin=True, row=False, bar=False, pad=True):
+def gate(net, p=None, n=None, pin=True, row=False, bar=False, pad=True, above=False):
     """A gate column over the PMOS p and the NMOS n, named as in cells/timer.sp ("xup1.xpa"; "xckp/2" is
     one of two equal fingers). Row joins its pad along the pad row to the same net's neighbours; bar joins
-    it to every other barred gate of its net by a poly bar under the NMOS."""
-    return {"net": net, "devices": {"p": p, "n": n}, "pin": pin, "row": row, "bar": bar, "pad": pad}
+    it to every other barred gate of its net by a poly bar under the NMOS; above puts the pad over the
+    PMOS instead of in the pad row, so its column stays off the lines."""
+    return {"net": net, "devices": {"p": p, "n": n}, "pin": pin, "row": row, "bar": bar, "pad": pad,
+            "above": above}
 
 
 # Regions are (PMOS net, NMOS net), with "row" when the strap is joined
@@ -151,7 +152,7 @@ ISLANDS = {
                     gate("tap_t", "xtt2.xpa", "xtt2.xna", pin=False, row=True), ("VIN", "VSS")],
     # the tap and the precharge switch; the discharge switch apart, at the resistor's far end
     "timeout tap": [("tap_t", "tap_t", "row"), gate("ramp_t", "xtt1.xp", "xtt1.xn"), ("VIN", "VSS"),
-                    gate("CLK", "xtp"), ("ramp_t", None)],
+                    gate("CLK", "xtp", above=True), ("ramp_t", None)],
     "timeout return": [(None, "ts"), gate("CLK", n="xtn"), (None, "VSS")],
 }
 
@@ -165,11 +166,12 @@ TIMEOUT_CAP = "xtc"
 # second guard ramp and the guard latch, the controller clock, the NOR
 # and the UP and enable gates. Both guard resistors sit at the left end,
 # mirror images of each other, and the timeout resistor at the right.
-LOWER = ["guard h resistor", "ramp h", "delay 1", "delay 2", "delay 3", "delay 4", "arm latch", "arm set",
-         "mid inverter", "controller gate", "timeout return", "controller driver", "reset", "enable", "timeout nor",
-         "timeout tap", "timeout resistor"]
-UPPER = ["guard g resistor", "ramp g", "ramp g switch", "guard latch", "guard output", "guard output bar", "mask",
-         "rearm", "clock driver", "outp input", "completion", "outm input", "up latch", "up driver"]
+LOWER = ["guard h resistor", "ramp h", "delay 1", "delay 2", "delay 3", "delay 4", "arm set mirrored",
+         "arm latch mirrored", "mid inverter", "controller gate", "reset", "up driver mirrored", "controller driver",
+         "timeout return", "timeout nor", "timeout tap", "timeout resistor"]
+UPPER = ["guard g resistor", "ramp g", "ramp g switch", "guard output bar mirrored", "guard output mirrored",
+         "guard latch mirrored", "mask", "rearm", "clock driver", "outm input mirrored", "completion mirrored",
+         "outp input mirrored", "up latch", "enable"]
 
 # The timeout tap and its NOR, kept beside the timeout resistor
 TAIL = ("timeout nor", "timeout tap")
@@ -362,7 +364,9 @@ def island(top, x, columns, wiring):
         crosses = "row" in item or item[0] == item[1]
         crowded = any(isinstance(side, dict) and side["pin"] and side["pad"] and side["net"] not in LINES
                       for side in (left, right))
-        width = PIN if "pin" in roles and (crosses or crowded) else STEP if step else PLAIN
+        # A strap up to the VIN rail passes the pad of a gate contacted above the PMOS
+        beside = roles[0] in ("rail", "pin") and any(isinstance(side, dict) and side["above"] for side in (left, right))
+        width = PIN if "pin" in roles and (crosses or crowded) or beside else STEP if step else PLAIN
         places.append((x, x + width))
         x += width
 
@@ -371,6 +375,10 @@ def island(top, x, columns, wiring):
         x1, x2 = places[i]
         middle = (x1 + x2) // 2
         if isinstance(item, dict):
+            # A pad above the PMOS clears the taller diffusion of the regions beside it
+            if item["above"]:
+                tallest = max(columns[j]["p"] for j in (i - 2, i, i + 2) if 0 <= j < len(columns))
+                item["above_y"] = P_BOTTOM + tallest + 320
             draw_gate(top, middle, item, wiring)
             continue
 
@@ -460,6 +468,8 @@ def draw_gate(top, x, item, wiring):
         z1, z2 = band(side, item[side])
         top.box("diff", x - half, z1, x + half, z2)
         length = item["l" + side]
+        if side == "p" and item["above"] and not item["n"]:
+            continue
         if side == "p":
             top.box("poly", x - length // 2, Y_PAD, x + length // 2, z2 + 130)
         else:
@@ -471,6 +481,15 @@ def draw_gate(top, x, item, wiring):
     if item["bar"]:
         wiring["bars"].setdefault(item["net"], []).append((x, item))
     if not item["pad"]:
+        return
+    if item["above"]:
+        if not item["p"] or item["row"] or item["net"] in LINES:
+            raise ValueError(f"a pad above the PMOS needs a PMOS and its own pin: {item['devices']}")
+        y = item["above_y"]
+        top.box("poly", x - item["lp"] // 2, P_BOTTOM - 130, x + item["lp"] // 2, y)
+        pad(top, x, y, item["lp"])
+        landing(top, x, y, item["net"])
+        pins.append((item["net"], x, y))
         return
     pad(top, x, Y_PAD, item["l"])
     if item["net"] in LINES:
@@ -552,8 +571,11 @@ def hook(top, x_inner, length):
     return x_far + half
 
 
-def serpentine(top, columns, body):
-    """Fingers on the given columns, joined by bends at alternate ends, both ends at the bottom."""
+def serpentine(top, columns, body, first=HEAD_PIN):
+    """Fingers on the given columns, joined by bends at alternate ends, both ends at the bottom.
+
+    The first end is contacted at height first, the last one at HEAD_PIN.
+    """
     y_top = BODY_LOW + body
     for i, column in enumerate(columns):
         for layer in ("poly", "polyres"):
@@ -561,27 +583,29 @@ def serpentine(top, columns, body):
             if i < len(columns) - 1:
                 y = y_top if i % 2 == 0 else BODY_LOW - RESISTOR_W
                 top.box(layer, column - 175, y, column + FINGER_PITCH + 175, y + RESISTOR_W)
-    for column in (columns[0], columns[-1]):
+    for column, y in ((columns[0], first), (columns[-1], HEAD_PIN)):
         head(top, column, BODY_LOW, True)
-        cut(top, "mcon", column, HEAD_PIN)
-        top.box("met1", column - 130, HEAD_PIN - 180, column + 130, BODY_LOW + 80)
+        cut(top, "mcon", column, y)
+        top.box("met1", column - 130, y - 180, column + 130, min(y + 180, BODY_LOW + 80))
 
 
 def resistor(top, x, length, top_limit):
-    """A serpentine with a two-finger dummy either side, every end at the bottom, below top_limit.
+    """A serpentine below top_limit, every end at the bottom, with a two-finger dummy on its far side.
 
-    Returns the finger centres; the first two and the last two are dummies.
+    The ramp end's side has no dummy, so the ramp's line reaches its end
+    across nothing. Returns the finger centres; the last two are the dummy.
     """
     fingers = 2
     while BODY_LOW + (length - (fingers - 1) * FINGER_PITCH) / fingers + RESISTOR_W > top_limit:
         fingers += 2
     body = round((length - (fingers - 1) * FINGER_PITCH) / fingers / 5) * 5
-    columns = [x + 175 + i * FINGER_PITCH for i in range(fingers + 4)]
-    for group in (columns[:2], columns[2:-2], columns[-2:]):
-        serpentine(top, group, body)
+    columns = [x + 175 + i * FINGER_PITCH for i in range(fingers + 2)]
+    # The ramp end meets its line where the line passes
+    serpentine(top, columns[:-2], body, P_PIN)
+    serpentine(top, columns[-2:], body)
 
-    # Both ends of each dummy go down to the VSS rail in second metal, over any line
-    for column in columns[:2] + columns[-2:]:
+    # Both ends of the dummy go down to the VSS rail in second metal
+    for column in columns[-2:]:
         for y in (0, HEAD_PIN):
             cut(top, "via1", column, y)
         top.box("met2", column - 130, -160, column + 130, HEAD_PIN + 160)
@@ -600,24 +624,35 @@ def line(top, net, xs, x_end):
     top.wire("met1", min(xs + [x_end]), y, max(xs + [x_end]), y, WIRE)
 
 
-def capacitor(top, x_tie, x_dummy, y_ramp, side):
-    """The timeout MIM over a dummy.
+def capacitor(top, x0, y_ramp, side, y_vss):
+    """The timeout MIM from x0, above the ramp line between the timeout tap and its resistor.
 
-    Its top plate comes down to the ramp line at x_tie, its bottom plate to the dummy's strap.
+    Its top plate comes down to the ramp line; its bottom plate goes up to
+    the upper row's VSS rail at y_vss, clear of the line.
     """
+    x_tie = x0 + 200
     for metal, via in (("met1", "via1"), ("met2", "via2"), ("met3", "via3")):
         top.square(metal, x_tie, y_ramp, 400)
         cut(top, via, x_tie, y_ramp)
     top.box("met3", x_tie - 200, y_ramp - 200, x_tie + 200, y_ramp + 400)
     top.box("met4", x_tie - 200, y_ramp - 200, x_tie + 200, y_ramp + 400)
-    x0, y0 = x_tie - 200, y_ramp + 400 + 1340 + 100
-    mim(top, x0, y0, side, side)
-    top.box("met3", x0 - 140, y0 - 140, max(x0 + side, x_dummy + 300) + 140, y0 + side + 700)
-    tie = y0 + side + 440
-    top.square("met2", x_dummy, tie, 600)
-    top.box("met2", x_dummy - 130, HEAD_PIN, x_dummy + 130, tie)
-    cut(top, "via2", x_dummy, tie)
-    top.box("met4", x_tie - 150, y_ramp, x_tie + 150, y0 + 300)
+    # The bottom plate keeps 1.2 um from the tie's third metal
+    y0 = y_ramp + 400 + 1340 + 100
+    top.box("capm", x0, y0, x0 + side, y0 + side)
+    top.box("met3", x0 - 140, y0 - 140, x0 + side + 140, y0 + side + 700)
+    x_vss, tie = snap(x0 + side / 2), y0 + side + 440
+    top.square("met2", x_vss, tie, 600)
+    cut(top, "via2", x_vss, tie)
+    top.box("met2", x_vss - 130, tie, x_vss + 130, y_vss + 160)
+    cut(top, "via1", x_vss, y_vss)
+
+    # The electrode is capm itself: fourth metal over all of it only adds what the extraction counts as
+    # wiring, so it covers the one via and runs down to the tie
+    x_via, y_via = snap(x0 + side / 2), snap(y0 + side / 2)
+    cut(top, "via3", x_via, y_via)
+    top.box("met4", x_tie - 150, y_via - 165, x_via + 165, y_via + 165)
+    top.box("met4", x_tie - 150, y_ramp, x_tie + 150, y_via)
+    return x_vss
 
 
 def columns_clash(first, second):
@@ -822,9 +857,17 @@ def draw_routes(top, nets, placed, trunks):
     for net, (index, x1, x2) in placed.items():
         y = trunks[index]["y"]
         top.wire("met1", x1, y, x2, y, WIRE)
+        # Pads closer than the metal spacing would leave a notch: draw them as one
+        pads = []
+        for x in sorted(x for x, _ in nets[net]):
+            if pads and x - 160 - pads[-1][1] < 140:
+                pads[-1][1] = x + 160
+            else:
+                pads.append([x - 160, x + 160])
+        for a, b in pads:
+            top.box("met1", a, y - 130, b, y + 130)
         vias = []
         for x, py in nets[net]:
-            top.box("met1", x - 160, y - 130, x + 160, y + 130)
             top.box("met2", x - 130, y - 160, x + 130, y + 160)
             top.wire("met2", x, py, x, y, WIRE)
             # Columns from both rows can meet the trunk a few nanometres apart; one via serves both
@@ -835,7 +878,14 @@ def draw_routes(top, nets, placed, trunks):
     return middles
 
 
-def draw_row(top, order, schematic, after=0, top_limit=None):
+def columns_of(name):
+    """An island's columns; "mirrored" after its name draws it right to left."""
+    if name.endswith(" mirrored"):
+        return ISLANDS[name[:-len(" mirrored")]][::-1]
+    return ISLANDS[name]
+
+
+def draw_row(top, order, schematic, after=0, top_limit=None, mim_side=0):
     """Islands and resistors left to right, the first island at x = 0, with their substrate tap and joins.
 
     The islands of TAIL move right as far as the other row's end (after),
@@ -847,7 +897,7 @@ def draw_row(top, order, schematic, after=0, top_limit=None):
     wiring = {"pins": [], "row": {}, "lines": {}, "bars": {}, "islands": {}, "resistors": [], "ends": {}}
     pins, row, lines, ends = wiring["pins"], wiring["row"], wiring["lines"], wiring["ends"]
     scratch = {"pins": [], "row": {}, "lines": {}, "bars": {}}
-    tail = sum(island(Drawing("tail"), 0, ISLANDS[name], scratch) + ISLAND_GAP for name in order if name in TAIL)
+    tail = sum(island(Drawing("tail"), 0, columns_of(name), scratch) + ISLAND_GAP for name in order if name in TAIL)
 
     # Islands in runs, a guard resistor before them and the timeout resistor after
     edge, start = -ISLAND_GAP, 0
@@ -879,23 +929,24 @@ def draw_row(top, order, schematic, after=0, top_limit=None):
             if resistor_device["w"] != RESISTOR_W:
                 raise SystemExit(f"{schematic.path}: {device} is {resistor_device['w']} nm wide, the layout draws "
                                  f"{RESISTOR_W} nm")
-            x = max(edge, after) + BLOCK_GAP
+            # Room for the timeout MIM between the tap and the resistor, clear of the row's well
+            wiring["mim"] = max(edge, after) + WELL + 120
+            x = wiring["mim"] + mim_side + 300
             columns = resistor(top, x, resistor_device["l"], top_limit(x))
-            ends[ramp] = columns[2]
+            ends[ramp] = columns[0]
             ends[low] = columns[-3]
-            wiring["dummy"] = columns[0]
             wiring["resistors"].append((columns[0] - 175, columns[-1] + 175))
-            for column, net in ((columns[2], ramp), (columns[-3], low)):
+            for column, net in ((columns[0], ramp), (columns[-3], low)):
                 if net not in LINES:
                     cut(top, "via1", column, HEAD_PIN)
                     top.box("met2", column - 130, HEAD_PIN - 160, column + 130, HEAD_PIN + 160)
                     pins.append((net, column, HEAD_PIN))
-            edge, start = columns[-1] + 175 + BLOCK_GAP - ISLAND_GAP, None
+            edge, start = columns[-1] + 175 + ISLAND_GAP, None
             continue
         if start is None:
             start = edge + ISLAND_GAP
         left = edge + ISLAND_GAP
-        edge = island(top, left, ISLANDS[name], wiring)
+        edge = island(top, left, columns_of(name), wiring)
         wiring["islands"][name] = (left, edge)
     runs.append((start, edge))
     runs = [(a, b) for a, b in runs if a is not None and b > a]
@@ -923,14 +974,10 @@ def draw_row(top, order, schematic, after=0, top_limit=None):
         if net not in ends:
             raise SystemExit(f"{net} has a line in the row but no resistor end")
         line(top, net, xs, ends[net])
-        if net in SERPENTINES_RAMPS:
-            top.box("met1", ends[net] - 70, P_PIN - 70, ends[net] + 70, HEAD_PIN)
     wiring["runs"] = runs
     wiring["right"] = right
     return wiring
 
-
-SERPENTINES_RAMPS = {ramp for _, ramp, _ in SERPENTINES.values()}
 
 
 def supply_strap(top, x, y1, y2):
@@ -947,9 +994,9 @@ def trunks_of(wiring, flip=None):
         blocked = []
         if y == IN_ROW[1]:
             blocked += wiring["resistors"]
-        for name, heights in IN_ROW_BLOCKED.items():
-            if name in wiring["islands"] and y in heights:
-                blocked.append(wiring["islands"][name])
+        for name, span in wiring["islands"].items():
+            if y in IN_ROW_BLOCKED.get(name.removesuffix(" mirrored"), ()):
+                blocked.append(span)
         trunks.append({"y": flip - y if flip else y, "blocked": blocked})
     return trunks
 
@@ -971,6 +1018,12 @@ def build(path):
         return lambda x: (height + 205 if x - 200 < upper["hook"][1] + 200 + 840
                           else height - HOOK_OUTER + 175 - 200)
 
+    cap = schematic.take(TIMEOUT_CAP, "cap_mim")
+    if cap["pins"][0] != "ramp_t":
+        raise SystemExit(f"{schematic.path}: {TIMEOUT_CAP}'s top plate is {cap['pins'][0]}, the layout draws ramp_t")
+    if cap["w"] != cap["l"]:
+        raise SystemExit(f"{schematic.path}: {TIMEOUT_CAP} is not square")
+
     # Place and route until the rows' distance settles, since the timeout resistor's fingers follow it
     print("timer: placing and routing the rows")
     height = least
@@ -978,7 +1031,7 @@ def build(path):
         upper = draw_row(Drawing("scratch"), UPPER, Schematic(SCHEMATIC))
         upper_end = upper["runs"][-1][1]
         lower = draw_row(Drawing("scratch"), LOWER, Schematic(SCHEMATIC), after=upper_end,
-                         top_limit=timeout_top(height, upper))
+                         top_limit=timeout_top(height, upper), mim_side=cap["w"])
         nets, placed, trunks, routed, joins = route(lower, upper, height_of)
         if routed == height:
             break
@@ -991,13 +1044,10 @@ def build(path):
     print("timer: drawing the rows and the resistors")
     flipped = Flipped(top, height)
     upper = draw_row(flipped, UPPER, schematic)
-    lower = draw_row(top, LOWER, schematic, after=upper_end, top_limit=timeout_top(height, upper))
-    cap = schematic.take(TIMEOUT_CAP, "cap_mim")
-    if cap["pins"][0] != "ramp_t":
-        raise SystemExit(f"{schematic.path}: {TIMEOUT_CAP}'s top plate is {cap['pins'][0]}, the layout draws ramp_t")
-    if cap["w"] != cap["l"]:
-        raise SystemExit(f"{schematic.path}: {TIMEOUT_CAP} is not square")
-    capacitor(top, lower["dummy"] - 470, lower["dummy"], P_PIN, cap["w"])
+    lower = draw_row(top, LOWER, schematic, after=upper_end, top_limit=timeout_top(height, upper),
+                     mim_side=cap["w"])
+    x_plate = capacitor(top, lower["mim"], P_PIN, cap["w"], height)
+    flipped.wire("met1", upper["right"], 0, x_plate + 130, 0, 480)
     schematic.check()
 
     # Supply straps between the routes' columns, from the rows' ends leftward
