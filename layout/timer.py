@@ -19,9 +19,10 @@ Y_VIN = P_BOTTOM + P_MAX + 480
 N_PIN, P_PIN = N_TOP - 210, P_BOTTOM + 210
 
 # Source and drain regions: plain, beside a width step or a low-threshold
-# gate, or carrying a pin column (0.41 um from the gate's own pin column
-# either side)
-PLAIN, STEP, PIN = 330, 450, 670
+# gate, with local interconnect across the pad row (0.17 um from the gate
+# pads either side), or carrying a pin column beside a gate's own (0.41 um
+# apart). Every extra nanometre is drain junction on the node.
+PLAIN, STEP, CROSS, PIN = 330, 450, 530, 670
 BAR = 410                     # gate-joining poly bars, between the substrate tap and the NMOS
 STEP_BACK = 80
 ISLAND_GAP = 270
@@ -39,8 +40,7 @@ FINGER_PITCH = 830
 HEAD = 2080
 HEAD_CONTACT = 2000
 
-# Timeout resistor: a serpentine of vertical fingers with a dummy either
-# side, every end at the bottom
+# Timeout resistor: a serpentine of vertical fingers, every end at the bottom
 HEAD_LOW = 800
 BODY_LOW = HEAD_LOW + HEAD
 HEAD_PIN = BODY_LOW - 100
@@ -91,8 +91,8 @@ ISLANDS = {
                   gate("up_d", "xup4.xp/2", "xup4.xn/2"), ("VIN", "VSS"), gate("upi", "xup3.xp", "xup3.xn"),
                   ("up_d", "up_d")],
     # NAND2 and the NAND3 mirrored about their shared rails
-    "up latch": [("VIN", "upi"), gate("sp_n", "xup1.xpa", "xup1.xna"), ("upi", "m"), gate("upb", "xup1.xpb", "xup1.xnb"),
-                 ("VIN", "VSS"), gate("eni", "xup2.xpc", "xup2.xnc"), ("upb", "m2"),
+    "up latch": [("VIN", "upi"), gate("sp_n", "xup1.xpa", "xup1.xna"), ("upi", "m"),
+                 gate("upb", "xup1.xpb", "xup1.xnb"), ("VIN", "VSS"), gate("eni", "xup2.xpc", "xup2.xnc"), ("upb", "m2"),
                  gate("upi", "xup2.xpb", "xup2.xnb"), ("VIN", "m1"), gate("sm_n", "xup2.xpa", "xup2.xna"),
                  ("upb", "upb")],
     # The comparator's outputs take no channel and see mirrored loads: each
@@ -161,17 +161,17 @@ HOOKS = {"guard h resistor": ("xhr", "ramp_h", "hr"), "guard g resistor": ("xgr"
 SERPENTINES = {"timeout resistor": ("xtr", "ramp_t", "ts")}
 TIMEOUT_CAP = "xtc"
 
-# The lower row holds the first guard ramp and its delay, the loop's clock
-# core and the timeout; the upper row, mirrored over the channel, the
-# second guard ramp and the guard latch, the controller clock, the NOR
-# and the UP and enable gates. Both guard resistors sit at the left end,
-# mirror images of each other, and the timeout resistor at the right.
-LOWER = ["guard h resistor", "ramp h", "delay 1", "delay 2", "delay 3", "delay 4", "arm set mirrored",
-         "arm latch mirrored", "mid inverter", "controller gate", "reset", "up driver mirrored", "controller driver",
-         "timeout return", "timeout nor", "timeout tap", "timeout resistor"]
-UPPER = ["guard g resistor", "ramp g", "ramp g switch", "guard output bar mirrored", "guard output mirrored",
-         "guard latch mirrored", "mask", "rearm", "clock driver", "outm input mirrored", "completion mirrored",
-         "outp input mirrored", "up latch", "enable"]
+# Both guard resistors sit at the left end, mirror images of each other,
+# each beside its ramp; the timeout resistor sits at the right end beside
+# its tap. The guard latch, rearm gate, clock driver and NOR share the
+# upper row, so done_n, clkb and gok stay inside it; the order keeps the
+# loop's nets and the taps' outputs short for the least area.
+LOWER = ["guard h resistor", "ramp h", "delay 1", "delay 2", "delay 3", "delay 4", "arm latch", "arm set",
+         "mid inverter", "controller gate", "timeout return", "reset mirrored", "controller driver mirrored",
+         "enable mirrored", "timeout nor", "timeout tap", "timeout resistor"]
+UPPER = ["guard g resistor", "ramp g", "ramp g switch", "guard latch", "guard output", "guard output bar", "mask",
+         "rearm", "clock driver", "outm input mirrored", "completion mirrored", "outp input mirrored", "up latch",
+         "up driver mirrored"]
 
 # The timeout tap and its NOR, kept beside the timeout resistor
 TAIL = ("timeout nor", "timeout tap")
@@ -179,7 +179,7 @@ TAIL = ("timeout nor", "timeout tap")
 # First-metal tracks inside a row: one between the substrate tap and the
 # NMOS pins, three over the PMOS. The resistors' heads block the lowest of
 # those three, dm's link the other two over the NOR, and no track runs
-# over a ramp's devices.
+# over a ramp's line or the timeout tap's raised gate pad.
 IN_ROW = (530, 2780, 3250, 3720)
 IN_ROW_BLOCKED = {"completion": (3250, 3720), "ramp h": (2780, 3250, 3720), "ramp g": (2780, 3250, 3720),
                   "timeout tap": (2780, 3250, 3720)}
@@ -265,7 +265,8 @@ class Schematic:
             raise SystemExit(f"{self.path}: {name}'s gate is {device['pins'][1]}, the layout draws {net}")
         width = device["w"] // count
         if width * count != device["w"] or width % 5:
-            raise SystemExit(f"{self.path}: {name} (w = {device['w']} nm) does not split into {count} fingers on the grid")
+            raise SystemExit(f"{self.path}: {name} (w = {device['w']} nm) does not split into {count} fingers "
+                             "on the grid")
         return width, device["l"], device["model"].endswith("_lvt")
 
     def check(self):
@@ -362,11 +363,17 @@ def island(top, x, columns, wiring):
         # A pin on one side only needs the room just beside a gate that has a pin of its own;
         # local interconnect across the pad row always does, to clear the gate pads
         crosses = "row" in item or item[0] == item[1]
-        crowded = any(isinstance(side, dict) and side["pin"] and side["pad"] and side["net"] not in LINES
-                      for side in (left, right))
+        column = "pin" in roles and "row" not in item
+        crowded = any(isinstance(side, dict) and side["pin"] and side["pad"] and not side["above"]
+                      and side["net"] not in LINES for side in (left, right))
         # A strap up to the VIN rail passes the pad of a gate contacted above the PMOS
         beside = roles[0] in ("rail", "pin") and any(isinstance(side, dict) and side["above"] for side in (left, right))
-        width = PIN if "pin" in roles and (crosses or crowded) or beside else STEP if step else PLAIN
+        if column and crowded or beside:
+            width = PIN
+        elif crosses and "pin" in roles:
+            width = CROSS
+        else:
+            width = STEP if step else PLAIN
         places.append((x, x + width))
         x += width
 
@@ -670,9 +677,11 @@ def route(lower, upper, height_of):
     one has room; the others take channel tracks. A channel net whose pin
     in the lower row lies within a column pitch of another net's pin in the
     upper row must run below that net, and the channel is filled from the
-    bottom track up, left edge first, under those constraints. Returns the
-    nets' points, their trunks (track index, x1, x2), the tracks and the
-    distance between the rows.
+    bottom track up, left edge first, under those constraints. A net caught
+    in a cycle of them runs as two trunks, one for each row's pins, joined
+    by a jog. Returns the nets' points (a split net as NET/lower and
+    NET/upper), their trunks (track index, x1, x2), the tracks, the
+    distance between the rows and the jogs (x, y1, y2).
     """
     rows = {"lower": lower["pins"], "upper": upper["pins"]}
     nets = {}
@@ -858,17 +867,17 @@ def draw_routes(top, nets, placed, trunks):
         y = trunks[index]["y"]
         top.wire("met1", x1, y, x2, y, WIRE)
         # Pads closer than the metal spacing would leave a notch: draw them as one
-        pads = []
-        for x in sorted(x for x, _ in nets[net]):
-            if pads and x - 160 - pads[-1][1] < 140:
-                pads[-1][1] = x + 160
-            else:
-                pads.append([x - 160, x + 160])
-        for a, b in pads:
-            top.box("met1", a, y - 130, b, y + 130)
+        for metal, half, height in (("met1", 160, 130), ("met2", 130, 160)):
+            pads = []
+            for x in sorted(x for x, _ in nets[net]):
+                if pads and x - half - pads[-1][1] < 140:
+                    pads[-1][1] = x + half
+                else:
+                    pads.append([x - half, x + half])
+            for a, b in pads:
+                top.box(metal, a, y - height, b, y + height)
         vias = []
         for x, py in nets[net]:
-            top.box("met2", x - 130, y - 160, x + 130, y + 160)
             top.wire("met2", x, py, x, y, WIRE)
             # Columns from both rows can meet the trunk a few nanometres apart; one via serves both
             if all(abs(x - other) >= 300 for other in vias):
@@ -977,7 +986,6 @@ def draw_row(top, order, schematic, after=0, top_limit=None, mim_side=0):
     wiring["runs"] = runs
     wiring["right"] = right
     return wiring
-
 
 
 def supply_strap(top, x, y1, y2):
