@@ -50,7 +50,7 @@ cgrst GRST_N 0 140f
 
 .control
 set num_threads=1
-tran 5p 30n
+tran 5p 45n
 
 * Measure the third cycle after enable
 meas tran t_rise when v(CLK)=half rise=3

@@ -56,17 +56,18 @@ HOOK_CLEAR = 1000              # inner column to the row's first island: Magic g
 CORNER = 175                   # length that Magic drops at each right-angle bend
 
 RAIL = {"p": "VIN", "n": "VSS"}
-INTERNAL = {"m", "m1", "m2", "am", "an1", "km", "kn1", "hm", "gn", "cn2"}    # series nodes, no contacts
-LINKED = {"dm", "an2", "kn2", "cp1"}                                       # joined inside their island
-# dm's link runs near the top of its fingers, clear of the done_n pin between them
-LINK_HEIGHT = {"dm": P_PIN + 1080}
+INTERNAL = {"m", "m1", "m2", "am", "an1", "km", "kn3", "hm", "cn2", "cn4"}   # series nodes, no contacts
+LINKED = {"dm", "an2", "kc", "kn2", "cp1"}                                 # joined inside their island
+# dm's link runs near the top of its fingers, clear of the done_n pin between them. kc's link runs
+# higher for the same reason, over the guard latch's gok_n pin.
+LINK_HEIGHT = {"dm": P_PIN + 1080, "kc": P_PIN + 440}
 # Nets drawn as one first-metal line at the pin height on their side,
 # through the island to the resistor end beside it, and kept out of the
 # channel: the ramps, and the guard resistors' switch ends
 LINES = {"ramp_h": "p", "ramp_g": "p", "ramp_t": "p", "hr": "n", "gr": "n"}
 PORTS = ["OUTP", "OUTM", "EN", "CLK", "UP", "CLK_CTL", "RST_N"]
-PROBED = ["done_n", "gok"]
-LONE = {"OUTP", "OUTM", "EN", "UP", "RST_N"}       # ports with one pin
+PROBED = ["done_n", "gok", "to_n"]
+LONE = {"OUTP", "OUTM", "EN", "RST_N"}       # ports with one pin
 
 
 def gate(net, p=None, n=None, pin=True, row=False, bar=False, pad=True, above=False):
@@ -87,8 +88,10 @@ ISLANDS = {
     "reset": [("rstb", "rstb"), gate("eni", "xrst1.xp", "xrst1.xn"), ("VIN", "VSS"),
               gate("rstb", "xrst2.xp/2", "xrst2.xn/2"), ("RST_N", "RST_N"), gate("rstb", "xrst2.xp/2", "xrst2.xn/2"),
               ("VIN", "VSS")],
-    "up driver": [("VIN", "VSS"), gate("up_d", "xup4.xp/2", "xup4.xn/2"), ("UP", "UP"),
-                  gate("up_d", "xup4.xp/2", "xup4.xn/2"), ("VIN", "VSS"), gate("upi", "xup3.xp", "xup3.xn"),
+    "up driver": [("VIN", "VSS"), gate("up_d", "xup5.xp/2", "xup5.xn/2"), ("UP", "UP", "link"),
+                  gate("up_d", "xup5.xp/2", "xup5.xn/2"), ("VIN", "VSS"), gate("up_d", "xup4.xp/2", "xup4.xn/2"),
+                  ("UP", "UP", "link"), gate("up_d", "xup4.xp/2", "xup4.xn/2"), ("VIN", "VSS"),
+                  gate("upi", "xup3.xp", "xup3.xn"),
                   ("up_d", "up_d")],
     # NAND2 and the NAND3 mirrored about their shared rails
     "up latch": [("VIN", "upi"), gate("sp_n", "xup1.xpa", "xup1.xna"), ("upi", "m"),
@@ -111,29 +114,28 @@ ISLANDS = {
     # clkb arrives along the pad row, with no column beside the CLK output
     "clock driver": [("VIN", "VSS"), gate("clkb", "xckp/2", "xckn/2", pin=False, row=True, bar=True), ("CLK", "CLK"),
                      gate("clkb", "xckp/2", "xckn/2", pin=False, bar=True, pad=False), ("VIN", "VSS")],
-    # The same complex gate as the rearm gate, at the minimum width
-    "guard latch": [("VIN", "kn2"), gate("ready", "xkp3", "xkn3"), ("km", "VSS"), gate("gok", "xkp4", "xkn4"),
-                    ("gok_n", "kn2", "link"), gate("to_n", "xkp2", "xkn2"), ("VIN", "kn1"),
-                    gate("clkb", "xkp1", "xkn1"), ("gok_n", "gok_n", "row", "link")],
-    "guard output": [("VIN", "VSS"), gate("gok_n", "xki.xp", "xki.xn", pin=False, row=True), ("gok", "gok", "row")],
+    # gok_n = not (to_n and (clkb and (ready or gok) or mid and gok)): the set and hold branches in one
+    # island around kc, the timeout's series device apart, since no gate order serves both networks
+    "guard latch": [("kc", "kn2"), gate("gok", "xkp4", "xkn4"), ("km", "VSS"), gate("ready", "xkp3", "xkn3"),
+                    ("VIN", "kn2"), gate("clkb", "xkp1", "xkn1"), ("kc", "kn1"), gate("mid", "xkp5", "xkn5"),
+                    ("gok_n", "kn3"), gate("gok", "xkp6", "xkn6"), ("kc", "VSS")],
+    "guard latch clear": [("VIN", "kn1"), gate("to_n", "xkp2", "xkn2"), ("gok_n", "gok_n", "row")],
+    "guard output": [("VIN", "VSS"), gate("gok_n", "xki.xp", "xki.xn", row=True), ("gok", "gok", "row")],
     "guard output bar": [("VIN", "VSS"), gate("gok", "xkb.xp", "xkb.xn", row=True), ("gokb", "gokb")],
     # The two ramps share one plan: precharge pair, gate capacitor and
     # low-threshold tap on the ramp line, the resistor end beside them.
     # The first ramp's switches sit under its precharge pair.
-    "ramp h": [("VIN", "VSS"), gate("to_n", "xht", "xho"), ("ramp_h", "hm"), gate("gokb", "xhp", "xhn"), ("VIN", "hr"),
-               gate("ramp_h", "xhc"), ("VIN", "VSS"), gate("ramp_h", "xhtp", "xhtn"), ("mid", "mid", "row")],
+    "ramp h": [("VIN", "VSS"), gate("to_n", "xht", "xho"), ("ramp_h", "hm"), gate("gok_n", "xhp", "xhn"), ("VIN", "hr"),
+               gate("ramp_h", "xhc"), ("VIN", "VSS"), gate("ramp_h", "xhtp", "xhtn"), ("mid", "mid")],
     "ramp g": [("VIN", None), gate("to_n", "xgt"), ("ramp_g", None), gate("gokb", "xgp"), ("VIN", None),
                gate("ramp_g", "xgc"), ("VIN", "VSS"), gate("ramp_g", "xrp", "xrn"), ("ready", "ready")],
-    "ramp g switch": [(None, "gr"), gate("ld4", n="xgn"), (None, "gn"), gate("mid", n="xgm"), (None, "VSS")],
-    # the delay from the first tap to the second ramp, joined along the pad row
-    "delay 1": [("VIN", "VSS"), gate("mid", "xld1.xp", "xld1.xn", row=True), ("ld1", "ld1", "row")],
-    "delay 2": [("VIN", "VSS"), gate("ld1", "xld2.xp", "xld2.xn", pin=False, row=True), ("ld2", "ld2", "row")],
-    "delay 3": [("VIN", "VSS"), gate("ld2", "xld3.xp", "xld3.xn", pin=False, row=True), ("ld3", "ld3", "row")],
-    "delay 4": [("VIN", "VSS"), gate("ld3", "xld4.xp", "xld4.xn", pin=False, row=True), ("ld4", "ld4")],
-    "mid inverter": [("VIN", "VSS"), gate("mid", "xmi.xp", "xmi.xn"), ("mid_n", "mid_n")],
-    "mask": [("tm_n", "tm_n"), gate("clkb", "xtm2.xpa", "xtm2.xna"), ("VIN", "m1"), gate("tm", "xtm2.xpb", "xtm2.xnb"),
-             ("tm_n", "m2"), gate("eni", "xtm2.xpc", "xtm2.xnc"), ("VIN", "VSS"), gate("tm_n", "xtm1.xpb", "xtm1.xnb"),
-             ("tm", "m"), gate("to_n", "xtm1.xpa", "xtm1.xna"), ("VIN", "tm")],
+    "ramp g switch": [(None, "gr"), gate("mid", n="xgn"), (None, "VSS")],
+    "phase": [("VIN", "pha"), gate("gok_n", "xph.xpa", "xph.xna"), ("pha", "m"), gate("mid", "xph.xpb", "xph.xnb"),
+              ("VIN", "VSS")],
+    # the mask's two NAND2s mirrored about their shared rails
+    "mask": [("VIN", "tm_n"), gate("clkb", "xtm2.xpa", "xtm2.xna"), ("tm_n", "m1"), gate("tm", "xtm2.xpb", "xtm2.xnb"),
+             ("VIN", "VSS"), gate("tm_n", "xtm1.xpb", "xtm1.xnb"), ("tm", "m"), gate("to_n", "xtm1.xpa", "xtm1.xna"),
+             ("VIN", "tm")],
     # NAND2 and the NAND3 of the arm latch mirrored about their shared rails, then its second NAND2
     "arm latch": [("VIN", "arm_n"), gate("arm", "xar3.xpa", "xar3.xna"), ("arm_n", "m"),
                   gate("to_n", "xar3.xpb", "xar3.xnb"), ("VIN", "VSS"), gate("arm_n", "xar1.xpc", "xar1.xnc"),
@@ -141,13 +143,14 @@ ISLANDS = {
                   gate("mid", "xar1.xpa", "xar1.xna"), ("ar_s", "ar_s", "row", "link")],
     "arm set": [("VIN", "arm"), gate("ar_s", "xar2.xpa", "xar2.xna", pin=False, row=True), ("arm", "m"),
                 gate("arm_n", "xar2.xpb", "xar2.xnb"), ("VIN", "VSS")],
-    # ccb = not (mid_n and (CLK and arm or CLK_CTL)); CLK_CTL's pull-down sits
+    # ccb = not (pha and (CLK and arm or CLK_CTL and to_n)); CLK_CTL's pull-down sits
     # with the driver, since no gate order serves both networks
     "controller gate": [("VIN", "VSS"), gate("arm", "xcp3", "xcn3"), ("cp1", "cn2"), gate("CLK", "xcp2", "xcn2"),
-                        ("VIN", "cn1"), gate("mid_n", "xcp1", "xcn1"), ("ccb", "ccb"), gate("CLK_CTL", "xcp4"),
-                        ("cp1", None)],
-    "controller driver": [(None, "cn1"), gate("CLK_CTL", n="xcn4"), ("VIN", "VSS"), gate("ccb", "xcbp", "xcbn"),
-                          ("CLK_CTL", "CLK_CTL")],
+                        ("VIN", "cn1"), gate("pha", "xcp1", "xcn1"), ("ccb", "ccb"), gate("CLK_CTL", "xcp4"),
+                        ("cp1", None), gate("to_n", "xcp5"), ("ccb", None)],
+    "controller driver": [(None, "cn1"), gate("CLK_CTL", n="xcn4"), (None, "cn4"), gate("to_n", n="xcn5"),
+                          ("VIN", "VSS"), gate("ccb", "xcbp/2", "xcbn/2"), ("CLK_CTL", "CLK_CTL"),
+                          gate("ccb", "xcbp/2", "xcbn/2"), ("VIN", "VSS")],
     "timeout nor": [("to_n", "VSS"), gate("enb", "xtt2.xpb", "xtt2.xnb"), ("m", "to_n"),
                     gate("tap_t", "xtt2.xpa", "xtt2.xna", pin=False, row=True), ("VIN", "VSS")],
     # the tap and the precharge switch; the discharge switch apart, at the resistor's far end
@@ -166,23 +169,24 @@ TIMEOUT_CAP = "xtc"
 # its tap. The guard latch, rearm gate, clock driver and NOR share the
 # upper row, so done_n, clkb and gok stay inside it; the order keeps the
 # loop's nets and the taps' outputs short for the least area.
-LOWER = ["guard h resistor", "ramp h", "delay 1", "delay 2", "delay 3", "delay 4", "arm latch", "arm set",
-         "mid inverter", "controller gate", "timeout return", "reset mirrored", "controller driver mirrored",
-         "enable mirrored", "timeout nor", "timeout tap", "timeout resistor"]
-UPPER = ["guard g resistor", "ramp g", "ramp g switch", "guard latch", "guard output", "guard output bar", "mask",
-         "rearm", "clock driver", "outm input mirrored", "completion mirrored", "outp input mirrored", "up latch",
-         "up driver mirrored"]
+LOWER = ["guard h resistor", "ramp h", "arm latch", "arm set", "phase mirrored", "controller gate", "timeout return",
+         "reset mirrored", "controller driver mirrored", "enable mirrored", "timeout nor", "timeout tap",
+         "timeout resistor"]
+UPPER = ["guard g resistor", "ramp g", "ramp g switch", "guard latch", "guard latch clear", "guard output",
+         "guard output bar", "mask", "rearm", "clock driver", "outm input mirrored", "completion mirrored",
+         "outp input mirrored", "up latch", "up driver mirrored"]
 
 # The timeout tap and its NOR, kept beside the timeout resistor
 TAIL = ("timeout nor", "timeout tap")
 
 # First-metal tracks inside a row: one between the substrate tap and the
 # NMOS pins, three over the PMOS. The resistors' heads block the lowest of
-# those three, dm's link the other two over the NOR, and no track runs
-# over a ramp's line or the timeout tap's raised gate pad.
+# those three, as does kc's link over the guard latch, dm's link the other
+# two over the NOR, and no track runs over a ramp's line or the timeout
+# tap's raised gate pad.
 IN_ROW = (530, 2780, 3250, 3720)
-IN_ROW_BLOCKED = {"completion": (3250, 3720), "ramp h": (2780, 3250, 3720), "ramp g": (2780, 3250, 3720),
-                  "timeout tap": (2780, 3250, 3720)}
+IN_ROW_BLOCKED = {"completion": (3250, 3720), "guard latch": (2780,), "ramp h": (2780, 3250, 3720),
+                  "ramp g": (2780, 3250, 3720), "timeout tap": (2780, 3250, 3720)}
 
 # Well spacing between the rows, and the straps that join their rails
 WELL_SPACE = 1270
