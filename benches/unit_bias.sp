@@ -21,7 +21,7 @@ xunit VGON VIN unit_drain power_array_unit
 
 * Drive the proportional units
 * The whole driver row and array are placed; THERM is held low, so only GP
-* moves, loaded by the six proportional units' gates. UP comes through the
+* moves, loaded by the five proportional units' gates. UP comes through the
 * kit inverters, rises at 20 ns and falls at 1020 ns.
 vup up_src 0 pwl(0 0 20n 0 20.1n {vdd} 1020n {vdd} 1020.1n 0)
 xup1 up_src 0 0 VIN VIN up_b sky130_fd_sc_hd__inv_1
@@ -111,7 +111,7 @@ meas tran t_gp when v(GP)=$&gp_on fall=1 from=19n
 let gp_fall = (t_gp - t_up)*1e12
 echo "gp_fall_ps = $&gp_fall"
 
-* Follow VGON after the gate charge of six units
+* Follow VGON after the gate charge of five units
 meas tran vgon_top max v(VGON) from=20n to=1000n
 let back = vgon_before + 0.1*(vgon_top - vgon_before)
 meas tran t_back when v(VGON)=$&back fall=1 from=$&t_up

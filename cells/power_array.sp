@@ -36,16 +36,16 @@ Xunit29 G29 VIN VOUT power_array_unit
 Xunit30 G30 VIN VOUT power_array_unit
 Xunit31 G31 VIN VOUT power_array_unit
 
-* Proportional units, Kp = 6
-* Each is equal to an integral unit. With the unit held near 0.25 mA by
-* unit_bias, four left the step ringing past 70 ns at ff_hot and eight
-* gave 23 mV of ripple at ss_cold (scripts/kp_sweep.sh at three corners).
+* Proportional units, Kp = 5
+* Each is equal to an integral unit. With the period guard, the drawn
+* comparator and timer at ss_cold gave 19.1 / 10.5 / 20.4 / 15.6 mV of
+* ripple for four to seven units; five keep the step's recovery inside
+* 60 ns at three corners (doc/attempts.md).
 Xprop0 GP VIN VOUT power_array_unit
 Xprop1 GP VIN VOUT power_array_unit
 Xprop2 GP VIN VOUT power_array_unit
 Xprop3 GP VIN VOUT power_array_unit
 Xprop4 GP VIN VOUT power_array_unit
-Xprop5 GP VIN VOUT power_array_unit
 
 * Wire estimates
 * The array has no VSS pin and its straps run over its own n-well, so these go to VIN.

@@ -115,29 +115,20 @@ xckn CLK clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3
 
 * Run the period guard from CLK's rise
 * The guard ramps fall from CLK's rise until the second one's tap fires.
-* The tap sets a latch that both rearms the clock and precharges the ramps
-* for the next period, so the guard overlaps the evaluation and the
-* comparator's reset. The latch holds until CLK has risen and the first
-* ramp is precharged past its mid tap, so the precharge never ends early
-* and the latch and the first ramp together mark the controller clock's
-* high phase from before CLK's rise. A timeout or a low EN holds the ramps
-* precharged and the latch clear, so the guard restarts once the forced
-* fall ends.
-* gok_n = not (to_n and (clkb and (ready or gok) or mid and gok)): set
-* only while CLK is low, held while CLK is low or the first ramp is below
-* its mid tap
+* The tap sets a latch that CLK's rise clears, and the latch both rearms
+* the clock and precharges the ramps for the next period, so the guard
+* overlaps the evaluation and the comparator's reset. A timeout or a low
+* EN holds the ramps precharged and the latch clear, so the guard
+* restarts once the forced fall ends.
+* gok_n = not (clkb and to_n and (ready or gok))
+xkp1 gok_n clkb VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xkp2 gok_n to_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkp1 kc clkb VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=0.84
-xkp3 km ready VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=0.84
-xkp4 kc gok km VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.12 pd=0.84 ps=0.84
-xkp5 gok_n mid kc VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.12 pd=0.84 ps=0.84
-xkp6 gok_n gok kc VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.12 pd=0.84 ps=0.84
-xkn2 gok_n to_n kn1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=0.84
-xkn1 kn1 clkb kn2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.12 pd=0.84 ps=0.84
+xkp3 km ready VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.42
+xkp4 gok_n gok km VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.42 ps=1.42
+xkn1 gok_n clkb kn1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=0.84
+xkn2 kn1 to_n kn2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.12 pd=0.84 ps=0.84
 xkn3 kn2 ready VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=0.84 ps=2.26
 xkn4 kn2 gok VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkn5 kn1 mid kn3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.42
-xkn6 kn3 gok VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.42 ps=1.42
 * the latch and its output drive the rearm gate and both ramps' switches,
 * so they are twice the light gate
 xki gok_n gok VIN VSS timer_inv2
@@ -149,9 +140,11 @@ xkb gok gokb VIN VSS timer_inv2
 * ss_cold. The first ramp's tap is the guard's mid point and starts the
 * second, whose tap ends the guard. Both are precharged in the few gates from the latch to CLK's rise, so
 * their switches are wide.
-xhp ramp_h gok_n VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the first ramp's precharge starts at the latch's inner node, which the
+* second ramp's tap does not see, so the latch holds before its set goes
+xhp ramp_h gok_n VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xht ramp_h to_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhr ramp_h hr VSS sky130_fd_pr__res_high_po w=0.35 l=40
+xhr ramp_h hr VSS sky130_fd_pr__res_high_po w=0.35 l=36
 xhc VIN ramp_h VIN VIN sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
 xhn hr gok_n hm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.06 pd=0.42 ps=0.42
 xho hm to_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.42 ps=1.42
@@ -159,13 +152,11 @@ xho hm to_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.4
 * at every corner, where standard ones slow down sharply at ss_cold
 xhtp mid ramp_h VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhtn mid ramp_h VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* the controller clock's high phase: the guard latch set, or the first
-* ramp above its mid tap
-xph gok_n mid pha VIN VSS timer_nand2_light
+xmi mid mid_n VIN VSS timer_inv
 
 xgp ramp_g gokb VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgt ramp_g to_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xgr ramp_g gr VSS sky130_fd_pr__res_high_po w=0.35 l=62
+xgr ramp_g gr VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xgc VIN ramp_g VIN VIN sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
 * starts when the first ramp's tap fires, and stops when the precharge
 * clears it
@@ -196,7 +187,7 @@ xtm2 clkb tm tm_n VIN VSS timer_nand2_light
 * Arm the controller clock
 * A timeout disarms it at once; the guard's mid tap arms it again in the
 * first period that CLK started after the timeout, so ARM only changes
-* where pha holds the controller clock low.
+* where mid_n holds the controller clock low.
 xar1 mid tm_n arm_n ar_s VIN VSS timer_nand3_light
 xar2 ar_s arm_n arm VIN VSS timer_nand2_light
 xar3 arm to_n arm_n VIN VSS timer_nand2_light
@@ -204,17 +195,17 @@ xar3 arm to_n arm_n VIN VSS timer_nand2_light
 * Clock the controller
 * CLK_CTL rises with CLK when armed and falls at the guard's mid tap, so
 * both edges are set by CLK's rise and the guard, and UP has been stable
-* since the decision before. pha, the guard latch (before the first ramp
-* is precharged) or the first ramp above its mid tap (after), marks the
-* high phase over CLK's rise, so the rise waits for no ramp. TO_N in the holding branch clears CLK_CTL
+* since the decision before. The first ramp is precharged from the
+* latch's inner node, two gates before CLK rises, so mid_n is high over
+* the rise. TO_N in the holding branch clears CLK_CTL
 * while EN is low, where the latch would otherwise hold either state.
-* ccb = not (pha and (CLK and arm or CLK_CTL and to_n))
-xcp1 ccb pha VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ccb = not (mid_n and (CLK and arm or CLK_CTL and to_n))
+xcp1 ccb mid_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcp2 cp1 CLK VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=0.84
 xcp3 cp1 arm VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=0.84
 xcp4 ccb CLK_CTL cp1 VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=0.84 ps=2.26
 xcp5 ccb to_n cp1 VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=0.84 ps=2.26
-xcn1 ccb pha cn1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=0.84
+xcn1 ccb mid_n cn1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=0.84
 xcn2 cn1 CLK cn2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.12 pd=0.84 ps=0.84
 xcn3 cn2 arm VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=0.84 ps=2.26
 xcn4 cn1 CLK_CTL cn4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.42

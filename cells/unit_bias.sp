@@ -79,7 +79,7 @@ xsink VGON Y VSS VSS sky130_fd_pr__nfet_01v8 w=5.88 l=0.5 ad=1.71 as=1.71 pd=12.
 xpull VGON P VIN VIN sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 7 x a load: about 6 uA, twice that while VGON is low
 
 * Decouple VGON
-* 43.2 pF takes six proportional units' 84 fC with 1.9 mV and holds the
+* 43.2 pF takes five proportional units' 70 fC with 1.6 mV and holds the
 * step's changes in driver-row charge while the loop follows them.
 xc0 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

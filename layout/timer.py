@@ -56,11 +56,10 @@ HOOK_CLEAR = 1000              # inner column to the row's first island: Magic g
 CORNER = 175                   # length that Magic drops at each right-angle bend
 
 RAIL = {"p": "VIN", "n": "VSS"}
-INTERNAL = {"m", "m1", "m2", "am", "an1", "km", "kn3", "hm", "cn2", "cn4"}   # series nodes, no contacts
-LINKED = {"dm", "an2", "kc", "kn2", "cp1"}                                 # joined inside their island
-# dm's link runs near the top of its fingers, clear of the done_n pin between them. kc's link runs
-# higher for the same reason, over the guard latch's gok_n pin.
-LINK_HEIGHT = {"dm": P_PIN + 1080, "kc": P_PIN + 440}
+INTERNAL = {"m", "m1", "m2", "am", "an1", "km", "kn1", "hm", "cn2", "cn4"}   # series nodes, no contacts
+LINKED = {"dm", "an2", "kn2", "cp1"}                                 # joined inside their island
+# dm's link runs near the top of its fingers, clear of the done_n pin between them
+LINK_HEIGHT = {"dm": P_PIN + 1080}
 # Nets drawn as one first-metal line at the pin height on their side,
 # through the island to the resistor end beside it, and kept out of the
 # channel: the ramps, and the guard resistors' switch ends
@@ -114,12 +113,10 @@ ISLANDS = {
     # clkb arrives along the pad row, with no column beside the CLK output
     "clock driver": [("VIN", "VSS"), gate("clkb", "xckp/2", "xckn/2", pin=False, row=True, bar=True), ("CLK", "CLK"),
                      gate("clkb", "xckp/2", "xckn/2", pin=False, bar=True, pad=False), ("VIN", "VSS")],
-    # gok_n = not (to_n and (clkb and (ready or gok) or mid and gok)): the set and hold branches in one
-    # island around kc, the timeout's series device apart, since no gate order serves both networks
-    "guard latch": [("kc", "kn2"), gate("gok", "xkp4", "xkn4"), ("km", "VSS"), gate("ready", "xkp3", "xkn3"),
-                    ("VIN", "kn2"), gate("clkb", "xkp1", "xkn1"), ("kc", "kn1"), gate("mid", "xkp5", "xkn5"),
-                    ("gok_n", "kn3"), gate("gok", "xkp6", "xkn6"), ("kc", "VSS")],
-    "guard latch clear": [("VIN", "kn1"), gate("to_n", "xkp2", "xkn2"), ("gok_n", "gok_n", "row")],
+    # The same complex gate as the rearm gate, at the minimum width
+    "guard latch": [("VIN", "kn2"), gate("ready", "xkp3", "xkn3"), ("km", "VSS"), gate("gok", "xkp4", "xkn4"),
+                    ("gok_n", "kn2", "link"), gate("to_n", "xkp2", "xkn2"), ("VIN", "kn1"),
+                    gate("clkb", "xkp1", "xkn1"), ("gok_n", "gok_n", "row", "link")],
     "guard output": [("VIN", "VSS"), gate("gok_n", "xki.xp", "xki.xn", row=True), ("gok", "gok", "row")],
     "guard output bar": [("VIN", "VSS"), gate("gok", "xkb.xp", "xkb.xn", row=True), ("gokb", "gokb")],
     # The two ramps share one plan: precharge pair, gate capacitor and
@@ -130,8 +127,7 @@ ISLANDS = {
     "ramp g": [("VIN", None), gate("to_n", "xgt"), ("ramp_g", None), gate("gokb", "xgp"), ("VIN", None),
                gate("ramp_g", "xgc"), ("VIN", "VSS"), gate("ramp_g", "xrp", "xrn"), ("ready", "ready")],
     "ramp g switch": [(None, "gr"), gate("mid", n="xgn"), (None, "VSS")],
-    "phase": [("VIN", "pha"), gate("gok_n", "xph.xpa", "xph.xna"), ("pha", "m"), gate("mid", "xph.xpb", "xph.xnb"),
-              ("VIN", "VSS")],
+    "mid inverter": [("VIN", "VSS"), gate("mid", "xmi.xp", "xmi.xn"), ("mid_n", "mid_n")],
     # the mask's two NAND2s mirrored about their shared rails
     "mask": [("VIN", "tm_n"), gate("clkb", "xtm2.xpa", "xtm2.xna"), ("tm_n", "m1"), gate("tm", "xtm2.xpb", "xtm2.xnb"),
              ("VIN", "VSS"), gate("tm_n", "xtm1.xpb", "xtm1.xnb"), ("tm", "m"), gate("to_n", "xtm1.xpa", "xtm1.xna"),
@@ -146,7 +142,7 @@ ISLANDS = {
     # ccb = not (pha and (CLK and arm or CLK_CTL and to_n)); CLK_CTL's pull-down sits
     # with the driver, since no gate order serves both networks
     "controller gate": [("VIN", "VSS"), gate("arm", "xcp3", "xcn3"), ("cp1", "cn2"), gate("CLK", "xcp2", "xcn2"),
-                        ("VIN", "cn1"), gate("pha", "xcp1", "xcn1"), ("ccb", "ccb"), gate("CLK_CTL", "xcp4"),
+                        ("VIN", "cn1"), gate("mid_n", "xcp1", "xcn1"), ("ccb", "ccb"), gate("CLK_CTL", "xcp4"),
                         ("cp1", None), gate("to_n", "xcp5"), ("ccb", None)],
     "controller driver": [(None, "cn1"), gate("CLK_CTL", n="xcn4"), (None, "cn4"), gate("to_n", n="xcn5"),
                           ("VIN", "VSS"), gate("ccb", "xcbp/2", "xcbn/2"), ("CLK_CTL", "CLK_CTL"),
@@ -169,10 +165,10 @@ TIMEOUT_CAP = "xtc"
 # its tap. The guard latch, rearm gate, clock driver and NOR share the
 # upper row, so done_n, clkb and gok stay inside it; the order keeps the
 # loop's nets and the taps' outputs short for the least area.
-LOWER = ["guard h resistor", "ramp h", "arm latch", "arm set", "phase mirrored", "controller gate", "timeout return",
+LOWER = ["guard h resistor", "ramp h", "arm latch", "arm set", "mid inverter", "controller gate", "timeout return",
          "reset mirrored", "controller driver mirrored", "enable mirrored", "timeout nor", "timeout tap",
          "timeout resistor"]
-UPPER = ["guard g resistor", "ramp g", "ramp g switch", "guard latch", "guard latch clear", "guard output",
+UPPER = ["guard g resistor", "ramp g", "ramp g switch", "guard latch", "guard output",
          "guard output bar", "mask", "rearm", "clock driver", "outm input mirrored", "completion mirrored",
          "outp input mirrored", "up latch", "up driver mirrored"]
 
@@ -181,11 +177,10 @@ TAIL = ("timeout nor", "timeout tap")
 
 # First-metal tracks inside a row: one between the substrate tap and the
 # NMOS pins, three over the PMOS. The resistors' heads block the lowest of
-# those three, as does kc's link over the guard latch, dm's link the other
-# two over the NOR, and no track runs over a ramp's line or the timeout
+# those three, dm's link the other two over the NOR, and no track runs over a ramp's line or the timeout
 # tap's raised gate pad.
 IN_ROW = (530, 2780, 3250, 3720)
-IN_ROW_BLOCKED = {"completion": (3250, 3720), "guard latch": (2780,), "ramp h": (2780, 3250, 3720),
+IN_ROW_BLOCKED = {"completion": (3250, 3720), "ramp h": (2780, 3250, 3720),
                   "ramp g": (2780, 3250, 3720), "timeout tap": (2780, 3250, 3720)}
 
 # Well spacing between the rows, and the straps that join their rails

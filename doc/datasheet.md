@@ -4,7 +4,7 @@ imara-rail is a self-timed digital LDO on SKY130 that holds a 1.4 V serializer l
 input of 1.62 to 1.98 V. A double-tail comparator decides VOUT against VREF, and each completed
 decision rearms its own clock, so the loop runs as fast as the comparator decides and resets. Every
 decision moves a 32-unit pfet_01v8 pass array by one unit through a thermometer-coded controller,
-and the latest decision also switches six proportional units directly. The output capacitor is
+and the latest decision also switches five proportional units directly. The output capacitor is
 300 pF of on-chip MIM, and nothing is placed off chip.
 
 ## Pins
