@@ -261,7 +261,7 @@ the results table in the README gives the figures of the last ``make test`` run.
        attempts.md); pending.
      - ``model`` at ss_cold; ``make model-phase``
    * - H4
-     - Power-up: CLK_CTL rests high while EN is low, so RST_N releases under a high controller
+     - Power-up: CLK_CTL rested high while EN was low (it now rests low, M1), so RST_N released under a high controller
        clock. The kit's flop model turns that release into X when no clock gate has latched yet;
        silicon sees no edge.
      - note
@@ -283,3 +283,120 @@ the results table in the README gives the figures of the last ``make test`` run.
      - Fault moved to signoff/comparator.toml, whose decision_time on the comparator alone passes
        clean (1.153 ns at ss_cold).
      - ``signoff run signoff/comparator.toml`` faults
+
+Review of the drawn circuit and of the period guard
+---------------------------------------------------
+
+A sixth round (K1 to K11) read the drawn circuit's figures, and a seventh (L1 to L5) the plan of a
+period guard that replaces the floor. The figures below are from ``signoff sim`` runs on the
+extracted comparator and timer of commit 89c25fb, with the controller as its routed layout, unless
+the last column names the ``make test`` run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - ss_cold, 2 mA: the floor started as CLK fell, so the period was the decision plus the
+       floor, 2.83 ns against 2.5.
+     - blocks loop_period
+     - The floor is replaced by a period guard that starts at CLK's rise: two RC ramps in turn
+       (high-resistance poly on a PMOS gate, low-threshold taps), a latch that the second tap
+       sets and CLK's rise clears, and CLK rises at the later of the latch and the comparator's
+       reset. 2.41 ns at ss_cold and 2 mA.
+     - ``steady`` loop_period at every corner; ``timer`` guard_ns and the row
+       guard_register_path at every corner; ``make crossings``
+   * - K2
+     - tt, 1 mA: a guard that tracks the logic runs tt fast and draws too much; an RC guard shrinks
+       at low R and C below the controller's register path.
+     - blocks input_current or the controller's timing
+     - The RC ramps take the same time at tt and ss_cold, so the guard spreads 1.37 times from tt
+       to ss_cold on the drawn timer, where the logic spreads about twice. At low R and C it is
+       2.18 ns against the routed 1.78 ns register path. input_current is still missed (477.5 uA):
+       with the controller as its routed layout, the loop spends 1.43 pJ a cycle at tt, and no
+       guard that holds 2.5 ns at ss_cold runs tt slowly enough. Pending with three attempts.
+     - ``quiescent`` at tt; row guard_register_path at every corner; ``make crossings``
+   * - K3
+     - ss_cold: with the controller's clock tied to the decision, two clocks could come as close
+       as the period less the spread of decision times.
+     - blocks regulation at large overdrive
+     - CLK_CTL rises with CLK's rise when armed and falls at the first ramp's tap, the guard's
+       mid point; a latch set by the timeout and cleared at the next CLK rise disarms it for the
+       period after a timeout. No edge is set by a decision.
+     - rows ctl_interval, ctl_pulse_low, ctl_pulse_high, ctl_up_setup and ctl_up_hold for steady,
+       step and startup at every corner
+   * - K6
+     - ss_n40C_1v60 at the flow's 1.0 ns: no register of the kit's cells meets it.
+     - ctl_setup_slow out of reach
+     - out_of_reach in the locked limits, copied unchanged; the row stays printed unmet and
+       pending (now -1.154 ns with one gater level).
+     - ``ctl_flow``
+   * - K10
+     - ``make`` on a clean clone built only the controller.
+     - blocks the main job's one command
+     - The Makefile names ``all`` as its default goal before the included makefiles.
+     - ``make`` on a clean clone
+   * - K11
+     - ``make main`` judged the controller's clocking rows at tt against ss_n40C_1v60 bounds.
+     - blocks the main job's one command
+     - Every clocking figure is a margin against the routed controller's OpenSTA figures at the
+       kit Liberty corner nearest to the bench's own (benches/measure.py, build/controller/
+       sta_*.txt), and every row holds it at 0 or more at every corner.
+     - ``make`` on a clean clone; tests/test_measure.py (corner to library, both orders, missing
+       and garbled bounds)
+   * - L1
+     - ss_cold: the self-timed path is 2.1 to 2.2 ns, and with 1.9 ns of clock to THERM the unit
+       moves about 2.4 ns after CLK's rise, past a 2.2 ns period.
+     - blocks ripple at ss_cold and its low-R/C crossing
+     - Controller with one gater level and Q_N's fan-out split: clock to THERM 1.66 ns routed.
+       ``steady`` prints CLK's rise to the moved unit's gate, 2.00 ns at ss_cold against a
+       2.37 ns shortest period. The ripple at ss_cold was still 20.4 mV with six proportional
+       units; five give 10.5 mV (doc/attempts.md).
+     - row integral_latency at every corner; ``make crossings``
+   * - L2
+     - The RC floor spread 1.44 times from tt to ss_cold, so no guard met both ends.
+     - blocks loop_period or input_current
+     - See K2. The guard alone is printed by the timer bench at every corner and crossing.
+     - ``timer`` guard_ns; ``make crossings``
+   * - L3
+     - After a timeout, CLK would rise as soon as the forced fall ended.
+     - blocks rearm_after_timeout
+     - The timeout holds the guard's ramps precharged and its latch clear, so the guard restarts
+       when the forced fall ends: 2.14 / 3.22 / 1.89 ns of CLK low after a timeout at tt /
+       ss_cold / ff_hot.
+     - row rearm_after_timeout; ``make timeout-sweep`` at three corners
+   * - L4
+     - The ctl_interval bound and the cosimulation's delays came from the synthesised netlist.
+     - risks regulation, ripple and undershoot at ss_cold
+     - ``make controller`` runs the flow and times the routed netlist with its SPEF and the 5 %
+       derate at five Liberty corners; the cosimulation's delays, the cell-transistor netlist
+       (with the routed wiring) and every clocking bound come from it. Register path 1.783 ns,
+       clock to THERM 1.662 ns at ss_n40C_1v60.
+     - ``ctl_flow`` register_path_ns and clock_to_therm_ns; the clocking rows
+   * - L5
+     - The clocking rows read only the steady bench, where the decision sets the interval.
+     - risks regulation and undershoot at the slow corners
+     - step and startup print the clocking figures too, each held by its own rows; the guard
+       alone has rows of its own.
+     - rows ctl_*_step, ctl_*_startup, guard_register_path, guard_pulse_high, guard_pulse_low
+   * - M1
+     - Power-up, found by the model bench: the timeout mask could clear itself as EN rose, and the
+       controller clock's latch kept either state while EN was low, so CLK_CTL rose at the first
+       CLK rise after EN and rested high while EN was low at ss_cold and ff_hot.
+     - product fault (a controller clock with no decision)
+     - The mask's hold gate no longer takes the enable, and TO_N clears the controller clock's
+       latch while EN is low.
+     - the model bench's timing run; ``timer`` at every corner
+   * - M2
+     - Drawn timer: every guard stage is 1.4 to 1.9 times slower than on the schematic, and a latch
+       that held until the first ramp was precharged put 2.0 ns of logic into the guard at
+       ss_cold, so no resistor length gave both 2.5 ns at ss_cold and a slow tt.
+     - blocks loop_period with input_current
+     - The latch is cleared by CLK's rise again; the first ramp is precharged from the latch's
+       inner node, two gates earlier; the resistors were retuned on the extracted timer.
+     - ``timer`` and ``steady`` on the extracted timer

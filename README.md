@@ -133,24 +133,29 @@ the project is judged by. Only a last line of `SIGNOFF PASS` from `signoff run` 
 
 | command | what it does |
 |---|---|
-| `make` | builds the controller and runs the whole circuit at tt, 2 mA, printing its figures |
+| `make` | builds the controller (its flow included) and the layouts, and runs the whole circuit at tt, 2 mA, printing its figures and judging each row against tt's own bounds |
 | `make test` | builds everything, runs the controller bench and the measurement tests, and `signoff run` on signoff/comparator.toml, signoff/timer.toml and signoff/ldo.toml |
 | `make layout`, `make layout-plot` | draws the comparator and the timer into build/layout with klayout.db, and plots them into doc/plots |
 | `make kp-sweep` | the proportional-path sweep (KP_BENCH, KP_CORNER and KP_COUNTS select the bench, corner and counts; not part of CI) |
-| `make crossings` | the comparator, timer and unit_bias benches and steady at 2 mA at six crossing corners (not part of CI; doc/crossings.md) |
+| `make crossings` | the comparator, timer and unit_bias benches and steady at 2 mA at six crossing corners, on the drawn comparator and timer (not part of CI; doc/crossings.md) |
+| `make timeout-sweep` | a decision stepped across the timer's timeout at tt, ss_cold and ff_hot, on the drawn timer with the controller as the routed layout's cell transistors (TIMEOUT_CORNERS selects the corners; not part of CI; doc/crossings.md) |
 | `make controller-test`, `make cosim-smoke` | the controller's own bench and a cosimulation smoke run |
 | `make controller-reset` | the controller's reset test in Icarus, on the RTL and on the kit-cell netlist |
 | `make ctl-bench` | the controller's self-checking closed-loop bench around the real-number model |
-| `make ctl-flow` | the controller through the stock OpenROAD flow (sky130hd, 1.0 ns, slow and fast corners, 5 % derate) |
+| `make ctl-flow` | the controller through the stock OpenROAD flow (sky130hd, 1.0 ns, slow and fast corners, 5 % derate), printing the routed register path and clock to THERM as well |
 | `make model-sim PARAMS=FILE` | the real-number model on the three load steps, measured as the transistor step |
 | `make model-phase`, `make model-load-sweep` | records on the model: undershoot against the step's phase, and 0.5 to 4 mA (doc/model_records.md; not part of CI) |
 | `make datasheet RUN=... RUN_NAME=...` | the datasheet's results table and plots from a finished `signoff run` folder |
 
 The benches in benches/ are plain ngspice decks that `signoff` runs at each corner; the whole-loop
 decks write their waveforms and benches/measure.py turns them into figures over whole limit
-cycles. The controller is cosimulated through d_cosim and Verilator, with its delays and edges
-from OpenSTA at the bench's corner (rtl/controller_cosim.inc, generated); the quiescent bench uses
-the controller synthesised to the kit's cells as transistors.
+cycles. `make controller` puts the controller through the stock flow and times the routed netlist
+with its parasitics and the 5 % derate at five kit Liberty corners (build/controller/sta_*.txt).
+The controller is cosimulated through d_cosim and Verilator, with its delays and edges from that
+timing at the bench's corner (rtl/controller_cosim.inc, generated); the quiescent bench and the
+timeout sweep use the routed netlist's kit cells as transistors, with the routed wiring. The
+controller clock's rows are margins against the same timing at the kit corner nearest to the
+bench's corner.
 
 The `model` bench (benches/model.py) takes the real-number model's parameters from runs of the
 drawn comparator and timer and of the unit bias, driver row and array at each corner, runs the

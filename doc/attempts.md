@@ -215,3 +215,71 @@ time points), gave 80.7 / 86.5 / 60.9 mV, so the transistors' own worst undersho
 The model moves by 14 mV over one loop period of step phase (`make model-phase` on the ss_cold
 parameters: 71.1 to 84.7 mV). The recovery is 1.5 to 2 ns slower in the model, because its
 decisions at 20 mV take 0.87 ns against the transistors' 0.74 ns.
+
+## Loop period at ss_cold with the period guard (specification: 2.5 ns)
+
+The floor that ran after CLK's fall is replaced by a period guard from CLK's rise (K1, L1 to L5
+in doc/design_review.rst). Each run is `signoff sim` of steady at 2 mA (and quiescent at tt,
+1 mA) with the comparator extracted; "schematic timer" means the timer's schematic, "drawn" its
+extracted layout. The latency is CLK's rise to the moved unit's gate, the margin the shortest
+period less 0.1 ns less the latency.
+
+| # | change | period ss_cold | ripple ss_cold | ripple ss_cold_low_rc (latency margin) | input current at tt |
+|---|---|---|---|---|---|
+| 1 | guard of two RC ramps with low-threshold taps and four light gates between them, latch cleared at CLK's rise; schematic timer, synthesised controller | 2.24 ns | 16.6 mV | 29.4 mV (-0.14 ns) | 367.0 uA at 1.78 ns |
+| 2 | as 1 with the controller routed (register path 1.783 ns, clock to THERM 1.662 ns) and its heavier CLK_CTL and UP driven | 2.23 ns | 16.8 mV | 27.4 mV (-0.04 ns) | 416.4 uA at 1.78 ns |
+| 3 | as 2 on the drawn timer, the four gates dropped, resistors 52 and 41 um | 2.39 ns | 21.1 mV | 20.0 mV (+0.02 ns) | 472.6 uA at 1.76 ns |
+| 4 | latch held until the first ramp is precharged, controller clock's high phase taken from it; drawn, resistors 40 and 62 um | 3.19 ns (guard) | not run | not run | 396.5 uA at 2.23 ns |
+| 5 | latch cleared at CLK's rise again, first ramp precharged from the latch's inner node, resistors 36 and 50 um; drawn | 2.41 ns | 20.4 mV | 20.0 mV (+0.05 ns) | 477.5 uA at 1.76 ns |
+| 6 | as 5 with five proportional units in place of six (kept) | 2.38 ns | 10.5 mV | see doc/crossings.md | see the README |
+
+Attempt 4 put about 2.0 ns of logic into the guard at ss_cold once drawn (the latch waited for the
+first ramp's precharge and tap before releasing the ramps), so even resistors of 16 and 24 um left
+2.56 ns at ss_cold with 1.68 ns at tt. With the latch cleared by CLK's rise the drawn guard is
+1.76 / 2.41 / 2.18 ns at tt / ss_cold / ss_cold_low_rc. The proportional sweep on the drawn
+blocks at ss_cold gave 19.1 / 10.5 / 20.4 / 15.6 mV for four to seven units; five gave 12.0 mV at
+tt and 12.5 mV at ff_hot, and the step's worst undershoot and recovery 89.7 mV and 59.4 ns at tt,
+112.2 mV and 52.0 ns at ss_cold, 90.4 mV and 58.5 ns at ff_hot.
+
+## Input current at tt with the routed controller (specification: 400 uA)
+
+The controller now runs as its routed layout's cell transistors with the routed wiring, as the
+review asked (L4). On its own that moved the design of the CI run of commit f2d355c from 390.2 to
+419.9 uA. The new controller's clock and UP pins carry about 46 and 80 fF of pins and wire against
+about 15 and 67 fF before, and the drawn timer spends about 0.75 pJ a cycle at tt. The three
+attempts are rows 2, 3 and 5 of the table above (416.4, 472.6 and 477.5 uA). The loop spends
+about 1.43 pJ a cycle beside unit_bias at tt, so 400 uA needs a period of at least 2.1 ns at tt;
+the guard spreads 1.37 times to ss_cold, so that period would put ss_cold at 2.9 ns. The row stays
+pending: the next step is the energy of the controller's clock and UP nets and of the drawn
+timer.
+
+## Controller at the slow corner (routed register path and clock to THERM)
+
+The controller was rebuilt for the guard's bound (L4). Every run is on a copy of the project with
+scripts/ctl_flow.sh (or `make controller`), timed by rtl/controller_sta.tcl at ss_n40C_1v60 with
+the routed SPEF and the 5 % derate; energy from tests/ctl/cells_smoke.sp at tt. Attempt 9 is kept:
+register path 1.783 ns, clock to THERM 1.662 ns, and ctl_setup_slow at -1.154 ns (out of reach,
+K6).
+
+| # | change | register | THERM | UP setup / hold | other | kept |
+|---|---|---|---|---|---|---|
+| 0 | commit 93d6b42 | 2.339 | 2.040 | 0.513 / 0.482 | gate interval 1.976; ictl 198.7, idrive 46.8 (routed) | no |
+| 1 | one gater level (dlclkp_2 on the port), Q_N to muxes only, NOR4/AND4 windows on one inverter copy, eight nand2_2 copies; floorplan and global-route repairs off, hold repair after the tree | 1.770 | 1.489 | 0.776 / -0.090 | select interval 1.81 (NOR4 rise 0.90 ns) | no: UP setup |
+| 2 | as 1, dlclkp_1 and a clkbuf_2 per group, NAND4/O22A windows on two inverter copies, 16 nand2_1 copies; first with timing-driven placement, which added 53 buf_4 | 1.787 | 1.646 | 0.543 / 0.097 | pulses 0.545 / 0.670; ictl 185.2 | no: UP setup |
+| 3 | as 2, 16 nand2_2 copies | 1.762 | 1.636 | 0.468 / 0.139 | ictl 183.6, idrive 80.6 (UP 98 fF) | no: energy |
+| 4 | two gater levels again (dlclkp_4 half, dlclkp_2 group), 16 nand2_2 copies | 1.759 | 1.932 | 0.234 / 0.435 | half gater alone 0.43 ns | no: UP hold, THERM |
+| 5 | one clkbuf_2 at the root for all eight gaters, no group buffers, eight nand2_2 | 1.820 | 2.251 | 0.080 / 0.658 | pulse high 0.988 | no |
+| 6 | clkbuf_1 per group, eight nand2_2 | 1.815 | 1.830 | 0.521 / 0.227 | pulse high 0.922 | no |
+| 7 | clkbuf_2 per group, eight nand2_2 | 1.760 | 1.642 | 0.555 / 0.067 | ictl 182.3, idrive 61.3 | no: UP setup |
+| 8 | as 7 with two clkinv_1 per group in place of the clkbuf_2 | 1.805 | 1.683 | 0.580 / 0.107 | clock spread 0.06 | no |
+| 9 | as 7 with eight nand2_4 copies | 1.783 | 1.662 | 0.466 / 0.148 | pulses 0.570 / 0.671; ictl 183.1, idrive 78.1 | yes |
+| 10 | as 9 with the flow's stock repairs (floorplan, after the tree, after global route) | 1.884 | 2.081 | 1.200 / -0.418 | a repair before the tree removed the eight group buffers; 42 buffers added, flops upsized to dfrbp_2 | no |
+| 11 | two clkbuf_4 roots (one a half), gaters straight to the flops, eight nand2_4 | 1.742 | 1.917 | 0.312 / 0.390 | pulse high 0.774 | no |
+
+UP's setup and hold trade against clock to THERM: the later the flops' clock, the shorter UP's
+setup and the longer its hold and THERM. UP's slow path is the copy's rise and the mux2i's
+select-to-output rise through its internal inverter (0.33 and 0.51 ns at ss), so with eight nand2_2
+copies the flops' clock must be about 0.1 ns later than in 9 (THERM about 1.75 ns), and a stronger
+copy costs UP's wire and pin charge instead. Explicit complementary selects (o22ai, a22oi) are
+faster but not hazard-free when a late enable clocks a uniform group during a select change, and
+a222oi with the consensus term takes 0.9 ns from its data inputs at ss.

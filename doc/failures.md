@@ -306,3 +306,40 @@ low, so its state at power-up was either. The mask's hold gate no longer takes t
 alone sets the mask while EN is low, and CLK's first rise clears it), and TO_N joins the controller
 clock latch's holding branch. CLK_CTL now rests low while EN is low at every corner, and its first
 rise comes with the second CLK rise, after the first decision.
+
+## Controller flow: every buffer removed after the tree
+post_cts.tcl called `remove_buffers [get_cells clkbuf_*]`, and OpenROAD's remove_buffers takes its
+instances as separate arguments, so it got one unparsed list and removed every buffer in the
+design. It is now called with the instances expanded, only when there are some, and the script
+stops unless the eight group clock buffers are left.
+
+## Controller flow: repairs toward an unreachable period
+At 1.0 ns the flow's setup repairs upsized every flop to dfrbp_2, put two buf_4 into a Q_N to mux
+path (0.48 ns of the 2.34 ns register path) and removed the group clock buffers; timing-driven
+placement added 53 buf_4. The RTL's cells are now kept until the tree builder, and no repair runs
+after it.
+
+## Input current with the routed controller
+Run as its routed layout's cell transistors with the routed wiring, the controller of the CI run of
+commit f2d355c took the loop from 390.2 to 419.9 uA at tt, and the new controller's clock and UP
+nets (about 46 and 80 fF) add more to the timer's drive. The timer's CLK_CTL driver, sized for
+11 fF, and its UP driver were enlarged. The row is missed (477.5 uA, doc/attempts.md).
+
+## Period guard: drawn stages 1.4 to 1.9 times slower
+On the drawn timer every guard stage was 1.4 to 1.9 times slower than on the schematic (junctions
+and gate pads on minimum gates, the taps' outputs driving 2 to 6 fF of wire), so the guard first
+came out at 3.77 ns at ss_cold. The four light gates between the ramps were dropped and the latch
+and its output gates doubled, and the resistors were retuned on the extracted timer (36 and 50 um).
+
+## Period guard: latch held until the first ramp is precharged
+To make the controller clock rise without waiting for the first ramp's tap, the guard latch was
+made to hold until CLK had risen and the first ramp was precharged past its mid tap. On the drawn
+timer that put about 2.0 ns of logic into the guard at ss_cold, since the ramps were released only
+after the precharge, the tap and the latch's clearing, so no resistor length gave both a guard
+under 2.5 ns at ss_cold and a slow tt. The latch is cleared by CLK's rise again, and the first ramp
+is precharged from the latch's inner node instead.
+
+## Ripple at ss_cold with six proportional units
+With the guard at 2.41 ns on the drawn timer the limit cycle at ss_cold spanned four codes and the
+ripple was 20.4 mV. The sweep of four to seven units gave 19.1 / 10.5 / 20.4 / 15.6 mV; five units
+are kept.

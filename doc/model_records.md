@@ -5,9 +5,11 @@ controller's RTL. Each loop cycle samples VOUT against VREF as CLK rises and tak
 time from the double-tail equations of "Delay estimation and measurement circuit for a high-speed
 CMOS clocked comparator" (section II): a linear preamplification time set by C_D, g_m6,7, I_M2,3
 and I_M10,11, and a regeneration time logarithmic in the output difference that the overdrive
-leaves at its end. The timer's delays then place UP, the fall of CLK, the comparator's reset, the
-floor tap, the controller clock and the next rise, and the thermometer code reaches the pass units
-a fixed delay after the controller clock. The output node is integrated in 5 ps steps on the 300 pF.
+leaves at its end. The timer's delays then place UP, the fall of CLK and the comparator's reset;
+the period guard runs from CLK's rise, and CLK rises again t_rise after the later of the guard
+(t_guard) and the comparator's reset. The controller clock rises t_ctl after CLK's rise when the
+period before decided and falls at the guard's mid point (t_mid), and the thermometer code reaches
+the pass units a fixed delay after it. After a timeout CLK stays low for t_restart, a whole guard. The output node is integrated in 5 ps steps on the 300 pF.
 
 The printed form of the linear-time equation does not balance in units, so the model uses the
 root of its own integral, C_load Vo(t) = -b t + g_m6,7 I_M2,3 t^2 / (2 C_D) with
@@ -166,3 +168,22 @@ At ss_cold the model's period at 2 mA (2.91 ns) and ripple (10.5 mV) sit close t
 transistors' 2.83 ns and 10.4 mV, and its 22.7 mV at 4 mA close to their 23.2 mV (steady bench,
 comparator and timer extracted, CI run of commit 8ca4487). At tt the model's ripple at 2 mA is
 14.9 mV against the transistors' 17.6 mV.
+
+## Model on the period guard
+
+The model follows the timer's period guard: t_floor_ns is gone, t_guard_ns, t_mid_ns and
+t_restart_ns are new, and t_ctl_ns (CLK's rise to CLK_CTL's rise) and t_rise_ns (the later of the
+guard latch gok and done_n to CLK's rise) have new meanings. benches/model/timing.sp probes only
+the ports and the drawn timer's labelled nets done_n and gok. The model refuses a parameter file
+in which t_ctl_ns, t_mid_ns and t_guard_ns do not rise in that order or t_mid_ns is not below
+t_timeout_ns, and the controller bench refuses tests/cases/model_order.params for it.
+
+On the timer's schematic (`signoff sim` of the model bench on commit e8e4133, comparator extracted,
+six proportional units), the model's and the transistors' worst undershoot of three steps were
+68.2 / 76.5 mV at tt (8.3 mV apart), 55.8 / 81.3 mV at ss_cold (25.5 mV) and 79.7 / 72.7 mV at
+ff_hot (7.0 mV); the model's loop period at 1 mV was 1.774 / 2.237 / 1.748 ns beside the
+transistors' 1.773 / 2.232 / 1.747 ns. Moving the step across one loop period moved the model's
+undershoot over 50 to 78 mV at tt, 42 to 63 mV at ss_cold and 55 to 88 mV at ff_hot, so the ss_cold
+transistor figure lay outside the model's whole range there. The figures on the drawn timer are in
+the README's results table (the model bench of the last CI run), and rtl/model_params holds that
+run's parameters.
