@@ -1,5 +1,9 @@
 * Comparator decision bench
 
+* Solve with ngspice's KLU sparse solver: the same equations, solved faster
+* than by its default solver on a deck of this size.
+.option klu
+
 .include cells/comparator.sp
 .include cells/timer.sp
 
@@ -60,7 +64,9 @@ xprobe probe_p probe_m 0 probe_clk probe_up probe_ctl probe_rst vin_prb 0 timer
 save v(clk) v(outp) v(outm) v(xtimer.done_n) v(inm) v(inp) v(vdd_src) i(vcmp) i(vtim) v(probe_p) v(xprobe.done_n)
 
 * Find the trip point on a coarse ramp, about 0.5 mV a decision at tt
-tran 5p 265n 0 10p
+* This run only places the fine ramp and reads the probe on its slow ramp,
+* so it takes steps of up to 25 ps; the fine ramp and the timing take 10 ps.
+tran 5p 265n 0 25p
 let supply = v(vdd_src)[0]
 let half = supply/2
 set supply_v = "$&supply"
@@ -154,24 +160,35 @@ let margin_mv = ($threshold_v - vmeta)*1e3
 set vmeta_mv_v = "$&vmeta_mv"
 set margin_mv_v = "$&margin_mv"
 
-* Time eight evaluations from 60 ns at trip + 1 mV and trip - 1 mV
+* Time eight evaluations at trip + 1 mV from 60 ns, then step the level to
+* trip - 1 mV in 1 ns at 90 ns and time eight more from 120 ns, once INM
+* has settled on its 6 ns time constant (300 pF behind 20 Ohm) to within
+* 0.02 mV. One run serves both signs, so VREF's kickback settles once.
+alterparam center = $trip_v
+alterparam span = -2m
+alterparam tstart = 90n
+alterparam tramp = 1n
+reset
+tran 5p 150n 0 10p
+let half = $half_v
+let supply = $supply_v
 set t_decide_v = "-1"
 foreach side 1 -1
-  let level = $trip_v + $side*1m
-  alterparam center = $&level
-  alterparam span = 0
-  reset
-  tran 5p 100n 0 10p
-  let half = $half_v
-  let supply = $supply_v
+  if $side = 1
+    let t_from = 60n
+    let t_until = 90n
+  else
+    let t_from = 120n
+    let t_until = 150n
+  end
   let sum_decide = 0
   let sum_fall = 0
   let sum_reset = 0
   let sum_rearm = 0
   let t_first = -1
-  meas tran t_first when v(clk)=$&half rise=1 from=60n
+  meas tran t_first when v(clk)=$&half rise=1 from=$&t_from
   if t_first < 0
-    echo "ERROR: no clock edge after 60 ns"
+    echo "ERROR: no clock edge in the window of side $side"
     quit 1
   end
   let t_rise = t_first
@@ -209,6 +226,10 @@ foreach side 1 -1
     let k = k + 1
   end
   let t_last = t_rise
+  if t_last > t_until
+    echo "ERROR: the eight evaluations of side $side run past the level's step"
+    quit 1
+  end
   let charge = -1
   meas tran charge integ i(vcmp) from=$&t_first to=$&t_last
   if charge <= 0

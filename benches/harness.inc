@@ -1,5 +1,9 @@
 * LDO bench harness
 
+* Solve with ngspice's KLU sparse solver: the same equations, solved faster
+* than by its default solver on a deck of this size.
+.option klu
+
 .include cells/ldo_analog.sp
 
 * Supply the IP

@@ -18,7 +18,7 @@ iload vload 0 {iload}
 .control
 set num_threads=1
 save v(VIN) v(VREF) v(VOUT) v(xldo.CLK) i(vin) i(vctl) i(vsense) @r.xldo.rs_cmp[i] @r.xldo.rs_tim[i] @r.xldo.rs_bias[i] @r.xldo.rs_drv[i]
-tran 20p 220n
+tran 20p 180n
 
 * Write the waveforms for the measurement
 * The supply source's current is negative when it delivers. Each analog

@@ -15,7 +15,7 @@ iload VOUT 0 {iload}
 .control
 set num_threads=1
 save v(VIN) v(VREF) v(VOUT) v(xldo.CLK) v(UP) v(CLK_CTL) v(xldo.VGON) v(xldo.G0) v(xldo.G1) v(xldo.G2) v(xldo.G3) v(xldo.G4) v(xldo.G5) v(xldo.G6) v(xldo.G7) v(xldo.G8) v(xldo.G9) v(xldo.G10) v(xldo.G11) v(xldo.G12) v(xldo.G13) v(xldo.G14) v(xldo.G15) v(xldo.G16) v(xldo.G17) v(xldo.G18) v(xldo.G19) v(xldo.G20) v(xldo.G21) v(xldo.G22) v(xldo.G23) v(xldo.G24) v(xldo.G25) v(xldo.G26) v(xldo.G27) v(xldo.G28) v(xldo.G29) v(xldo.G30) v(xldo.G31) v(THERM0) v(THERM1) v(THERM2) v(THERM3) v(THERM4) v(THERM5) v(THERM6) v(THERM7) v(THERM8) v(THERM9) v(THERM10) v(THERM11) v(THERM12) v(THERM13) v(THERM14) v(THERM15) v(THERM16) v(THERM17) v(THERM18) v(THERM19) v(THERM20) v(THERM21) v(THERM22) v(THERM23) v(THERM24) v(THERM25) v(THERM26) v(THERM27) v(THERM28) v(THERM29) v(THERM30) v(THERM31)
-tran 20p 600n
+tran 20p 420n
 
 * Write the waveforms for the measurement
 let vin = v(VIN)

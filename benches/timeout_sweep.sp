@@ -1,5 +1,9 @@
 * Timer timeout and late decision bench
 
+* Solve with ngspice's KLU sparse solver: the same equations, solved faster
+* than by its default solver on a deck of this size.
+.option klu
+
 * Load the corner, the timer and the controller cells
 * corner.inc is written by benches/timeout_sweep.py: the corner's models,
 * supply and temperature, the timer's netlist and the kit's cells.

@@ -1,5 +1,9 @@
 * Timer timeout bench
 
+* Solve with ngspice's KLU sparse solver: the same equations, solved faster
+* than by its default solver on a deck of this size.
+.option klu
+
 .include cells/timer.sp
 
 * Supply and enable

@@ -1,5 +1,9 @@
 * Unit bias bench
 
+* Solve with ngspice's KLU sparse solver: the same equations, solved faster
+* than by its default solver on a deck of this size.
+.option klu
+
 .include cells/unit_bias.sp
 .include cells/driver_row.sp
 .include cells/power_array.sp
@@ -99,9 +103,10 @@ end
 * Switch the proportional units on and off
 * Close the broken loop first: its huge inductor and capacitor stall the
 * transient at ss_cold.
+* GP's fall is timed on a short run in 10 ps steps.
 alter lbreak = 1e-9
 alter cinject = 1e-15
-tran 10p 1100n
+tran 10p 60n
 meas tran supply find v(VIN) at=19n
 meas tran vgon_before find v(VGON) at=19n
 let half = supply/2
@@ -112,6 +117,12 @@ let gp_fall = (t_gp - t_up)*1e12
 echo "gp_fall_ps = $&gp_fall"
 
 * Follow VGON after the gate charge of five units
+* VGON moves over tens of ns, so this run takes steps of up to 100 ps.
+tran 10p 1100n 0 100p
+meas tran supply find v(VIN) at=19n
+meas tran vgon_before find v(VGON) at=19n
+let half = supply/2
+meas tran t_up when v(UP)=$&half rise=1 from=19n
 meas tran vgon_top max v(VGON) from=20n to=1000n
 let back = vgon_before + 0.1*(vgon_top - vgon_before)
 meas tran t_back when v(VGON)=$&back fall=1 from=$&t_up

@@ -161,9 +161,16 @@ the results table in the README gives the figures of the last ``make test`` run.
      - ss_cold, 2 mA: the 300 to 400 ns window held three limit cycles while the swing was
        still decaying, so the ripple depended on where the window fell.
      - risks ripple and stability
-     - steady runs to 800 ns and is measured over every whole limit cycle after 300 ns; the
+     - steady runs to 420 ns and is measured over every whole limit cycle after 200 ns; the
        measurement fails with fewer than ten and prints the ripple of each half of the window
        (35 cycles at ss_cold and 114 at ff_hot in a 1.2 us trial run, halves within 0.3 mV).
+       The window was 300 to 600 ns until CI's time was cut: the 29 steady waveforms of the CI
+       run of 4a2a001 (extracted comparator and timer), measured again over 200 to 400 ns, held
+       11 to 31 whole cycles and moved vout_err by at most 0.5 mV; the last of them settled at
+       176 ns (tt, 4 mA, a mismatch sample). ss_cold at 4 mA showed a 20.7 mV burst after
+       400 ns that the shorter window doesn't hold (11.1 mV over 200 to 400 ns); that load is
+       held by stability's 40 mV. ss_cold at 0.5 mA held 11 cycles there, one over the least,
+       so the run goes on to 420 ns.
      - ``steady`` at every corner and load; ``tests/test_measure.py`` cases steady_nine_cycles
        (fails), steady_decaying and steady_growing (halves differ)
    * - F4

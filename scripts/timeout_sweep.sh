@@ -17,6 +17,8 @@ name = "ldo_timeout"
 name = "timeout_sweep"
 command = "python3 benches/timeout_sweep.py --out $SIGNOFF_DIR/sweep"
 cell = ["timer"]
+# Each corner runs 31 steps of the loop in series
+minutes = 120
 TOML
 signoff validate "$config"
 

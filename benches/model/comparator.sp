@@ -111,7 +111,18 @@ echo "c_d_ff = $&c_d"
 echo "c_load_ff = $&c_load"
 
 * Sweep one output into the completion NOR
-dc vlog_p 0 $supply_v 2m
+* A 20 mV sweep finds the fall, a 1 mV sweep 25 mV either side reads it;
+* every point solves the whole deck, so the fine steps cover only that span.
+dc vlog_p 0 $supply_v 20m
+let v_coarse = -1
+meas dc v_coarse when v(xtf.done_n)=$half_v fall=1
+if v_coarse < 0
+  echo "ERROR: the completion NOR never fell on the coarse sweep"
+  quit 1
+end
+let v_from = v_coarse - 25m
+let v_to = v_coarse + 25m
+dc vlog_p $&v_from $&v_to 1m
 meas dc v_logic when v(xtf.done_n)=$half_v fall=1
 echo "v_logic_v = $&v_logic"
 .endc

@@ -1,5 +1,9 @@
 * Loop timing parameters for the real-number model
 
+* Solve with ngspice's KLU sparse solver: the same equations, solved faster
+* than by its default solver on a deck of this size.
+.option klu
+
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 

@@ -4,90 +4,84 @@ The three corners of the specification pair slow transistors with cold and low s
 ones with hot and high supply. `make crossings` runs the comparator, timer and unit_bias benches,
 and steady at 2 mA, once at six crossings of process, supply, temperature and the resistor and
 capacitor corners. It is not part of CI. Every figure below is from one run of `make crossings`
-on commit 5ae8e51 (2026-12-25, schematic netlists with estimated wire loads, no mismatch).
+on commit 89c25fb (2026-12-26), with the comparator and the timer extracted from their drawn
+layouts, the other analog blocks on their schematics, and no mismatch.
 
 | corner | process | VIN | temperature | R and C | why |
 |---|---|---|---|---|---|
 | ss_cold_1v98 | ss | 1.98 V | -40 C | typical | strong pass unit at slow logic |
 | ff_hot_1v62 | ff | 1.62 V | 125 C | typical | weak pass unit at fast logic |
-| ss_cold_low_rc | ss | 1.62 V | -40 C | low | shortest RC floor against the slowest controller path |
-| ff_hot_high_rc | ff | 1.98 V | 125 C | high | longest floor and timeout at the fastest transistors |
+| ss_cold_low_rc | ss | 1.62 V | -40 C | low | shortest RC guard against the slowest controller path |
+| ff_hot_high_rc | ff | 1.98 V | 125 C | high | longest guard and timeout at the fastest transistors |
 | sf | sf | 1.8 V | 27 C | typical | completion threshold against the balanced level |
 | fs | fs | 1.8 V | 27 C | typical | completion threshold against the balanced level |
 
-## Comparator and timer
+## Comparator
 
-| corner | decision, ns | trip point, mV | balanced level, mV | margin below completion, mV | timeout, ns | CLK low after a timeout, ns |
-|---|---|---|---|---|---|---|
-| ss_cold_1v98 | 0.398 | -0.83 | 768 | 143 | 2.060 | 0.828 |
-| ff_hot_1v62 | 0.415 | -0.80 | 626 | 175 | 1.968 | 0.869 |
-| ss_cold_low_rc | 0.945 | -0.21 | 669 | 129 | 2.232 | 0.974 |
-| ff_hot_high_rc | 0.320 | -0.73 | 697 | 239 | 2.397 | 0.814 |
-| sf | 0.392 | -1.11 | 639 | 102 | 2.231 | 0.809 |
-| fs | 0.418 | -0.74 | 759 | 187 | 1.832 | 0.897 |
+| corner | decision, ns | trip point, mV | balanced level, mV | margin below completion, mV |
+|---|---|---|---|---|
+| ss_cold_1v98 | 0.518 | 0.59 | 781 | 127 |
+| ff_hot_1v62 | 0.505 | 0.86 | 637 | 167 |
+| ss_cold_low_rc | not measured | | | |
+| ff_hot_high_rc | 0.384 | 0.51 | 708 | 229 |
+| sf | 0.505 | 0.82 | 645 | 97 |
+| fs | 0.520 | 0.60 | 780 | 168 |
 
-The decision time (at most 1.2 ns), the timeout (at most 4 ns) and the low time after a timeout
-(at least 0.5 ns) hold at every crossing. The smallest margin of the completion threshold above
-the latch's balanced level is 102 mV, at sf.
+At ss_cold_low_rc the bench stopped with "no OUTP decision before the flip on the fine ramp": its
+fine ramp found no up decision ahead of the first down decision, so neither the trip point nor
+the decision time was read there. That case is listed in signoff/pending; the comparator's rows
+at ss_cold, which has the same transistors, are in the README's results.
+
+## Timer and the period guard
+
+The guard is the timer bench's second copy with a decision at once after each CLK rise, so its
+period is the guard with the rise after it. The margin is the guard less the routed controller's
+register path at the nearest kit Liberty corner.
+
+| corner | timeout, ns | CLK low after a timeout, ns | guard, ns | controller clock high / low, ns | guard margin, ns |
+|---|---|---|---|---|---|
+| ss_cold_1v98 | 2.389 | 2.160 | 1.745 | 0.936 / 0.808 | 0.473 |
+| ff_hot_1v62 | 2.267 | 2.187 | 1.861 | 0.847 / 1.014 | 1.240 |
+| ss_cold_low_rc | 2.761 | 2.941 | 2.178 | 1.198 / 0.980 | 0.395 |
+| ff_hot_high_rc | 2.630 | 2.087 | 1.866 | 0.864 / 1.002 | 1.373 |
+| sf | 2.565 | 2.275 | 1.858 | 0.967 / 0.891 | 1.081 |
+| fs | 2.150 | 2.087 | 1.728 | 0.838 / 0.889 | 0.951 |
+
+The timeout (at most 4 ns), the low time after a timeout (at least 0.5 ns) and the guard against
+the controller's register path hold at every crossing.
 
 ## Unit bias
 
 | corner | unit current, mA | VGON, V | bias current, uA | phase margin, degrees | crossover, MHz | GP fall, ps | settled after the supply ramp, us |
 |---|---|---|---|---|---|---|---|
-| ss_cold_1v98 | 0.309 | 0.524 | 22.7 | 51.6 | 10.0 | 82 | 1.85 |
-| ff_hot_1v62 | 0.256 | 0.265 | 21.9 | 73.4 | 0.47 | 84 | 2.78 |
-| ss_cold_low_rc | 0.256 | 0.010 | 28.8 | loop saturated | | 73 | at ground before the ramp ends |
-| ff_hot_high_rc | 0.238 | 0.967 | 20.3 | 77.7 | 2.61 | 131 | 3.13 |
-| sf | 0.287 | 0.388 | 24.6 | 67.7 | 5.44 | 79 | 1.83 |
-| fs | 0.286 | 0.540 | 20.7 | 75.1 | 2.56 | 99 | 2.08 |
+| ss_cold_1v98 | 0.309 | 0.524 | 22.7 | 51.6 | 10.0 | 78 | 1.85 |
+| ff_hot_1v62 | 0.256 | 0.265 | 21.9 | 73.4 | 0.47 | 79 | 2.78 |
+| ss_cold_low_rc | 0.256 | 0.010 | 28.8 | loop saturated | | 68 | at ground before the ramp ends |
+| ff_hot_high_rc | 0.238 | 0.967 | 20.3 | 77.7 | 2.61 | 123 | 3.13 |
+| sf | 0.287 | 0.388 | 24.6 | 67.7 | 5.44 | 74 | 1.83 |
+| fs | 0.286 | 0.540 | 20.7 | 75.1 | 2.56 | 94 | 2.08 |
 
-The unit current stays within 0.19 to 0.31 mA at every crossing, closest to its upper bound at
-ss_cold_1v98 (0.309 mA). At ss_cold_low_rc VGON sits at ground and the amplifier's loop is
-saturated, as at ss_cold, so the unit carries what its full gate drive gives. VGON needs up to
-3.1 us after the supply ramp to settle, so EN must be asserted at least 5 us after VIN is up.
+VGON needs up to 3.1 us after the supply ramp to settle, so EN must be asserted at least 5 us after
+VIN is up.
 
 ## Steady at 2 mA
 
-| corner | VOUT - VREF, mV | ripple, mV (first / second half) | period, ns | code min / max | cycles | controller clock interval, ns | controller clock high / low, ns |
+| corner | VOUT - VREF, mV | ripple, mV (first / second half) | period, ns | code min / max | cycles | controller clock interval, high / low, ns | latency, ns (margin) |
 |---|---|---|---|---|---|---|---|
-| ss_cold_1v98 | -1.06 | 12.4 (12.2 / 12.2) | 1.313 | 2 / 5 | 68 | 1.279 | 0.506 / 0.772 |
-| ff_hot_1v62 | -0.54 | 9.0 (8.8 / 7.9) | 1.404 | 4 / 7 | 91 | 1.348 | 0.544 / 0.803 |
-| ss_cold_low_rc | 0.18 | 23.2 (18.7 / 23.2) | 1.996 | 2 / 7 | 46 | 1.742 | 0.860 / 0.835 |
-| ff_hot_high_rc | -0.95 | 7.4 (7.3 / 7.3) | 1.204 | 4 / 7 | 86 | 1.175 | 0.407 / 0.768 |
-| sf | -1.08 | 13.6 (13.2 / 13.6) | 1.290 | 2 / 6 | 68 | 1.245 | 0.507 / 0.737 |
-| fs | -0.85 | 14.1 (13.6 / 14.1) | 1.414 | 2 / 6 | 69 | 1.369 | 0.522 / 0.847 |
+| ss_cold_1v98 | -0.42 | 7.3 (7.3 / 7.3) | 1.745 | 3 / 5 | 42 | 1.743, 0.929 / 0.813 | 0.92 (+0.72) |
+| ff_hot_1v62 | 1.23 | 6.5 (6.5 / 6.0) | 1.862 | 5 / 7 | 39 | 1.860, 0.841 / 1.018 | 1.79 (-0.03) |
+| ss_cold_low_rc | 1.26 | 20.7 (20.6 / 20.4) | 2.159 | 3 / 8 | 13 | 2.132, 1.178 / 0.951 | 1.99 (+0.04) |
+| ff_hot_high_rc | 0.28 | 10.8 (10.8 / 10.7) | 1.864 | 4 / 8 | 29 | 1.864, 0.855 / 1.007 | 0.88 (+0.89) |
+| sf | 0.15 | 12.7 (12.6 / 12.7) | 1.859 | 3 / 6 | 27 | 1.855, 0.956 / 0.896 | 1.14 (+0.62) |
+| fs | -0.02 | 11.7 (11.4 / 11.4) | 1.729 | 3 / 6 | 31 | 1.725, 0.828 / 0.895 | 1.16 (+0.47) |
 
-Regulation, the loop period and the code's minimum hold at every crossing. Two cases missed on
-the schematic:
+Regulation, the loop period, the code's minimum and every controller clocking margin (against the
+nearest kit Liberty corner) hold at every crossing. Two cases miss:
 
-- Ripple at ss_cold_low_rc is 23.2 mV against 20 mV, and the second half of the window is
-  larger than the first. The low resistor corner shortens the period floor, so the loop runs at
-  2.0 ns instead of 2.2 ns and the controller's slow path is a larger share of each period; the
-  limit cycle spans five codes instead of four. With the comparator and timer drawn and
-  extracted, and the floor resistor at 75 um, one `signoff sim` of steady at this crossing on
-  commit 16c9a28 gives a 2.318 ns period and 29.4 mV of ripple (24.3 / 29.4 mV). The floor
-  resistor went back to 98 um, and the same run then gives 2.577 ns and 12.0 mV
-  (doc/attempts.md), which meets the row.
-- The controller clocking rows (ctl_interval, ctl_pulse_low and ctl_pulse_high) are bounded by the
-  controller's timing at ss_n40C_1v60 and hold at ss_cold_low_rc (1.742, 0.835 and 0.860 ns,
-  close to 1.729, 0.82 and 0.82 ns). At the other crossings the loop runs faster, so the
-  intervals and pulses are shorter than those bounds, but the logic is faster too. They are
-  judged below against the controller's OpenSTA figures (`make build/controller/sta_CORNER.txt`)
-  at the nearest library corner of the kit: the register path for the interval and 1.3 times
-  the flops' required pulse widths for the phases.
-
-| crossing | library corner | interval, ns (bound) | high, ns (bound) | low, ns (bound) |
-|---|---|---|---|---|
-| ss_cold_1v98 | ss_n40C_1v76 | 1.279 (1.232) | 0.506 (0.494) | 0.772 (0.533) |
-| ff_hot_1v62 | ff_100C_1v65 | 1.348 (0.596) | 0.544 (0.260) | 0.803 (0.234) |
-| ss_cold_low_rc | ss_n40C_1v60 | 1.742 (1.729) | 0.860 (0.819) | 0.835 (0.819) |
-| ff_hot_high_rc | ff_100C_1v95 | 1.175 (0.473) | 0.407 (0.208) | 0.768 (0.195) |
-| sf | tt_025C_1v80 | 1.245 (0.751) | 0.507 (0.338) | 0.737 (0.338) |
-| fs | tt_025C_1v80 | 1.369 (0.751) | 0.522 (0.338) | 0.847 (0.338) |
-
-Every crossing meets its bound. The kit has no library at 1.98 V and -40 C for ss, at 125 C
-for ff, or for sf and fs, so the nearest slower or typical library stands in: ss_n40C_1v76 is
-slower than the logic at 1.98 V, and ff at 125 C is slower than at 100 C, where the two ff
-crossings keep more than twice their bounds (not run at 125 C, which the kit does not give). The sf and fs bounds come from the typical library. The
-closest case, ss_cold_1v98's high phase, has 12 ps of margin against a library that is slower
-than the corner.
+- Ripple at ss_cold_low_rc is 20.7 mV against 20 mV. The low resistor corner shortens the guard to
+  2.16 ns while the integral path still takes 1.99 ns from CLK's rise to the moved unit, so the
+  limit cycle spans five codes instead of four. It is listed in signoff/pending.
+- The integral latency at ff_hot_1v62 is 0.03 ns over its margin. The cosimulated controller takes
+  its delays by supply, so at 1.62 V it uses the ss_n40C_1v60 clock to THERM (1.66 ns) with fast
+  transistors around it; the figure is pessimistic there, and the ripple is 6.5 mV. It is listed
+  too.

@@ -343,3 +343,21 @@ is precharged from the latch's inner node instead.
 With the guard at 2.41 ns on the drawn timer the limit cycle at ss_cold spanned four codes and the
 ripple was 20.4 mV. The sweep of four to seven units gave 19.1 / 10.5 / 20.4 / 15.6 mV; five units
 are kept.
+
+## Model bench: kit cells of the routed controller's loads missing
+In the CI run of commit 4a2a001 the model bench stopped at each corner with an unknown subcircuit,
+sky130_fd_sc_hd__dlclkp_1: its transistor step includes the controller's cosimulation netlist,
+whose loads on CLK_CTL and UP became a dlclkp_1 and a nand2_4 with the routed controller, while the
+bench's list of kit cells still named the earlier dlclkp_2. The list now names the cells that the
+cosimulation netlist instantiates.
+
+## CI at 277 core-minutes
+The same run took 277 core-minutes against the 150 that CI may spend. The model's comparator deck
+spent over two minutes at each corner on a 901-point DC sweep of the completion NOR, which is slow
+under the kit's ngspice compatibility mode; steady ran 600 ns where 420 ns hold ten whole limit
+cycles after settling; the comparator's coarse ramp took 10 ps steps that only the fine ramp and the
+timing need; the two timing runs each settled VREF's kickback again; and the unit-bias bench
+followed VGON for 1.1 us in 10 ps steps. The sweep is now a 20 mV pass and a 1 mV pass over 50 mV,
+steady runs 420 ns and is measured from 200 ns, the coarse ramp takes 25 ps steps, one timing run
+serves both signs, the VGON run takes 100 ps steps after a short run times GP's fall, quiescent runs
+180 ns, and every transient bench solves with ngspice's KLU solver.
