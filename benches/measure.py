@@ -254,6 +254,9 @@ def quiescent(table, options):
 
 
 def step(table, options):
+    # With --undershoot-only the recovery is neither measured nor required to settle (the
+    # model's comparison with the transistors judges the undershoot alone)
+    undershoot_only = bool(options is not None and getattr(options, "undershoot_only", False))
     t = table["time"]
     vout = table["vout"]
     iload = table["iload"]
@@ -288,6 +291,12 @@ def step(table, options):
         times, values = segment(t, vout, rise, fall)
         undershoot = before - float(np.min(values))
 
+        figures.append((f"undershoot{k}_mv", undershoot * 1e3))
+        undershoots.append(undershoot)
+        previous_fall = fall
+        if undershoot_only:
+            continue
+
         offset = values - final
         outside = np.nonzero(np.abs(offset) > STEP_BAND)[0]
         if len(outside) == 0:
@@ -301,14 +310,12 @@ def step(table, options):
             fraction = (edge - values[j]) / (values[j + 1] - values[j])
             recovery = times[j] + fraction * (times[j + 1] - times[j]) - rise
 
-        figures.append((f"undershoot{k}_mv", undershoot * 1e3))
         figures.append((f"t_recover{k}_ns", recovery * 1e9))
-        undershoots.append(undershoot)
         recoveries.append(recovery)
-        previous_fall = fall
 
     figures.append(("undershoot_mv", max(undershoots) * 1e3))
-    figures.append(("t_recover_ns", max(recoveries) * 1e9))
+    if not undershoot_only:
+        figures.append(("t_recover_ns", max(recoveries) * 1e9))
     return figures
 
 
@@ -559,6 +566,8 @@ def parse(argv):
                                    help=f"controller timing file, with {{library}} (default {CONTROLLER_STA})")
     parsers["steady"].add_argument("--min-cycles", type=count, default=STEADY_MIN_CYCLES, metavar="N",
                                    help=f"fewest whole limit cycles in the window (default {STEADY_MIN_CYCLES})")
+    parsers["step"].add_argument("--undershoot-only", action="store_true",
+                                 help="measure each undershoot alone, with no recovery and no settling required")
     parsers["quiescent"].add_argument("--cap", type=positive, default=300e-12, metavar="FARADS",
                                       help="output capacitor (default 300e-12)")
     parsers["quiescent"].add_argument("--window", choices=["cycles", "span"], default="cycles",

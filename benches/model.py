@@ -286,8 +286,9 @@ def transistor_step(directory):
 
 
 def measure_step(path):
+    # Only the undershoot is compared; the loop may still ring when a step is released
     table = measure.read_table(path, ["vout", "iload"])
-    return dict(measure.step(table, None))
+    return dict(measure.step(table, argparse.Namespace(undershoot_only=True)))
 
 
 def write_params(params, path):

@@ -655,6 +655,18 @@ def main():
     expect_failure("step constant load", "step", case("step_no_step.txt"), "no load step")
     expect_failure("step unsettled at release", "step", case("step_unsettled.txt"), "still outside")
     expect_failure("step missing iload", "step", case("step_no_iload.txt"), "no column iload")
+    # The undershoot alone, in both orders, and on a table whose VOUT never settles
+    expect("step undershoot only, small first", "step", case("step_small_first.txt") + ["--undershoot-only"],
+           {"undershoot1_mv": (80.0, 0.005), "undershoot2_mv": (130.0, 0.005), "undershoot_mv": (130.0, 0.005)})
+    expect("step undershoot only, large first", "step", case("step_large_first.txt") + ["--undershoot-only"],
+           {"undershoot1_mv": (130.0, 0.005), "undershoot2_mv": (80.0, 0.005), "undershoot_mv": (130.0, 0.005)})
+    expect("step undershoot only, unsettled", "step", case("step_unsettled.txt") + ["--undershoot-only"],
+           {"undershoot1_mv": (80.0, 0.005), "undershoot_mv": (80.0, 0.005)})
+    code, figures, garbage, error = run("step", *case("step_unsettled.txt"), "--undershoot-only")
+    printed = sorted(name for name in figures if name.startswith("t_recover"))
+    record("step undershoot only prints no recovery", code == 0 and not printed, f"printed {printed}")
+    expect_failure("step undershoot only, missing iload", "step",
+                   case("step_no_iload.txt") + ["--undershoot-only"], "no column iload")
 
     # Check a start-up with EN through vin/2 at 55 ns and VOUT held near VREF from 350 ns
     expect("startup settles", "startup", case("startup_settles.txt"), {"t_reg_ns": (295.0, 0.01)})

@@ -85,3 +85,23 @@ nearest kit Liberty corner) hold at every crossing. Two cases miss:
   its delays by supply, so at 1.62 V it uses the ss_n40C_1v60 clock to THERM (1.66 ns) with fast
   transistors around it; the figure is pessimistic there, and the ripple is 6.5 mV. It is listed
   too.
+
+## Timeout sweep
+
+`make timeout-sweep` (not part of CI) steps the time of one decision across the timer's timeout in
+31 steps of 20 ps, from 300 ps before the timeout to 300 ps after it, with the comparator's input
+held 1 mV from VREF, the drawn timer extracted and the controller as the routed layout's cell
+transistors. Each step is judged on the controller clock's narrowest phases, the code at each
+later controller clock (at most one unit a clock, none moving without a clock, no THERM bit left
+between 10 % and 90 % of VIN) and whether CLK rises again. Figures from runs on the circuit of
+commit 50d771f (2026-12-26), schematic of the other analog blocks, no mismatch:
+
+| corner | controller clock high / low, narrowest, ns | largest code change at one controller clock | bad steps | steps with no later CLK |
+|---|---|---|---|---|
+| tt | 0.843 / 0.916 | no later controller clock in the run; code unchanged | 0 of 31 | 0 |
+| ss_cold | 1.268 / 1.137 | no later controller clock in the run; code held at 4 | 0 of 31 | 0 |
+| ff_hot | 0.691 / 0.868 | 1 | 0 of 31 | 0 |
+
+At tt and ss_cold each run ends before the controller clock that follows the timeout, so the code
+change at that clock is not measured there; the code held still from the swept clock's settling to
+the end of the run in every step, and CLK rose twice after each timeout.

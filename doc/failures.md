@@ -361,3 +361,12 @@ followed VGON for 1.1 us in 10 ps steps. The sweep is now a 20 mV pass and a 1 m
 steady runs 420 ns and is measured from 200 ns, the coarse ramp takes 25 ps steps, one timing run
 serves both signs, the VGON run takes 100 ps steps after a short run times GP's fall, quiescent runs
 180 ns, and every transient bench solves with ngspice's KLU solver.
+
+## Model bench: the model still ringing when a step is released
+With five proportional units and the guard, the loop rings at about 45 ns after a 1 to 4 mA step.
+The transistors come within 20 mV of their final value after 58.5 ns at ff_hot, inside the 70 ns
+hold, but the model rings a little longer, so the step measurement stopped on the model's second
+step and the model bench gave neither its unit current nor its undershoot at ff_hot. The model is
+compared with the transistors on the undershoot alone, so the model bench now measures undershoots
+only (`measure.py step --undershoot-only`) and the step bench still requires the transistors to
+settle.
