@@ -91,6 +91,29 @@ if trip_coarse < 0
 end
 echo "coarse trip at INM = $&trip_coarse V"
 
+* The trip lies between INM at the edge before and at this edge, so the fine
+* ramp spans three coarse steps where a step is over 1 mV (a slow decision or
+* a timeout lengthens the period), and 3 mV otherwise.
+let t_prev_search = t_edge - 50p
+let t_prev = -1
+meas tran t_prev when v(clk)=$&half rise=last to=$&t_prev_search
+if t_prev < 60n
+  echo "ERROR: no clock edge on the coarse ramp before the decision's edge"
+  quit 1
+end
+let inm_prev = -1
+meas tran inm_prev find v(inm) at=$&t_prev
+let coarse_step = trip_coarse - inm_prev
+if coarse_step <= 0
+  echo "ERROR: INM does not rise between the coarse ramp's last two edges"
+  quit 1
+end
+let fine_span = 3m
+if coarse_step*3 > fine_span
+  let fine_span = coarse_step*3
+end
+echo "coarse step = $&coarse_step V, fine span = $&fine_span V"
+
 * Read the completion threshold where the probe's NOR falls
 let t_threshold = -1
 meas tran t_threshold when v(xprobe.done_n)=$&half fall=1 from=60n
@@ -108,7 +131,7 @@ set threshold_v = "$&threshold"
 
 * Refine on a ramp of 3 mV about it, 0.05 mV a decision at tt
 alterparam center = $&trip_coarse
-alterparam span = 3m
+alterparam span = $&fine_span
 alterparam tramp = 100n
 reset
 tran 5p 165n 0 10p

@@ -370,3 +370,12 @@ step and the model bench gave neither its unit current nor its undershoot at ff_
 compared with the transistors on the undershoot alone, so the model bench now measures undershoots
 only (`measure.py step --undershoot-only`) and the step bench still requires the transistors to
 settle.
+
+## Comparator bench: fine ramp placed from a coarse step over 1 mV
+With the coarse ramp solved in steps of up to 25 ps, the planted standard-threshold latch at ss_cold
+decided on the fine ramp at its second clock edge (CI run of commit 73d1062), so the
+bench stopped with "no OUTP decision before the flip" and the fault was not judged. The fine ramp
+spanned a fixed 3 mV about the coarse trip, while the slow latch and its timeouts made each coarse
+decision step about 1.4 mV, so the trip could lie near the fine ramp's start; the same error had
+stopped the bench at the ss_cold_low_rc crossing. The fine ramp now spans three coarse steps where
+a step is over 1 mV, and 3 mV otherwise.
