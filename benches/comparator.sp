@@ -130,25 +130,44 @@ end
 set threshold_v = "$&threshold"
 
 * Refine on a ramp of 3 mV about it, 0.05 mV a decision at tt
-alterparam center = $&trip_coarse
-alterparam span = $&fine_span
-alterparam tramp = 100n
-reset
-tran 5p 165n 0 10p
-let half = $half_v
-let t_flip = -1
-meas tran t_flip when v(outm)=$&half rise=1 from=60n
-if t_flip < 0
-  echo "ERROR: no OUTM decision on the fine ramp"
-  quit 1
+* The coarse ramp's 25 ps steps can place its trip a few mV off for a sample
+* whose decisions near the trip are slow, so where the fine ramp flips at its
+* first edge, or never, it moves by nine tenths of its span and runs again.
+set fine_center_v = "$&trip_coarse"
+set fine_span_v = "$&fine_span"
+set placed_v = 0
+repeat 4
+  alterparam center = $fine_center_v
+  alterparam span = $fine_span_v
+  alterparam tramp = 100n
+  reset
+  tran 5p 165n 0 10p
+  let half = $half_v
+  let shift = 0
+  let t_flip = -1
+  meas tran t_flip when v(outm)=$&half rise=1 from=60n
+  if t_flip < 0
+    let shift = 0.9*$fine_span_v
+  else
+    let t_after = -1
+    meas tran t_after when v(clk)=$&half rise=last to=$&t_flip
+    let t_search = t_after - 50p
+    let t_before = -1
+    meas tran t_before when v(clk)=$&half rise=last to=$&t_search
+    if t_before < 60n
+      let shift = -0.9*$fine_span_v
+    end
+  end
+  if shift = 0
+    set placed_v = 1
+    break
+  end
+  let next_center = $fine_center_v + shift
+  set fine_center_v = "$&next_center"
+  echo "fine ramp moved by $&shift V to $fine_center_v V"
 end
-let t_after = -1
-meas tran t_after when v(clk)=$&half rise=last to=$&t_flip
-let t_search = t_after - 50p
-let t_before = -1
-meas tran t_before when v(clk)=$&half rise=last to=$&t_search
-if t_before < 60n
-  echo "ERROR: no OUTP decision before the flip on the fine ramp"
+if $placed_v = 0
+  echo "ERROR: the trip stays outside the fine ramp after four placements"
   quit 1
 end
 let inm_after = -1

@@ -371,11 +371,15 @@ compared with the transistors on the undershoot alone, so the model bench now me
 only (`measure.py step --undershoot-only`) and the step bench still requires the transistors to
 settle.
 
-## Comparator bench: fine ramp placed from a coarse step over 1 mV
+## Comparator bench: fine ramp placed off the trip
 With the coarse ramp solved in steps of up to 25 ps, the planted standard-threshold latch at ss_cold
-decided on the fine ramp at its second clock edge (CI run of commit 73d1062), so the
-bench stopped with "no OUTP decision before the flip" and the fault was not judged. The fine ramp
-spanned a fixed 3 mV about the coarse trip, while the slow latch and its timeouts made each coarse
-decision step about 1.4 mV, so the trip could lie near the fine ramp's start; the same error had
-stopped the bench at the ss_cold_low_rc crossing. The fine ramp now spans three coarse steps where
-a step is over 1 mV, and 3 mV otherwise.
+decided on the fine ramp at its first clock edge (CI run of commit 73d1062), so the bench stopped
+with "no OUTP decision before the flip" and the fault was not judged; the same error had stopped the
+bench at the ss_cold_low_rc crossing. The fine ramp spanned a fixed 3 mV about the coarse trip,
+while the slow latch and its timeouts made each coarse decision step about 1.2 mV. The fine ramp now
+spans three coarse steps where a step is over 1 mV. The next CI run (commit 2ecb696) stopped the
+same way at tt on mismatch sample 6, whose coarse step was 0.53 mV but whose coarse trip lay 2.7 mV
+above the trip that 10 ps steps give (15.3 mV): the coarse ramp's longer steps move the trip of a
+sample whose decisions near it are slow. Where the fine ramp flips at its first edge, or never, it
+now moves by nine tenths of its span and runs again, up to four times; sample 6 then reads 15.32 mV
+after one move.
