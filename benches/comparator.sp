@@ -144,11 +144,15 @@ repeat 4
   tran 5p 165n 0 10p
   let half = $half_v
   let shift = 0
-  let t_flip = -1
-  meas tran t_flip when v(outm)=$&half rise=1 from=60n
-  if t_flip < 0
+  * OUTM's peak reaches half the supply only on an OUTM decision: a losing
+  * output stops at the balanced level, 0.68 to 0.72 V at the three corners
+  let outm_peak = -1
+  meas tran outm_peak max v(outm) from=60n
+  if outm_peak < half
     let shift = 0.9*$fine_span_v
   else
+    let t_flip = -1
+    meas tran t_flip when v(outm)=$&half rise=1 from=60n
     let t_after = -1
     meas tran t_after when v(clk)=$&half rise=last to=$&t_flip
     let t_search = t_after - 50p

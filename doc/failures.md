@@ -382,4 +382,7 @@ same way at tt on mismatch sample 6, whose coarse step was 0.53 mV but whose coa
 above the trip that 10 ps steps give (15.3 mV): the coarse ramp's longer steps move the trip of a
 sample whose decisions near it are slow. Where the fine ramp flips at its first edge, or never, it
 now moves by nine tenths of its span and runs again, up to four times; sample 6 then reads 15.32 mV
-after one move.
+after one move. In the run after that (commit 812e458) ss_cold samples 4 and 5 moved up and read a
+trip, yet gave no value, because the test for a ramp with no OUTM decision was a measure that
+fails, and a failed measure voids the run's figures. The test is now OUTM's peak against half the
+supply, a measure that always finds a value.
