@@ -315,7 +315,7 @@ the last column names the ``make test`` run.
      - The floor is replaced by a period guard that starts at CLK's rise: two RC ramps in turn
        (high-resistance poly on a PMOS gate, low-threshold taps), a latch that the second tap
        sets and CLK's rise clears, and CLK rises at the later of the latch and the comparator's
-       reset. 2.41 ns at ss_cold and 2 mA.
+       reset. 2.385 ns at ss_cold and 2 mA (CI run of commit f206f8e, extracted).
      - ``steady`` loop_period at every corner; ``timer`` guard_ns and the row
        guard_register_path at every corner; ``make crossings``
    * - K2
@@ -324,9 +324,10 @@ the last column names the ``make test`` run.
      - blocks input_current or the controller's timing
      - The RC ramps take the same time at tt and ss_cold, so the guard spreads 1.37 times from tt
        to ss_cold on the drawn timer, where the logic spreads about twice. At low R and C it is
-       2.18 ns against the routed 1.78 ns register path. input_current is still missed (477.5 uA):
-       with the controller as its routed layout, the loop spends 1.43 pJ a cycle at tt, and no
-       guard that holds 2.5 ns at ss_cold runs tt slowly enough. Pending with three attempts.
+       2.18 ns against the routed 1.78 ns register path. input_current is still missed (489.2 uA
+       in the CI run of commit f206f8e, the timer 246.8 uA of it): with the controller as its
+       routed layout, the loop spends about 1.44 pJ a cycle at tt, and no guard that holds 2.5 ns at
+       ss_cold runs tt slowly enough. Pending with three attempts.
      - ``quiescent`` at tt; row guard_register_path at every corner; ``make crossings``
    * - K3
      - ss_cold: with the controller's clock tied to the decision, two clocks could come as close
@@ -374,8 +375,8 @@ the last column names the ``make test`` run.
      - After a timeout, CLK would rise as soon as the forced fall ended.
      - blocks rearm_after_timeout
      - The timeout holds the guard's ramps precharged and its latch clear, so the guard restarts
-       when the forced fall ends: 2.14 / 3.22 / 1.89 ns of CLK low after a timeout at tt /
-       ss_cold / ff_hot.
+       when the forced fall ends: 2.14 / 3.22 / 1.80 ns of CLK low after a timeout at tt /
+       ss_cold / ff_hot (CI run of commit f206f8e).
      - row rearm_after_timeout; ``make timeout-sweep`` at three corners
    * - L4
      - The ctl_interval bound and the cosimulation's delays came from the synthesised netlist.

@@ -35,72 +35,87 @@ rearm when a decision near the reference takes too long.
 
 ## Results
 
-Every figure below is from one `make test` run on a clean clone of commit f2d355c (2026-12-25,
-35 min on 8 cores; `SIGNOFF PASS` for the comparator and the timer, `SIGNOFF OPEN` for the whole
-circuit, because every row that fails there is listed in signoff/pending). The whole-circuit rows
-are extracted: the comparator and the timer are simulated from their drawn and extracted layouts,
-the unit bias, driver row, pass array and output capacitor from their schematics. The controller is
-cosimulated, except in the input-current row, where it runs as the kit's cell transistors. The
-per-row table with its sources is in doc/datasheet.md.
+Every figure below is from one `make test` run on a clean clone of commit f206f8e (2026-12-26,
+24 min on 8 cores and 145.4 core-minutes of user time; `SIGNOFF PASS` for the comparator and
+the timer, `SIGNOFF OPEN` for the whole circuit, because every row that fails there is listed in
+signoff/pending). The whole-circuit rows are extracted: the comparator and the timer are simulated
+from their drawn and extracted layouts, the unit bias, driver row, pass array and output capacitor
+from their schematics. The controller is cosimulated, except in the input-current row, where it
+runs as the routed layout's kit-cell transistors with the routed wiring. The per-row table with its
+sources is in doc/datasheet.md.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| decision_time, 1 mV either sign | at most 1.2 ns | 0.516 | 1.239 | 0.392 | missed at ss_cold (pending) |
-| timeout | at most 4 ns | 2.334 | 3.742 | 1.783 | met |
-| regulation_tt, mean VOUT - VREF at 2 mA | within 40 mV | 0.69 | | | met |
-| regulation, 2 mA | within 40 mV | 0.69 | 0.42 | 0.56 | met |
-| loop_period, 2 mA | at most 2.5 ns | 1.646 | 2.828 | 1.266 | missed at ss_cold (pending) |
-| ripple, 2 mA | at most 20 mV | 17.6 | 10.4 | 14.0 | met |
-| vout_error, 0.5 / 4 mA | within 40 mV | 1.58 / 0.57 | 5.21 / 0.99 | 4.15 / 1.18 | met |
-| vout_error_mismatch, ten seeds, 0.5 / 4 mA | within 40 mV | -17.6 to 20.3 / -20.1 to 16.4 | | | met |
-| stability, 0.5 / 4 mA | at most 40 mV | 6.7 / 17.1 | 22.5 / 23.2 | 13.1 / 13.3 | met |
-| input_current, 1 mA | at most 400 uA | 390.2 | | | met |
-| undershoot, 1 to 4 mA in 1 ns, worst of three | at most 220 mV | 74.3 | 60.1 | 61.6 | met |
-| undershoot_stretch | at most 160 mV | 74.3 | 60.1 | 61.6 | met (stretch) |
-| recovery_stretch | at most 60 ns | 45.5 | 49.3 | 37.2 | met (stretch) |
-| startup, 1 mA, from VOUT = 0 | at most 1000 ns | 164.1 | 151.4 | 156.8 | met |
-| model_agreement, undershoot of the model against the transistors | at most 25 mV | 4.7 | 27.9 | 20.9 | missed at ss_cold (pending) |
+| decision_time, 1 mV either sign | at most 1.2 ns | 0.508 | 1.231 | 0.386 | missed at ss_cold (pending) |
+| timeout | at most 4 ns | 2.323 | 3.777 | 1.755 | met |
+| regulation_tt, mean VOUT - VREF at 2 mA | within 40 mV | 0.19 | | | met |
+| regulation, 2 mA | within 40 mV | 0.19 | 0.71 | 1.33 | met |
+| loop_period, 2 mA | at most 2.5 ns | 1.763 | 2.385 | 1.570 | met |
+| ripple, 2 mA | at most 20 mV | 11.9 | 10.5 | 12.5 | met |
+| vout_error, 0.5 / 4 mA | within 40 mV | 2.98 / -0.04 | 3.29 / 0.22 | 3.53 / 1.56 | met |
+| vout_error_mismatch, ten seeds, 0.5 / 4 mA | within 40 mV | -16.4 to 18.4 / -19.0 to 16.0 | | | met |
+| stability, 0.5 / 4 mA | at most 40 mV | 12.1 / 11.3 | 12.4 / 11.2 | 12.9 / 12.2 | met |
+| input_current, 1 mA | at most 400 uA | 489.2 | | | missed (pending) |
+| undershoot, 1 to 4 mA in 1 ns, worst of three | at most 220 mV | 90.1 | 112.2 | 90.4 | met |
+| undershoot_stretch | at most 160 mV | 90.1 | 112.2 | 90.4 | met (stretch) |
+| recovery_stretch | at most 60 ns | 59.4 | 52.0 | 58.5 | met (stretch) |
+| startup, 1 mA, from VOUT = 0 | at most 1000 ns | 179.1 | 161.0 | 187.4 | met |
+| model_agreement, undershoot of the model against the transistors | at most 25 mV | 6.3 | 5.5 | 9.9 | met |
 | ctl_bench, failed checks (logic) | 0 | 0 | | | met |
 | ctl_reset, unknown outputs after reset (logic) | 0 | 0 | | | met |
 | ctl_route, routing and antenna violations (routed layout) | 0 | 0 | | | met |
-| ctl_setup_slow / ctl_hold_slow, ss_n40C_1v60, 1.0 ns (routed layout) | at least 0 ns | -1.951 / 0.018 | | | setup missed (pending), hold met |
-| ctl_setup_fast / ctl_hold_fast, ff_n40C_1v95, 1.0 ns (routed layout) | at least 0 ns | 0.315 / 0.346 | | | met |
+| ctl_setup_slow / ctl_hold_slow, ss_n40C_1v60, 1.0 ns (routed layout) | at least 0 ns | -1.154 / 0.102 | | | setup missed (pending; the row itself errors in signoff, see below), hold met |
+| ctl_setup_fast / ctl_hold_fast, ff_n40C_1v95, 1.0 ns (routed layout) | at least 0 ns | 0.367 / 0.054 | | | met |
 
-The project adds its own rows on the controller's clocking at the loop's real clock, the rearm
-after a timeout, the comparator with mismatch, the unit current and the model:
+The project adds its own rows on the controller's clocking at the loop's real clock, the period
+guard, the rearm after a timeout, the comparator with mismatch, the unit current and the model.
+Every clocking row is a margin in ns: the figure less the routed controller's own OpenSTA figure
+(with its parasitics and the 5 % derate) at the kit Liberty corner nearest to the bench's corner,
+and each must be at least 0.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| ctl_up_setup, UP before the controller clock | at least 0.361 ns | 0.822 | 1.181 | 0.629 | met |
-| ctl_up_hold, UP after the controller clock | at least 0.154 ns | 0.721 | 1.555 | 0.546 | met |
-| ctl_interval, shortest controller clock interval | at least 1.729 ns | | 2.683 | | met |
-| ctl_pulse_low / ctl_pulse_high, narrowest controller clock phases | at least 0.82 ns | | 1.375 / 1.307 | | met |
-| rearm_after_timeout, CLK low after a timeout | at least 0.5 ns | 1.023 | 1.464 | 0.775 | met |
-| trip_point_mismatch, ten seeds | within 30 mV | -19.3 to 15.8 | -19.8 to 24.4 | -18.1 to 13.9 | met |
-| balanced_margin_mismatch, ten seeds | at least 50 mV | 99.2 to 153.8 | 42.9 to 131.4 | 193.2 to 249.4 | missed at ss_cold (pending) |
-| decision_time_mismatch, ten seeds | at most 1.2 ns | 0.505 to 0.541 | 1.166 to 1.291 | 0.382 to 0.412 | missed at ss_cold (pending) |
+| ctl_up_setup / ctl_up_hold, UP about the controller clock, steady 2 mA | at least 0 ns | 0.921 / 0.456 | 0.373 / 1.100 | 0.888 / 0.316 | met |
+| ctl_interval, shortest controller clock interval less the register path, steady 2 mA | at least 0 ns | 0.980 | 0.584 | 1.076 | met |
+| ctl_pulse_low / ctl_pulse_high, narrowest phases less 1.3 times the required width, steady 2 mA | at least 0 ns | 0.522 / 0.535 | 0.198 / 0.552 | 0.621 / 0.515 | met |
+| the same five through the three load steps (_step) | at least 0 ns | 0.865 / 0.425, 0.965, 0.522 / 0.519 | 0.572 / 0.716, 0.580, 0.196 / 0.532 | 0.882 / 0.290, 1.060, 0.621 / 0.499 | met |
+| the same five through start-up (_startup) | at least 0 ns | 0.792 / 0.448, 0.967, 0.522 / 0.518 | 0.635 / 0.750, 0.580, 0.196 / 0.530 | 0.929 / 0.323, 1.060, 0.622 / 0.498 | met |
+| integral_latency, shortest period less 0.1 ns less CLK's rise to the moved unit, steady 2 mA | at least 0 ns | 0.519 | 0.278 | 0.603 | met |
+| guard_register_path, the guard alone less the register path | at least 0 ns | 0.985 | 0.628 | 1.075 | met |
+| guard_pulse_high / guard_pulse_low, controller clock phases with the guard alone | at least 0 ns | 0.547 / 0.516 | 0.568 / 0.230 | 0.522 / 0.617 | met |
+| rearm_after_timeout, CLK low after a timeout | at least 0.5 ns | 2.140 | 3.222 | 1.795 | met |
+| trip_point_mismatch, ten seeds | within 30 mV | -19.3 to 15.3 | -18.5 to 25.4 | -18.6 to 13.2 | met |
+| balanced_margin_mismatch, ten seeds | at least 50 mV | 86.7 to 152.5 | 33.9 to 129.8 | 182.0 to 248.8 | missed at ss_cold (pending) |
+| decision_time_mismatch, ten seeds | at most 1.2 ns | 0.475 to 0.518 | 1.110 to 1.259 | 0.366 to 0.394 | missed at ss_cold (pending) |
 | unit_current (schematic) | 0.19 to 0.31 mA | 0.286 | 0.254 | 0.296 | met |
-| vgon_movement, through the step bench | at most 10 mV | 12.2 | 13.4 | 13.6 | missed (pending) |
-| code_min, 2 mA | at least 1 | 2 | 4 | 2 | met |
+| vgon_movement, through the step bench | at most 10 mV | 11.3 | 8.3 | 13.9 | missed at tt and ff_hot (pending) |
+| code_min, 2 mA | at least 1 | 3 | 4 | 3 | met |
 | model_unit_current (model) | 190 to 310 uA | 284.4 | 250.9 | 293.4 | met |
 
-The drawn comparator alone (signoff/comparator.toml, timer as schematic) decides in 0.471 / 1.153 /
-0.361 ns at tt / ss_cold / ff_hot, and the drawn timer alone times out in 2.338 / 3.747 / 1.786 ns; both
-pass DRC in KLayout and Magic and match in netgen. The four planted faults are caught: the swapped
-comparator inputs and the joined timer clock gates by LVS, the standard-threshold latch by the
-comparator's decision time, the unit bias reference slip by the model's unit current and the
+ctl_setup_slow is out of reach in the locked limits, with three recorded attempts. signoff reads
+each entry of that row's out_of_reach list as the path of a record file, finds no file named
+"attempt 1, stock flow settings ..." and stops the row with an error before judging it, so the row
+stands in signoff/pending with a reason that starts with 'tool:'; ctl_flow's own figure, -1.154 ns,
+stands in.
+
+The drawn comparator alone (signoff/comparator.toml, timer as schematic) decides in 0.472 / 1.128 /
+0.360 ns at tt / ss_cold / ff_hot, and the drawn timer alone times out in 2.328 / 3.783 / 1.758 ns;
+both pass DRC in KLayout and Magic and match in netgen. The five planted faults are caught: the
+swapped comparator inputs and the joined timer clock gates by LVS, the standard-threshold latch by
+the comparator's decision time, the unit bias reference slip by the model's unit current and the
 synchronous controller reset by the reset test.
 
 Other figures of the same run:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model decision time at 1 mV / transistors at 1 mV about VREF, ns | 0.433 / 0.501 | 1.350 / 1.262 | 0.306 / 0.402 |
-| model undershoot / transistor undershoot, worst of three steps, mV | 69.6 / 74.3 | 88.1 / 60.1 | 40.7 / 61.6 |
-| model loop period before the first step, ns | 1.536 | 2.891 | 1.163 |
+| model decision time at 1 mV / transistors at 1 mV about VREF, ns | 0.414 / 0.492 | 1.326 / 1.342 | 0.291 / 0.370 |
+| model undershoot / transistor undershoot, worst of three steps, mV | 83.8 / 90.1 | 106.7 / 112.2 | 100.3 / 90.4 |
+| model loop period before the first step, ns | 1.762 | 2.397 | 1.568 |
 
-At tt and 1 mA the loop period is 1.647 ns, and the 390.2 uA divide into the controller 118.3,
-timer 137.7, comparator 100.1, unit_bias 22.5 and driver row 11.5 uA.
+At tt and 1 mA the loop period is 1.762 ns, and the 489.2 uA divide into the controller 115.1,
+timer 246.8, comparator 93.7, unit_bias 22.5 and driver row 11.3 uA. The timer's share is the
+period guard's two RC ramps, precharged and discharged every period, and its latches.
 
 ## Blocks
 

@@ -231,7 +231,7 @@ period less 0.1 ns less the latency.
 | 3 | as 2 on the drawn timer, the four gates dropped, resistors 52 and 41 um | 2.39 ns | 21.1 mV | 20.0 mV (+0.02 ns) | 472.6 uA at 1.76 ns |
 | 4 | latch held until the first ramp is precharged, controller clock's high phase taken from it; drawn, resistors 40 and 62 um | 3.19 ns (guard) | not run | not run | 396.5 uA at 2.23 ns |
 | 5 | latch cleared at CLK's rise again, first ramp precharged from the latch's inner node, resistors 36 and 50 um; drawn | 2.41 ns | 20.4 mV | 20.0 mV (+0.05 ns) | 477.5 uA at 1.76 ns |
-| 6 | as 5 with five proportional units in place of six (kept) | 2.38 ns | 10.5 mV | see doc/crossings.md | see the README |
+| 6 | as 5 with five proportional units in place of six (kept) | 2.38 ns (2.385 ns in the CI run of commit f206f8e) | 10.5 mV | 20.7 mV (doc/crossings.md) | 489.2 uA at 1.76 ns (CI run of commit f206f8e) |
 
 Attempt 4 put about 2.0 ns of logic into the guard at ss_cold once drawn (the latch waited for the
 first ramp's precharge and tap before releasing the ramps), so even resistors of 16 and 24 um left
@@ -247,7 +247,8 @@ The controller now runs as its routed layout's cell transistors with the routed 
 review asked (L4). On its own that moved the design of the CI run of commit f2d355c from 390.2 to
 419.9 uA. The new controller's clock and UP pins carry about 46 and 80 fF of pins and wire against
 about 15 and 67 fF before, and the drawn timer spends about 0.75 pJ a cycle at tt. The three
-attempts are rows 2, 3 and 5 of the table above (416.4, 472.6 and 477.5 uA). The loop spends
+attempts are rows 2, 3 and 5 of the table above (416.4, 472.6 and 477.5 uA); the kept design
+(row 6) draws 489.2 uA in the CI run of commit f206f8e, of which the timer takes 246.8 uA. The loop spends
 about 1.43 pJ a cycle beside unit_bias at tt, so 400 uA needs a period of at least 2.1 ns at tt;
 the guard spreads 1.37 times to ss_cold, so that period would put ss_cold at 2.9 ns. The row stays
 pending: the next step is the energy of the controller's clock and UP nets and of the drawn
