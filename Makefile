@@ -46,7 +46,7 @@ ctl-flow:
 	scripts/ctl_flow.sh
 
 # Sweep the proportional path (recorded in doc/attempts.md, not in CI)
-kp-sweep: cells controller
+kp-sweep: cells controller layout
 	scripts/kp_sweep.sh
 
 # Step the load at ss_cold with the controller as cell transistors (not in CI)

@@ -420,4 +420,5 @@ the last column names the ``make test`` run.
        large-signal swing. The model bench compares the undershoots alone and no longer needs the
        model to settle.
      - ``step`` (recovery_stretch) at every corner; ``model`` at every corner; the undershoot-only
-       cases of tests/test_measure.py
+       cases of tests/test_measure.py; ``make model-sim PARAMS=rtl/model_params/ff_hot.params``
+       still stops on the unsettled second step

@@ -158,7 +158,7 @@ the project is judged by. Only a last line of `SIGNOFF PASS` from `signoff run` 
 | `make controller-reset` | the controller's reset test in Icarus, on the RTL and on the kit-cell netlist |
 | `make ctl-bench` | the controller's self-checking closed-loop bench around the real-number model |
 | `make ctl-flow` | the controller through the stock OpenROAD flow (sky130hd, 1.0 ns, slow and fast corners, 5 % derate), printing the routed register path and clock to THERM as well |
-| `make model-sim PARAMS=FILE` | the real-number model on the three load steps, measured as the transistor step |
+| `make model-sim PARAMS=FILE` | the real-number model on the three load steps, measured as the transistor step (with rtl/model_params/ff_hot.params the model still rings when the second step is released, review finding M3, and the command stops with that message) |
 | `make model-phase`, `make model-load-sweep` | records on the model: undershoot against the step's phase, and 0.5 to 4 mA (doc/model_records.md; not part of CI) |
 | `make datasheet RUN=... RUN_NAME=...` | the datasheet's results table and plots from a finished `signoff run` folder |
 

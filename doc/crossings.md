@@ -4,7 +4,7 @@ The three corners of the specification pair slow transistors with cold and low s
 ones with hot and high supply. `make crossings` runs the comparator, timer and unit_bias benches,
 and steady at 2 mA, once at six crossings of process, supply, temperature and the resistor and
 capacitor corners. It is not part of CI. Every figure below is from one run of `make crossings`
-on commit 89c25fb (2026-12-26), with the comparator and the timer extracted from their drawn
+on a clean clone of commit f206f8e (2026-12-26), with the comparator and the timer extracted from their drawn
 layouts, the other analog blocks on their schematics, and no mismatch.
 
 | corner | process | VIN | temperature | R and C | why |
@@ -20,17 +20,17 @@ layouts, the other analog blocks on their schematics, and no mismatch.
 
 | corner | decision, ns | trip point, mV | balanced level, mV | margin below completion, mV |
 |---|---|---|---|---|
-| ss_cold_1v98 | 0.518 | 0.59 | 781 | 127 |
-| ff_hot_1v62 | 0.505 | 0.86 | 637 | 167 |
-| ss_cold_low_rc | not measured | | | |
-| ff_hot_high_rc | 0.384 | 0.51 | 708 | 229 |
-| sf | 0.505 | 0.82 | 645 | 97 |
-| fs | 0.520 | 0.60 | 780 | 168 |
+| ss_cold_1v98 | 0.520 | 0.66 | 782 | 127 |
+| ff_hot_1v62 | 0.505 | 0.85 | 638 | 166 |
+| ss_cold_low_rc | 1.215 | 1.77 | 681 | 105 |
+| ff_hot_high_rc | 0.384 | 0.52 | 710 | 227 |
+| sf | 0.506 | 0.88 | 644 | 98 |
+| fs | 0.520 | 0.61 | 780 | 168 |
 
-At ss_cold_low_rc the bench stopped with "no OUTP decision before the flip on the fine ramp": its
-fine ramp found no up decision ahead of the first down decision, so neither the trip point nor
-the decision time was read there. That case is listed in signoff/pending; the comparator's rows
-at ss_cold, which has the same transistors, are in the README's results.
+The decision at ss_cold_low_rc, 1.215 ns against 1.2 ns, misses as it does at ss_cold (1.231 ns),
+with the same transistors and supply; it is listed in signoff/pending with decision_time. The
+bench's fine ramp there now spans three coarse steps of 1.4 mV, so the trip is read where the
+earlier bench had stopped (doc/failures.md).
 
 ## Timer and the period guard
 
@@ -58,7 +58,7 @@ the controller's register path hold at every crossing.
 | ff_hot_1v62 | 0.256 | 0.265 | 21.9 | 73.4 | 0.47 | 79 | 2.78 |
 | ss_cold_low_rc | 0.256 | 0.010 | 28.8 | loop saturated | | 68 | at ground before the ramp ends |
 | ff_hot_high_rc | 0.238 | 0.967 | 20.3 | 77.7 | 2.61 | 123 | 3.13 |
-| sf | 0.287 | 0.388 | 24.6 | 67.7 | 5.44 | 74 | 1.83 |
+| sf | 0.287 | 0.388 | 24.6 | 67.6 | 5.46 | 74 | 1.83 |
 | fs | 0.286 | 0.540 | 20.7 | 75.1 | 2.56 | 94 | 2.08 |
 
 VGON needs up to 3.1 us after the supply ramp to settle, so EN must be asserted at least 5 us after

@@ -386,3 +386,9 @@ after one move. In the run after that (commit 812e458) ss_cold samples 4 and 5 m
 trip, yet gave no value, because the test for a ramp with no OUTM decision was a measure that
 fails, and a failed measure voids the run's figures. The test is now OUTM's peak against half the
 supply, a measure that always finds a value.
+
+## make kp-sweep on a clean clone
+The sweep copies the drawn layouts into each of its copies of the project, but its target did not
+build them. On a clean clone of commit f206f8e, with `make layout` running beside it, it stopped
+copying a layout file that was being rewritten; run first on a clean clone it would have found no
+build/layout at all. The target now builds the layouts before the sweep.
