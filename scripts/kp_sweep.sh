@@ -9,8 +9,12 @@ out=build/kp_sweep_${bench}_${corner}
 rm -rf "$out"
 mkdir -p "$out"
 
+# Four to seven units by default: with one to three the limit cycle is too slow
+# for steady's ten whole cycles (doc/attempts.md)
+counts=${KP_COUNTS:-4 5 6 7}
+
 # Run one copy of the project for each count of proportional units
-for kp in ${KP_COUNTS:-1 2 3 4 5}; do
+for kp in $counts; do
   copy="$out/kp$kp"
   mkdir -p "$copy/build"
   cp -r cells benches rtl signoff "$copy/"
@@ -31,10 +35,18 @@ PY
 done
 wait
 
-# Collect the figures
+# Collect the figures; a count that gave none fails the sweep
+status=0
 echo "kp_sweep: $bench at corner $corner, load $load (schematic)"
-for kp in ${KP_COUNTS:-1 2 3 4 5}; do
+for kp in $counts; do
   run=$(ls -d "$out/kp$kp"/build/signoff/ldo.sim.$bench/spec/$bench/*/ 2>/dev/null | head -1)
-  if [ -z "$run" ]; then echo "kp $kp: no result"; tail -3 "$out/kp$kp/sweep.log"; continue; fi
-  echo "kp $kp: $(grep -hE '^(vout_err_mv|ripple_mv|period_ns|code_min|code_span|undershoot_mv|t_recover_ns|vgon_move_mv) ' "$run"run.log "$run"post.log 2>/dev/null | tr "\n" " ")"
+  if [ -z "$run" ]; then echo "kp $kp: no result"; tail -3 "$out/kp$kp/sweep.log"; status=1; continue; fi
+  figures=$(grep -hE '^(vout_err_mv|ripple_mv|period_ns|code_min|code_span|undershoot_mv|t_recover_ns|vgon_move_mv) ' "$run"run.log "$run"post.log 2>/dev/null | tr "\n" " " || true)
+  if [ -z "$figures" ]; then
+    echo "kp $kp: no figures: $(grep -hE 'error' "$run"post.log "$run"run.log 2>/dev/null | head -1)"
+    status=1
+  else
+    echo "kp $kp: $figures"
+  fi
 done
+exit $status

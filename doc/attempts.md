@@ -231,7 +231,7 @@ period less 0.1 ns less the latency.
 | 3 | as 2 on the drawn timer, the four gates dropped, resistors 52 and 41 um | 2.39 ns | 21.1 mV | 20.0 mV (+0.02 ns) | 472.6 uA at 1.76 ns |
 | 4 | latch held until the first ramp is precharged, controller clock's high phase taken from it; drawn, resistors 40 and 62 um | 3.19 ns (guard) | not run | not run | 396.5 uA at 2.23 ns |
 | 5 | latch cleared at CLK's rise again, first ramp precharged from the latch's inner node, resistors 36 and 50 um; drawn | 2.41 ns | 20.4 mV | 20.0 mV (+0.05 ns) | 477.5 uA at 1.76 ns |
-| 6 | as 5 with five proportional units in place of six (kept) | 2.38 ns (2.385 ns in the CI run of commit f206f8e) | 10.5 mV | 20.7 mV (doc/crossings.md) | 489.2 uA at 1.76 ns (CI run of commit f206f8e) |
+| 6 | as 5 with five proportional units in place of six (kept) | 2.38 ns (2.385 ns in the CI run of commit f206f8e) | 10.5 mV | 20.7 mV over 600 ns on commit 89c25fb; 21.9 mV over 200 to 420 ns on a clean clone of commit f206f8e (+0.04 ns) | 489.2 uA at 1.76 ns (CI run of commit f206f8e) |
 
 Attempt 4 put about 2.0 ns of logic into the guard at ss_cold once drawn (the latch waited for the
 first ramp's precharge and tap before releasing the ramps), so even resistors of 16 and 24 um left
@@ -239,7 +239,9 @@ first ramp's precharge and tap before releasing the ramps), so even resistors of
 1.76 / 2.41 / 2.18 ns at tt / ss_cold / ss_cold_low_rc. The proportional sweep on the drawn
 blocks at ss_cold gave 19.1 / 10.5 / 20.4 / 15.6 mV for four to seven units; five gave 12.0 mV at
 tt and 12.5 mV at ff_hot, and the step's worst undershoot and recovery 89.7 mV and 59.4 ns at tt,
-112.2 mV and 52.0 ns at ss_cold, 90.4 mV and 58.5 ns at ff_hot.
+112.2 mV and 52.0 ns at ss_cold, 90.4 mV and 58.5 ns at ff_hot. `make kp-sweep` on a clean clone
+of commit f206f8e (tt, 2 mA, comparator and timer on their schematics) gave 21.0 / 11.1 / 11.5 /
+10.5 mV of ripple for four to seven units, with the code spanning 8 / 5 / 4 / 3 units.
 
 ## Input current at tt with the routed controller (specification: 400 uA)
 

@@ -66,25 +66,28 @@ VIN is up.
 
 ## Steady at 2 mA
 
+Steady runs 420 ns and is measured over the whole limit cycles from 200 ns, as in CI.
+
 | corner | VOUT - VREF, mV | ripple, mV (first / second half) | period, ns | code min / max | cycles | controller clock interval, high / low, ns | latency, ns (margin) |
 |---|---|---|---|---|---|---|---|
-| ss_cold_1v98 | -0.42 | 7.3 (7.3 / 7.3) | 1.745 | 3 / 5 | 42 | 1.743, 0.929 / 0.813 | 0.92 (+0.72) |
-| ff_hot_1v62 | 1.23 | 6.5 (6.5 / 6.0) | 1.862 | 5 / 7 | 39 | 1.860, 0.841 / 1.018 | 1.79 (-0.03) |
-| ss_cold_low_rc | 1.26 | 20.7 (20.6 / 20.4) | 2.159 | 3 / 8 | 13 | 2.132, 1.178 / 0.951 | 1.99 (+0.04) |
-| ff_hot_high_rc | 0.28 | 10.8 (10.8 / 10.7) | 1.864 | 4 / 8 | 29 | 1.864, 0.855 / 1.007 | 0.88 (+0.89) |
-| sf | 0.15 | 12.7 (12.6 / 12.7) | 1.859 | 3 / 6 | 27 | 1.855, 0.956 / 0.896 | 1.14 (+0.62) |
-| fs | -0.02 | 11.7 (11.4 / 11.4) | 1.729 | 3 / 6 | 31 | 1.725, 0.828 / 0.895 | 1.16 (+0.47) |
+| ss_cold_1v98 | -0.44 | 7.5 (7.5 / 7.3) | 1.745 | 3 / 5 | 31 | 1.739, 0.924 / 0.813 | 0.92 (+0.72) |
+| ff_hot_1v62 | 1.33 | 11.4 (11.4 / 6.3) | 1.862 | 4 / 8 | 27 | 1.859, 0.839 / 1.018 | 1.79 (-0.03) |
+| ss_cold_low_rc | 0.94 | 21.9 (21.5 / 20.5) | 2.162 | 3 / 8 | 10 | 2.121, 1.166 / 0.951 | 1.99 (+0.04) |
+| ff_hot_high_rc | 0.27 | 10.8 (10.7 / 10.7) | 1.864 | 4 / 8 | 20 | 1.864, 0.855 / 1.007 | 0.88 (+0.89) |
+| sf | 0.21 | 12.8 (12.8 / 12.5) | 1.859 | 3 / 6 | 20 | 1.855, 0.956 / 0.896 | 1.14 (+0.62) |
+| fs | 0.06 | 11.5 (11.5 / 11.4) | 1.728 | 3 / 6 | 23 | 1.724, 0.828 / 0.895 | 1.16 (+0.47) |
 
 Regulation, the loop period, the code's minimum and every controller clocking margin (against the
 nearest kit Liberty corner) hold at every crossing. Two cases miss:
 
-- Ripple at ss_cold_low_rc is 20.7 mV against 20 mV. The low resistor corner shortens the guard to
-  2.16 ns while the integral path still takes 1.99 ns from CLK's rise to the moved unit, so the
-  limit cycle spans five codes instead of four. It is listed in signoff/pending.
+- Ripple at ss_cold_low_rc is 21.9 mV against 20 mV (21.5 / 20.5 mV in the two halves of the
+  window; 20.7 mV over 600 ns in the run of commit 89c25fb). The low resistor corner shortens the
+  guard to 2.16 ns while the integral path still takes 1.99 ns from CLK's rise to the moved unit,
+  so the limit cycle spans five codes instead of four. It is listed in signoff/pending.
 - The integral latency at ff_hot_1v62 is 0.03 ns over its margin. The cosimulated controller takes
   its delays by supply, so at 1.62 V it uses the ss_n40C_1v60 clock to THERM (1.66 ns) with fast
-  transistors around it; the figure is pessimistic there, and the ripple is 6.5 mV. It is listed
-  too.
+  transistors around it; the figure is pessimistic there, and the ripple is 11.4 mV in the first
+  half of the window and 6.3 mV in the second. It is listed too.
 
 ## Timeout sweep
 
@@ -93,8 +96,9 @@ nearest kit Liberty corner) hold at every crossing. Two cases miss:
 held 1 mV from VREF, the drawn timer extracted and the controller as the routed layout's cell
 transistors. Each step is judged on the controller clock's narrowest phases, the code at each
 later controller clock (at most one unit a clock, none moving without a clock, no THERM bit left
-between 10 % and 90 % of VIN) and whether CLK rises again. Figures from runs on the circuit of
-commit 50d771f (2026-12-26), schematic of the other analog blocks, no mismatch:
+between 10 % and 90 % of VIN) and whether CLK rises again. Figures from one run on a clean clone
+of commit f206f8e (2026-12-26; the same figures as the earlier runs on the circuit of commit
+50d771f), schematic of the other analog blocks, no mismatch:
 
 | corner | controller clock high / low, narrowest, ns | largest code change at one controller clock | bad steps | steps with no later CLK |
 |---|---|---|---|---|

@@ -392,3 +392,10 @@ The sweep copies the drawn layouts into each of its copies of the project, but i
 build them. On a clean clone of commit f206f8e, with `make layout` running beside it, it stopped
 copying a layout file that was being rewritten; run first on a clean clone it would have found no
 build/layout at all. The target now builds the layouts before the sweep.
+
+## make kp-sweep printed empty rows for one to three units
+With steady measured from 200 ns over at least ten whole limit cycles, one to three proportional
+units leave a limit cycle too slow to complete ten cycles in the window, so their runs gave no
+figures; the sweep printed an empty row for each and still exited 0. A count without figures now
+prints the measurement's error and fails the sweep, and the default counts are four to seven, the
+range that the attempts compare.
