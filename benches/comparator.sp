@@ -129,7 +129,7 @@ if threshold <= 0
 end
 set threshold_v = "$&threshold"
 
-* Refine on a ramp of 3 mV about it, 0.05 mV a decision at tt
+* Refine on a ramp of 3 mV about it, 0.1 mV a decision at tt
 * The coarse ramp's 25 ps steps can place its trip a few mV off for a sample
 * whose decisions near the trip are slow, so where the fine ramp flips at its
 * first edge, or never, it moves by nine tenths of its span and runs again.
@@ -139,9 +139,9 @@ set placed_v = 0
 repeat 4
   alterparam center = $fine_center_v
   alterparam span = $fine_span_v
-  alterparam tramp = 100n
+  alterparam tramp = 50n
   reset
-  tran 5p 165n 0 10p
+  tran 5p 115n 0 10p
   let half = $half_v
   let shift = 0
   * OUTM's peak reaches half the supply only on an OUTM decision: a losing
@@ -196,7 +196,7 @@ set trip_mv_v = "$&trip_mv"
 * Read the balanced level as the peak of the losing output near the trip
 let losing = (v(outp) + v(outm))/2 - abs(v(outp) - v(outm))/2
 let vmeta = -1
-meas tran vmeta max losing from=60n to=160n
+meas tran vmeta max losing from=60n to=110n
 if vmeta < 0
   echo "ERROR: balanced level not read"
   quit 1

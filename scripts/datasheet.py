@@ -189,7 +189,7 @@ def source_of(row, values, drawn):
     """Which netlist a row's figures come from."""
     if row["bench"] in HOLDING_DRAWN:
         return drawn
-    if row["bench"] == "model":
+    if row["bench"] in ("model", "model_params"):
         if row["quantity"].startswith("transistor_"):
             return drawn
         if row["quantity"] == "undershoot_err_mv":

@@ -174,7 +174,8 @@ bench's corner.
 
 The `model` bench (benches/model.py) takes the real-number model's parameters from runs of the
 drawn comparator and timer and of the unit bias, driver row and array at each corner, runs the
-model and the transistors on the same load step and prints the difference. The datasheet is
+model and the transistors on the same load step and prints the difference; the `model_params`
+bench runs the same block runs alone and carries the model's unit current and its planted fault. The datasheet is
 doc/datasheet.md.
 
 Design notes are in doc/design_review.rst (review findings and the runs that cover them) and

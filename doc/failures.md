@@ -399,3 +399,15 @@ units leave a limit cycle too slow to complete ten cycles in the window, so thei
 figures; the sweep printed an empty row for each and still exited 0. A count without figures now
 prints the measurement's error and fails the sweep, and the default counts are four to seven, the
 range that the attempts compare.
+
+## CI at 152.7 core-minutes
+The CI run of commit c5051b5 took 152.7 core-minutes against 150, where the same tree had taken
+145.4 in the run before. Per-run times from that run: the comparator bench 53 core-minutes over 33
+runs, steady 48.5 over 29, the unit-bias fault 12.8 (it ran the whole model bench, its load step
+included, at three corners, for the unit current alone), the model bench 9.6. The unit current and
+its fault now come from a bench of the model's block runs alone (`model.py --params-only`), and
+the comparator's fine ramp runs its 3 mV in 50 ns instead of 100 ns, so it resolves 0.1 mV a
+decision at tt instead of 0.05 mV. The timing run places its two 1 mV overdrives about the trip
+read there and reports the slower side, so an error in the trip lengthens the figure to first
+order; on this change the decision at ss_cold read 1.220 ns against 1.231 ns before, and mismatch
+sample 4's completion margin 37.3 mV against 33.9 mV (`signoff sim`, ss_cold, five samples).
