@@ -35,8 +35,8 @@ rearm when a decision near the reference takes too long.
 
 ## Results
 
-Every figure below is from one `make test` run on a clean clone of commit f206f8e (2026-12-26,
-24 min on 8 cores and 145.4 core-minutes of user time; `SIGNOFF PASS` for the comparator and
+Every figure below is from one `make test` run on a clean clone of commit 939256e (2026-12-26,
+22 min on 8 cores and 138.4 core-minutes of user time; `SIGNOFF PASS` for the comparator and
 the timer, `SIGNOFF OPEN` for the whole circuit, because every row that fails there is listed in
 signoff/pending). The whole-circuit rows are extracted: the comparator and the timer are simulated
 from their drawn and extracted layouts, the unit bias, driver row, pass array and output capacitor
@@ -46,7 +46,7 @@ sources is in doc/datasheet.md.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| decision_time, 1 mV either sign | at most 1.2 ns | 0.508 | 1.231 | 0.386 | missed at ss_cold (pending) |
+| decision_time, 1 mV either sign | at most 1.2 ns | 0.504 | 1.220 | 0.383 | missed at ss_cold (pending) |
 | timeout | at most 4 ns | 2.323 | 3.777 | 1.755 | met |
 | regulation_tt, mean VOUT - VREF at 2 mA | within 40 mV | 0.19 | | | met |
 | regulation, 2 mA | within 40 mV | 0.19 | 0.71 | 1.33 | met |
@@ -84,9 +84,9 @@ and each must be at least 0.
 | guard_register_path, the guard alone less the register path | at least 0 ns | 0.985 | 0.628 | 1.075 | met |
 | guard_pulse_high / guard_pulse_low, controller clock phases with the guard alone | at least 0 ns | 0.547 / 0.516 | 0.568 / 0.230 | 0.522 / 0.617 | met |
 | rearm_after_timeout, CLK low after a timeout | at least 0.5 ns | 2.140 | 3.222 | 1.795 | met |
-| trip_point_mismatch, ten seeds | within 30 mV | -19.3 to 15.3 | -18.5 to 25.4 | -18.6 to 13.2 | met |
-| balanced_margin_mismatch, ten seeds | at least 50 mV | 86.7 to 152.5 | 33.9 to 129.8 | 182.0 to 248.8 | missed at ss_cold (pending) |
-| decision_time_mismatch, ten seeds | at most 1.2 ns | 0.475 to 0.518 | 1.110 to 1.259 | 0.366 to 0.394 | missed at ss_cold (pending) |
+| trip_point_mismatch, ten seeds | within 30 mV | -19.2 to 15.4 | -18.7 to 25.3 | -18.8 to 13.1 | met |
+| balanced_margin_mismatch, ten seeds | at least 50 mV | 87.8 to 155.0 | 37.3 to 133.5 | 182.6 to 246.5 | missed at ss_cold (pending) |
+| decision_time_mismatch, ten seeds | at most 1.2 ns | 0.473 to 0.517 | 1.094 to 1.243 | 0.365 to 0.392 | missed at ss_cold (pending) |
 | unit_current (schematic) | 0.19 to 0.31 mA | 0.286 | 0.254 | 0.296 | met |
 | vgon_movement, through the step bench | at most 10 mV | 11.3 | 8.3 | 13.9 | missed at tt and ff_hot (pending) |
 | code_min, 2 mA | at least 1 | 3 | 4 | 3 | met |
@@ -98,8 +98,8 @@ each entry of that row's out_of_reach list as the path of a record file, finds n
 stands in signoff/pending with a reason that starts with 'tool:'; ctl_flow's own figure, -1.154 ns,
 stands in.
 
-The drawn comparator alone (signoff/comparator.toml, timer as schematic) decides in 0.472 / 1.128 /
-0.360 ns at tt / ss_cold / ff_hot, and the drawn timer alone times out in 2.328 / 3.783 / 1.758 ns;
+The drawn comparator alone (signoff/comparator.toml, timer as schematic) decides in 0.468 / 1.130 /
+0.356 ns at tt / ss_cold / ff_hot, and the drawn timer alone times out in 2.328 / 3.783 / 1.758 ns;
 both pass DRC in KLayout and Magic and match in netgen. The five planted faults are caught: the
 swapped comparator inputs and the joined timer clock gates by LVS, the standard-threshold latch by
 the comparator's decision time, the unit bias reference slip by the model's unit current and the

@@ -27,7 +27,7 @@ layouts, the other analog blocks on their schematics, and no mismatch.
 | sf | 0.506 | 0.88 | 644 | 98 |
 | fs | 0.520 | 0.61 | 780 | 168 |
 
-The decision at ss_cold_low_rc, 1.215 ns against 1.2 ns, misses as it does at ss_cold (1.231 ns),
+The decision at ss_cold_low_rc, 1.215 ns against 1.2 ns, misses as it does at ss_cold (1.220 ns in the CI run of commit 939256e),
 with the same transistors and supply; it is listed in signoff/pending with decision_time. The
 bench's fine ramp there now spans three coarse steps of 1.4 mV, so the trip is read where the
 earlier bench had stopped (doc/failures.md).
