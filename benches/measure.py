@@ -256,7 +256,7 @@ def quiescent(table, options):
 def step(table, options):
     # With --undershoot-only the recovery is neither measured nor required to settle (the
     # model's comparison with the transistors judges the undershoot alone)
-    undershoot_only = bool(options is not None and getattr(options, "undershoot_only", False))
+    undershoot_only = options.undershoot_only
     t = table["time"]
     vout = table["vout"]
     iload = table["iload"]
