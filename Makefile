@@ -23,9 +23,10 @@ cells:
 	diff -u cells/cout.sp build/cells/cout.sp
 	diff -u cells/driver_row.sp build/cells/driver_row.sp
 
-# Run the whole circuit at tt
+# Run the whole circuit at tt, at tt's own temperature (loop_period_hot
+# would add a run at 125 C)
 main: cells controller layout
-	signoff sim signoff/ldo.toml steady --corner tt --at iload=2m --samples 0
+	signoff sim signoff/ldo.toml steady --corner tt --at iload=2m --at temp=27 --samples 0
 
 # Test the project's own measurement code
 measure-test:

@@ -135,34 +135,43 @@ xki gok_n gok VIN VSS timer_inv2
 xkb gok gokb VIN VSS timer_inv2
 
 * Run the guard as two ramps in turn
-* Each ramp falls through high-resistance poly onto a PMOS gate, whose
-* capacitance is lower at ss and cold, so the RC hardly moves from tt to
-* ss_cold. The first ramp's tap is the guard's mid point and starts the
-* second, whose tap ends the guard. Both are precharged in the few gates from the latch to CLK's rise, so
-* their switches are wide.
+* Each ramp falls through high-resistance poly onto an NMOS gate, which
+* stays inverted over the ramp's upper half at every corner. The poly's
+* resistance rises about 9 % from -40 to 125 C; each tap's threshold rises
+* with temperature and meets the ramp earlier, so at slow transistors and
+* 1.62 V the guard is about as long hot as cold. The first ramp's tap is
+* the guard's mid point and starts the second, whose tap ends the guard.
+* Both are precharged in the few gates from the latch to CLK's rise, so
+* their precharge switches are wide.
 * the first ramp's precharge starts at the latch's inner node, which the
 * second ramp's tap does not see, so the latch holds before its set goes
 xhp ramp_h gok_n VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xht ramp_h to_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhr ramp_h hr VSS sky130_fd_pr__res_high_po w=0.35 l=36
-xhc VIN ramp_h VIN VIN sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
-xhn hr gok_n hm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.06 pd=0.42 ps=0.42
-xho hm to_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.42 ps=1.42
-* low-threshold taps switch within a few percent of the same share of VIN
-* at every corner, where standard ones slow down sharply at ss_cold
-xhtp mid ramp_h VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhtn mid ramp_h VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhr ramp_h hr VSS sky130_fd_pr__res_high_po w=0.35 l=41
+* about 6 fF, inverted while the ramp is over the NMOS threshold
+xhc VSS ramp_h VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
+* discharge switches at twice the minimum, so their resistance, which
+* rises when hot, is a small part of the ramp's
+xhn hr gok_n hm VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=0.84
+xho hm to_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=0.84 ps=2.26
+* Low-threshold taps, the PMOS twice the NMOS's width at the PMOS's least
+* length: the threshold sits near 0.51 of VIN at every corner and rises
+* about 27 mV from -40 to 125 C at ss and 1.62 V, where a tap led by its
+* NMOS falls 29 mV
+xhtp mid ramp_h VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhtn mid ramp_h VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmi mid mid_n VIN VSS timer_inv
 
-xgp ramp_g gokb VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* as wide as the first ramp's, to fill the same gate capacitor in time
+xgp ramp_g gokb VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xgt ramp_g to_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xgr ramp_g gr VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xgc VIN ramp_g VIN VIN sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
+xgr ramp_g gr VSS sky130_fd_pr__res_high_po w=0.35 l=57
+xgc VSS ramp_g VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
 * starts when the first ramp's tap fires, and stops when the precharge
-* clears it
-xgn gr mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrp ready ramp_g VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrn ready ramp_g VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* clears it; twice the minimum as the first ramp's switches
+xgn gr mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrp ready ramp_g VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrn ready ramp_g VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Run the timeout ramp while CLK is high
 * Precharged while CLK is low, then discharged through about 170 kOhm on

@@ -121,11 +121,13 @@ ISLANDS = {
     "guard output bar": [("VIN", "VSS"), gate("gok", "xkb.xp", "xkb.xn", row=True), ("gokb", "gokb")],
     # The two ramps share one plan: precharge pair, gate capacitor and
     # low-threshold tap on the ramp line, the resistor end beside them.
-    # The first ramp's switches sit under its precharge pair.
-    "ramp h": [("VIN", "VSS"), gate("to_n", "xht", "xho"), ("ramp_h", "hm"), gate("gok_n", "xhp", "xhn"), ("VIN", "hr"),
-               gate("ramp_h", "xhc"), ("VIN", "VSS"), gate("ramp_h", "xhtp", "xhtn"), ("mid", "mid")],
-    "ramp g": [("VIN", None), gate("to_n", "xgt"), ("ramp_g", None), gate("gokb", "xgp"), ("VIN", None),
-               gate("ramp_g", "xgc"), ("VIN", "VSS"), gate("ramp_g", "xrp", "xrn"), ("ready", "ready")],
+    # The first ramp's switches sit under its precharge pair, the switch
+    # end of its resistor first; each gate capacitor is an NMOS alone
+    # between two VSS regions.
+    "ramp h": [("VIN", "hr"), gate("gok_n", "xhp", "xhn"), ("ramp_h", "hm"), gate("to_n", "xht", "xho"), ("VIN", "VSS"),
+               gate("ramp_h", n="xhc"), ("VIN", "VSS"), gate("ramp_h", "xhtp", "xhtn"), ("mid", "mid")],
+    "ramp g": [("VIN", None), gate("to_n", "xgt"), ("ramp_g", None), gate("gokb", "xgp"), ("VIN", "VSS"),
+               gate("ramp_g", n="xgc"), ("VIN", "VSS"), gate("ramp_g", "xrp", "xrn"), ("ready", "ready")],
     "ramp g switch": [(None, "gr"), gate("mid", n="xgn"), (None, "VSS")],
     "mid inverter": [("VIN", "VSS"), gate("mid", "xmi.xp", "xmi.xn"), ("mid_n", "mid_n")],
     # the mask's two NAND2s mirrored about their shared rails

@@ -65,10 +65,22 @@ corners=$(sed -n 's/^name = "\(.*\)"$/\1/p' "$config" | grep -v '^ldo_crossings$
 status=0
 list=$(echo $corners | tr ' ' ',')
 for bench in $benches; do
-  at=""
-  [ "$bench" = steady ] && at="--at iload=2m"
   echo "crossings: $bench at $list"
-  signoff sim "$config" "$bench" --corner "$list" --samples 0 $at > "$out/$bench.log" 2>&1 || status=1
+  if [ "$bench" = steady ]; then
+    # Each crossing at its own temperature, since loop_period_hot would add
+    # a run at 125 C to each; the crossings run side by side
+    pids=()
+    for corner in $corners; do
+      temp=$(python3 -c 'import sys, tomllib; print(next(c["temp"] for c in tomllib.load(open(sys.argv[1], "rb"))["corner"] if c["name"] == sys.argv[2]))' "$config" "$corner")
+      signoff sim "$config" "$bench" --corner "$corner" --samples 0 --at iload=2m --at "temp=$temp" \
+        --out "$out/$bench-$corner" > "$out/$bench-$corner.log" 2>&1 &
+      pids+=($!)
+    done
+    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+    for corner in $corners; do cat "$out/$bench-$corner.log"; done > "$out/$bench.log"
+  else
+    signoff sim "$config" "$bench" --corner "$list" --samples 0 > "$out/$bench.log" 2>&1 || status=1
+  fi
   grep -E "^$bench |^row " "$out/$bench.log" || { tail -5 "$out/$bench.log"; status=1; }
 done
 exit $status

@@ -12,6 +12,7 @@ mkdir -p "$out"
 # Four to seven units by default: with one to three the limit cycle is too slow
 # for steady's ten whole cycles (doc/attempts.md)
 counts=${KP_COUNTS:-4 5 6 7}
+temp=$(python3 -c 'import sys, tomllib; print(next(c["temp"] for c in tomllib.load(open(sys.argv[1], "rb"))["corner"] if c["name"] == sys.argv[2]))' signoff/ldo.limits.toml "$corner")
 
 # Run one copy of the project for each count of proportional units
 for kp in $counts; do
@@ -28,8 +29,9 @@ at = next(i for i, l in enumerate(lines) if l.startswith("* Proportional units")
 lines[at + 2:at + 2] = [f"Xprop{i} GP VIN VOUT power_array_unit" for i in range(kp)]
 open(path, "w").write("\n".join(lines))
 PY
+  # steady at the corner's own temperature, since loop_period_hot would add a run at 125 C
   at=()
-  if [ "$bench" = steady ]; then at=(--at "iload=$load"); fi
+  if [ "$bench" = steady ]; then at=(--at "iload=$load" --at "temp=$temp"); fi
   (cd "$copy" && signoff sim signoff/ldo.toml "$bench" --corner "$corner" "${at[@]}" --samples 0 --schematic \
      > sweep.log 2>&1; echo "kp $kp exit $?" >> sweep.log) &
 done
