@@ -313,7 +313,7 @@ the last column names the ``make test`` run.
        floor, 2.83 ns against 2.5.
      - blocks loop_period
      - The floor is replaced by a period guard that starts at CLK's rise: two RC ramps in turn
-       (high-resistance poly on a PMOS gate, low-threshold taps), a latch that the second tap
+       (high-resistance poly on an NMOS gate, low-threshold taps), a latch that the second tap
        sets and CLK's rise clears, and CLK rises at the later of the latch and the comparator's
        reset. 2.385 ns at ss_cold and 2 mA (CI run of commit f206f8e, extracted).
      - ``steady`` loop_period at every corner; ``timer`` guard_ns and the row
@@ -422,3 +422,8 @@ the last column names the ``make test`` run.
      - ``step`` (recovery_stretch) at every corner; ``model`` at every corner; the undershoot-only
        cases of tests/test_measure.py; ``make model-sim PARAMS=rtl/model_params/ff_hot.params``
        still stops on the unsettled second step
+   * - N1
+     - ss, 1.62 V, 125 C, high R and C: guard 2.60 ns against 2.5.
+     - blocks loop_period
+     - NMOS gate capacitors; taps led by their PMOS, whose threshold rises hot.
+     - row loop_period_hot; ``timer`` at 125 C

@@ -4,8 +4,9 @@ The three corners of the specification pair slow transistors with cold and low s
 ones with hot and high supply. `make crossings` runs the comparator, timer and unit_bias benches,
 and steady at 2 mA, once at six crossings of process, supply, temperature and the resistor and
 capacitor corners. It is not part of CI. Every figure below is from one run of `make crossings`
-on a clean clone of commit f206f8e (2026-12-26), with the comparator and the timer extracted from their drawn
-layouts, the other analog blocks on their schematics, and no mismatch.
+on a clean clone of commit 8547c85 (2026-12-26), with the comparator and the timer extracted from their drawn
+layouts, the other analog blocks on their schematics, and no mismatch. Steady runs each crossing at
+its own temperature.
 
 | corner | process | VIN | temperature | R and C | why |
 |---|---|---|---|---|---|
@@ -20,17 +21,16 @@ layouts, the other analog blocks on their schematics, and no mismatch.
 
 | corner | decision, ns | trip point, mV | balanced level, mV | margin below completion, mV |
 |---|---|---|---|---|
-| ss_cold_1v98 | 0.520 | 0.66 | 782 | 127 |
-| ff_hot_1v62 | 0.505 | 0.85 | 638 | 166 |
-| ss_cold_low_rc | 1.215 | 1.77 | 681 | 105 |
-| ff_hot_high_rc | 0.384 | 0.52 | 710 | 227 |
-| sf | 0.506 | 0.88 | 644 | 98 |
-| fs | 0.520 | 0.61 | 780 | 168 |
+| ss_cold_1v98 | 0.516 | 0.58 | 780 | 129 |
+| ff_hot_1v62 | 0.503 | 0.77 | 635 | 169 |
+| ss_cold_low_rc | 1.195 | 1.90 | 675 | 111 |
+| ff_hot_high_rc | 0.383 | 0.48 | 707 | 230 |
+| sf | 0.500 | 0.61 | 643 | 99 |
+| fs | 0.517 | 0.60 | 777 | 171 |
 
-The decision at ss_cold_low_rc, 1.215 ns against 1.2 ns, misses as it does at ss_cold (1.220 ns in the CI run of commit 939256e),
-with the same transistors and supply; it is listed in signoff/pending with decision_time. The
-bench's fine ramp there now spans three coarse steps of 1.4 mV, so the trip is read where the
-earlier bench had stopped (doc/failures.md).
+The decision holds at every crossing; at ss_cold_low_rc it is 1.195 ns against 1.2 ns. The bench
+clocks the comparator from the timer, so the decision read there changes with the timer: it was
+1.215 ns on the timer of commit f206f8e.
 
 ## Timer and the period guard
 
@@ -40,12 +40,12 @@ register path at the nearest kit Liberty corner.
 
 | corner | timeout, ns | CLK low after a timeout, ns | guard, ns | controller clock high / low, ns | guard margin, ns |
 |---|---|---|---|---|---|
-| ss_cold_1v98 | 2.389 | 2.160 | 1.745 | 0.936 / 0.808 | 0.473 |
-| ff_hot_1v62 | 2.267 | 2.187 | 1.861 | 0.847 / 1.014 | 1.240 |
-| ss_cold_low_rc | 2.761 | 2.941 | 2.178 | 1.198 / 0.980 | 0.395 |
-| ff_hot_high_rc | 2.630 | 2.087 | 1.866 | 0.864 / 1.002 | 1.373 |
-| sf | 2.565 | 2.275 | 1.858 | 0.967 / 0.891 | 1.081 |
-| fs | 2.150 | 2.087 | 1.728 | 0.838 / 0.889 | 0.951 |
+| ss_cold_1v98 | 2.390 | 2.095 | 1.722 | 0.878 / 0.844 | 0.451 |
+| ff_hot_1v62 | 2.270 | 2.164 | 1.884 | 0.813 / 1.071 | 1.263 |
+| ss_cold_low_rc | 2.764 | 2.773 | 2.044 | 1.067 / 0.977 | 0.261 |
+| ff_hot_high_rc | 2.632 | 2.019 | 1.869 | 0.835 / 1.034 | 1.376 |
+| sf | 2.571 | 2.309 | 1.937 | 0.946 / 0.991 | 1.160 |
+| fs | 2.151 | 2.007 | 1.689 | 0.781 / 0.908 | 0.912 |
 
 The timeout (at most 4 ns), the low time after a timeout (at least 0.5 ns) and the guard against
 the controller's register path hold at every crossing.
@@ -70,24 +70,25 @@ Steady runs 420 ns and is measured over the whole limit cycles from 200 ns, as i
 
 | corner | VOUT - VREF, mV | ripple, mV (first / second half) | period, ns | code min / max | cycles | controller clock interval, high / low, ns | latency, ns (margin) |
 |---|---|---|---|---|---|---|---|
-| ss_cold_1v98 | -0.44 | 7.5 (7.5 / 7.3) | 1.745 | 3 / 5 | 31 | 1.739, 0.924 / 0.813 | 0.92 (+0.72) |
-| ff_hot_1v62 | 1.33 | 11.4 (11.4 / 6.3) | 1.862 | 4 / 8 | 27 | 1.859, 0.839 / 1.018 | 1.79 (-0.03) |
-| ss_cold_low_rc | 0.94 | 21.9 (21.5 / 20.5) | 2.162 | 3 / 8 | 10 | 2.121, 1.166 / 0.951 | 1.99 (+0.04) |
-| ff_hot_high_rc | 0.27 | 10.8 (10.7 / 10.7) | 1.864 | 4 / 8 | 20 | 1.864, 0.855 / 1.007 | 0.88 (+0.89) |
-| sf | 0.21 | 12.8 (12.8 / 12.5) | 1.859 | 3 / 6 | 20 | 1.855, 0.956 / 0.896 | 1.14 (+0.62) |
-| fs | 0.06 | 11.5 (11.5 / 11.4) | 1.728 | 3 / 6 | 23 | 1.724, 0.828 / 0.895 | 1.16 (+0.47) |
+| ss_cold_1v98 | -0.38 | 7.3 (7.3 / 7.2) | 1.722 | 3 / 5 | 31 | 1.719, 0.867 / 0.848 | 0.92 (+0.70) |
+| ff_hot_1v62 | 1.37 | 11.6 (11.6 / 6.3) | 1.885 | 4 / 8 | 26 | 1.881, 0.804 / 1.075 | 1.79 (-0.005) |
+| ss_cold_low_rc | 1.26 | 19.6 (19.5 / 19.6) | 2.049 | 3 / 8 | 10 | 2.001, 1.039 / 0.951 | 1.99 (-0.09) |
+| ff_hot_high_rc | 0.24 | 10.9 (10.7 / 10.7) | 1.869 | 4 / 8 | 22 | 1.868, 0.827 / 1.041 | 0.87 (+0.90) |
+| sf | 0.26 | 13.2 (13.2 / 13.2) | 1.941 | 3 / 6 | 20 | 1.937, 0.937 / 0.997 | 1.13 (+0.70) |
+| fs | 0.28 | 11.1 (10.1 / 11.1) | 1.687 | 3 / 6 | 23 | 1.684, 0.771 / 0.912 | 1.15 (+0.43) |
 
-Regulation, the loop period, the code's minimum and every controller clocking margin (against the
-nearest kit Liberty corner) hold at every crossing. Two cases miss:
+Regulation, the ripple, the loop period, the code's minimum and every controller clocking margin
+(against the nearest kit Liberty corner) hold at every crossing. The integral latency misses at two:
 
-- Ripple at ss_cold_low_rc is 21.9 mV against 20 mV (21.5 / 20.5 mV in the two halves of the
-  window; 20.7 mV over 600 ns in the run of commit 89c25fb). The low resistor corner shortens the
-  guard to 2.16 ns while the integral path still takes 1.99 ns from CLK's rise to the moved unit,
-  so the limit cycle spans five codes instead of four. It is listed in signoff/pending.
-- The integral latency at ff_hot_1v62 is 0.03 ns over its margin. The cosimulated controller takes
-  its delays by supply, so at 1.62 V it uses the ss_n40C_1v60 clock to THERM (1.66 ns) with fast
-  transistors around it; the figure is pessimistic there, and the ripple is 11.4 mV in the first
-  half of the window and 6.3 mV in the second. It is listed too.
+- At ss_cold_low_rc it is 0.09 ns over its margin. The low resistor corner shortens the guard to
+  2.04 ns (2.05 ns of period) while the integral path still takes 1.99 ns from CLK's rise to the
+  moved unit; the guard runs 1.15 times longer at the high resistor corner than at the low one.
+  The limit cycle spans five codes there and the ripple is 19.6 mV. It is listed in
+  signoff/pending.
+- At ff_hot_1v62 it is 0.005 ns over its margin. The cosimulated controller takes its delays by
+  supply, so at 1.62 V it uses the ss_n40C_1v60 clock to THERM (1.66 ns) with fast transistors
+  around it; the figure is pessimistic there, and the ripple is 11.6 mV in the first half of the
+  window and 6.3 mV in the second. It is listed too.
 
 ## Timeout sweep
 
@@ -97,15 +98,15 @@ held 1 mV from VREF, the drawn timer extracted and the controller as the routed 
 transistors. Each step is judged on the controller clock's narrowest phases, the code at each
 later controller clock (at most one unit a clock, none moving without a clock, no THERM bit left
 between 10 % and 90 % of VIN) and whether CLK rises again. Figures from one run on a clean clone
-of commit f206f8e (2026-12-26; the same figures as the earlier runs on the circuit of commit
-50d771f), schematic of the other analog blocks, no mismatch:
+of commit 8547c85 (2026-12-26), schematic of the other analog blocks, no mismatch:
 
 | corner | controller clock high / low, narrowest, ns | largest code change at one controller clock | bad steps | steps with no later CLK |
 |---|---|---|---|---|
-| tt | 0.843 / 0.916 | no later controller clock in the run; code unchanged | 0 of 31 | 0 |
-| ss_cold | 1.268 / 1.137 | no later controller clock in the run; code held at 4 | 0 of 31 | 0 |
-| ff_hot | 0.691 / 0.868 | 1 | 0 of 31 | 0 |
+| tt | 0.811 / 0.977 | no later controller clock in the run; code held at 4 | 0 of 31 | 0 |
+| ss_cold | 1.167 / 1.166 | no later controller clock in the run; code held at 4 | 0 of 31 | 0 |
+| ff_hot | 0.651 / 0.893 | 1 | 0 of 31 | 0 |
 
 At tt and ss_cold each run ends before the controller clock that follows the timeout, so the code
 change at that clock is not measured there; the code held still from the swept clock's settling to
-the end of the run in every step, and CLK rose twice after each timeout.
+the end of the run in every step, and CLK rose after each timeout three times at tt and twice at
+ss_cold.

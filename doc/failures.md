@@ -411,3 +411,30 @@ decision at tt instead of 0.05 mV. The timing run places its two 1 mV overdrives
 read there and reports the slower side, so an error in the trip lengthens the figure to first
 order; on this change the decision at ss_cold read 1.220 ns against 1.231 ns before, and mismatch
 sample 4's completion margin 37.3 mV against 33.9 mV (`signoff sim`, ss_cold, five samples).
+
+## Period guard: 2.60 ns at slow transistors, 1.62 V and 125 C
+At ss with high resistors and capacitors, 1.62 V and 125 C the guard alone took 2.597 ns, against
+2.411 ns at ss_cold, and the loop ran at the guard: 2.597 ns against 2.5 ns at a steady 2 mA
+(`signoff sim` of the timer and steady benches, extracted comparator and timer, commit 9e791b7).
+The three corners pair slow transistors with -40 C only, so no row saw it. Three parts ran long
+when hot: the high-resistance poly, whose resistance rises about 9 % from -40 to 125 C at the high
+corner; the PMOS gate capacitors, whose channel forms over more of the ramp's swing as the PMOS
+threshold falls; and the taps, led by their NMOS, whose trip point at ss and 1.62 V falls 29 mV
+from -40 to 125 C.
+
+A first fix used 2 kOhm/sq poly, whose resistance the kit models as flat from -40 to 125 C, with
+NMOS gate capacitors: on the drawn timer the guard came to 2.440 ns hot and 2.411 ns at ss_cold.
+The kit's model of that poly has a body resistance that falls as the voltage across it grows and
+turns negative near 80 V for a 10 um body, and the steady bench's operating point at ss_cold and
+125 C landed on that branch (the switch end of the first resistor at 610 V), after which the run
+stalled. That fix was left out.
+
+The fix kept: NMOS gate capacitors, inverted over the ramp's upper half at every corner; taps led
+by their PMOS (0.84/0.35 against 0.42/0.15, both low-threshold), whose trip point rises 27 mV
+from -40 to 125 C; discharge switches at twice the minimum width, so that their resistance, which
+rises when hot, is a small part of the ramp's; the second ramp's precharge switch as wide as the
+first's; resistors of 41 and 57 um. Guard alone on the drawn and extracted timer: 1.790 / 2.340 /
+1.553 ns at tt / ss_cold / ff_hot and 2.358 ns at ss_cold and 125 C; loop period 2.351 ns there
+(`signoff sim`, commit 8547c85). The guard now runs 1.15 times longer at high than at low
+resistors, against 1.11 before, so at the ss_cold_low_rc crossing it is 2.04 ns and the integral
+latency misses by 0.09 ns there, where the ripple now holds (doc/crossings.md).
