@@ -147,7 +147,9 @@ xkb gok gokb VIN VSS timer_inv2
 * second ramp's tap does not see, so the latch holds before its set goes
 xhp ramp_h gok_n VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xht ramp_h to_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhr ramp_h hr VSS sky130_fd_pr__res_high_po w=0.35 l=41
+* the two resistors set the guard to about 2.4 ns at ss_cold, 0.4 ns over
+* the integral path's latency there, and as long at ss, 1.62 V and 125 C
+xhr ramp_h hr VSS sky130_fd_pr__res_high_po w=0.35 l=43
 * about 6 fF, inverted while the ramp is over the NMOS threshold
 xhc VSS ramp_h VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
 * discharge switches at twice the minimum, so their resistance, which
@@ -165,7 +167,7 @@ xmi mid mid_n VIN VSS timer_inv
 * as wide as the first ramp's, to fill the same gate capacitor in time
 xgp ramp_g gokb VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xgt ramp_g to_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xgr ramp_g gr VSS sky130_fd_pr__res_high_po w=0.35 l=57
+xgr ramp_g gr VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xgc VSS ramp_g VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
 * starts when the first ramp's tap fires, and stops when the precharge
 * clears it; twice the minimum as the first ramp's switches
