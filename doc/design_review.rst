@@ -315,17 +315,17 @@ the last column names the ``make test`` run.
      - The floor is replaced by a period guard that starts at CLK's rise: two RC ramps in turn
        (high-resistance poly on an NMOS gate, low-threshold taps), a latch that the second tap
        sets and CLK's rise clears, and CLK rises at the later of the latch and the comparator's
-       reset. 2.385 ns at ss_cold and 2 mA (CI run of commit f206f8e, extracted).
+       reset. 2.369 ns at ss_cold and 2 mA (CI run of commit 2fe29ae, extracted).
      - ``steady`` loop_period at every corner; ``timer`` guard_ns and the row
        guard_register_path at every corner; ``make crossings``
    * - K2
      - tt, 1 mA: a guard that tracks the logic runs tt fast and draws too much; an RC guard shrinks
        at low R and C below the controller's register path.
      - blocks input_current or the controller's timing
-     - The RC ramps take the same time at tt and ss_cold, so the guard spreads 1.37 times from tt
-       to ss_cold on the drawn timer, where the logic spreads about twice. At low R and C it is
-       2.18 ns against the routed 1.78 ns register path. input_current is still missed (489.2 uA
-       in the CI run of commit f206f8e, the timer 246.8 uA of it): with the controller as its
+     - The guard is mostly RC ramps, so it spreads 1.30 times from tt to ss_cold on the drawn timer
+       (1.838 to 2.396 ns, CI run of commit 2fe29ae), where the logic spreads about twice. At low R
+       and C it is 2.09 ns (``make crossings``) against the routed 1.78 ns register path. input_current is still missed
+       (479.0 uA in the CI run of commit 2fe29ae, the timer 247.0 uA of it): with the controller as its
        routed layout, the loop spends about 1.44 pJ a cycle at tt, and no guard that holds 2.5 ns at
        ss_cold runs tt slowly enough. Pending with three attempts.
      - ``quiescent`` at tt; row guard_register_path at every corner; ``make crossings``
@@ -375,8 +375,8 @@ the last column names the ``make test`` run.
      - After a timeout, CLK would rise as soon as the forced fall ended.
      - blocks rearm_after_timeout
      - The timeout holds the guard's ramps precharged and its latch clear, so the guard restarts
-       when the forced fall ends: 2.14 / 3.22 / 1.80 ns of CLK low after a timeout at tt /
-       ss_cold / ff_hot (CI run of commit f206f8e).
+       when the forced fall ends: 2.17 / 3.17 / 1.78 ns of CLK low after a timeout at tt /
+       ss_cold / ff_hot (CI run of commit 2fe29ae).
      - row rearm_after_timeout; ``make timeout-sweep`` at three corners
    * - L4
      - The ctl_interval bound and the cosimulation's delays came from the synthesised netlist.
@@ -421,7 +421,6 @@ the last column names the ``make test`` run.
        model to settle.
      - ``step`` (recovery_stretch) at every corner; ``model`` at every corner; the undershoot-only
        cases of tests/test_measure.py; ``make model-sim PARAMS=rtl/model_params/ff_hot.params``
-       still stops on the unsettled second step
    * - N1
      - ss, 1.62 V, 125 C, high R and C: guard 2.60 ns against 2.5.
      - blocks loop_period

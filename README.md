@@ -35,10 +35,11 @@ rearm when a decision near the reference takes too long.
 
 ## Results
 
-Every figure below is from one `make test` run on a clean clone of commit 939256e (2026-12-26,
-22 min on 8 cores and 138.4 core-minutes of user time; `SIGNOFF PASS` for the comparator and
-the timer, `SIGNOFF OPEN` for the whole circuit, because every row that fails there is listed in
-signoff/pending). The whole-circuit rows are extracted: the comparator and the timer are simulated
+Every figure below is from one `make test` run on a clean clone of commit 2fe29ae (2026-12-26,
+21 min on 8 cores and 132.2 core-minutes of user time; `SIGNOFF PASS` for the comparator and
+the timer). For the whole circuit that run ended `SIGNOFF FAIL`, only because decision_time
+(1.206 ns at ss_cold) had been taken off signoff/pending; the row is back on the list, where every
+other row that fails there stands. The whole-circuit rows are extracted: the comparator and the timer are simulated
 from their drawn and extracted layouts, the unit bias, driver row, pass array and output capacitor
 from their schematics. The controller is cosimulated, except in the input-current row, where it
 runs as the routed layout's kit-cell transistors with the routed wiring. The per-row table with its
@@ -46,21 +47,22 @@ sources is in doc/datasheet.md.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| decision_time, 1 mV either sign | at most 1.2 ns | 0.504 | 1.220 | 0.383 | missed at ss_cold (pending) |
-| timeout | at most 4 ns | 2.323 | 3.777 | 1.755 | met |
-| regulation_tt, mean VOUT - VREF at 2 mA | within 40 mV | 0.19 | | | met |
-| regulation, 2 mA | within 40 mV | 0.19 | 0.71 | 1.33 | met |
-| loop_period, 2 mA | at most 2.5 ns | 1.763 | 2.385 | 1.570 | met |
-| ripple, 2 mA | at most 20 mV | 11.9 | 10.5 | 12.5 | met |
-| vout_error, 0.5 / 4 mA | within 40 mV | 2.98 / -0.04 | 3.29 / 0.22 | 3.53 / 1.56 | met |
-| vout_error_mismatch, ten seeds, 0.5 / 4 mA | within 40 mV | -16.4 to 18.4 / -19.0 to 16.0 | | | met |
-| stability, 0.5 / 4 mA | at most 40 mV | 12.1 / 11.3 | 12.4 / 11.2 | 12.9 / 12.2 | met |
-| input_current, 1 mA | at most 400 uA | 489.2 | | | missed (pending) |
-| undershoot, 1 to 4 mA in 1 ns, worst of three | at most 220 mV | 90.1 | 112.2 | 90.4 | met |
-| undershoot_stretch | at most 160 mV | 90.1 | 112.2 | 90.4 | met (stretch) |
-| recovery_stretch | at most 60 ns | 59.4 | 52.0 | 58.5 | met (stretch) |
-| startup, 1 mA, from VOUT = 0 | at most 1000 ns | 179.1 | 161.0 | 187.4 | met |
-| model_agreement, undershoot of the model against the transistors | at most 25 mV | 6.3 | 5.5 | 9.9 | met |
+| decision_time, 1 mV either sign | at most 1.2 ns | 0.503 | 1.206 | 0.383 | missed at ss_cold (pending) |
+| timeout | at most 4 ns | 2.329 | 3.780 | 1.759 | met |
+| regulation_tt, mean VOUT - VREF at 2 mA | within 40 mV | 0.18 | | | met |
+| regulation, 2 mA | within 40 mV | 0.18 | 0.74 | 1.61 | met |
+| loop_period, 2 mA | at most 2.5 ns | 1.841 | 2.369 | 1.601 | met |
+| loop_period_hot, 2 mA, ss_cold's transistors, R, C and 1.62 V at 125 C | at most 2.5 ns | | 2.406 | | met |
+| ripple, 2 mA | at most 20 mV | 12.4 | 10.5 | 11.3 | met |
+| vout_error, 0.5 / 4 mA | within 40 mV | 3.07 / 0.04 | 3.29 / 0.67 | 3.70 / 1.36 | met |
+| vout_error_mismatch, ten seeds, 0.5 / 4 mA | within 40 mV | -16.8 to 18.7 / -19.0 to 15.9 | | | met |
+| stability, 0.5 / 4 mA | at most 40 mV | 12.6 / 11.9 | 12.4 / 16.1 | 13.2 / 12.4 | met |
+| input_current, 1 mA | at most 400 uA | 479.0 | | | missed (pending) |
+| undershoot, 1 to 4 mA in 1 ns, worst of three | at most 220 mV | 99.4 | 105.1 | 86.9 | met |
+| undershoot_stretch | at most 160 mV | 99.4 | 105.1 | 86.9 | met (stretch) |
+| recovery_stretch | at most 60 ns | 60.7 | 47.3 | 58.4 | missed at tt (stretch, gates nothing) |
+| startup, 1 mA, from VOUT = 0 | at most 1000 ns | 185.0 | 160.0 | 191.1 | met |
+| model_agreement, undershoot of the model against the transistors | at most 25 mV | 3.1 | 6.3 | 2.1 | met |
 | ctl_bench, failed checks (logic) | 0 | 0 | | | met |
 | ctl_reset, unknown outputs after reset (logic) | 0 | 0 | | | met |
 | ctl_route, routing and antenna violations (routed layout) | 0 | 0 | | | met |
@@ -75,20 +77,20 @@ and each must be at least 0.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| ctl_up_setup / ctl_up_hold, UP about the controller clock, steady 2 mA | at least 0 ns | 0.921 / 0.456 | 0.373 / 1.100 | 0.888 / 0.316 | met |
-| ctl_interval, shortest controller clock interval less the register path, steady 2 mA | at least 0 ns | 0.980 | 0.584 | 1.076 | met |
-| ctl_pulse_low / ctl_pulse_high, narrowest phases less 1.3 times the required width, steady 2 mA | at least 0 ns | 0.522 / 0.535 | 0.198 / 0.552 | 0.621 / 0.515 | met |
-| the same five through the three load steps (_step) | at least 0 ns | 0.865 / 0.425, 0.965, 0.522 / 0.519 | 0.572 / 0.716, 0.580, 0.196 / 0.532 | 0.882 / 0.290, 1.060, 0.621 / 0.499 | met |
-| the same five through start-up (_startup) | at least 0 ns | 0.792 / 0.448, 0.967, 0.522 / 0.518 | 0.635 / 0.750, 0.580, 0.196 / 0.530 | 0.929 / 0.323, 1.060, 0.622 / 0.498 | met |
-| integral_latency, shortest period less 0.1 ns less CLK's rise to the moved unit, steady 2 mA | at least 0 ns | 0.519 | 0.278 | 0.603 | met |
-| guard_register_path, the guard alone less the register path | at least 0 ns | 0.985 | 0.628 | 1.075 | met |
-| guard_pulse_high / guard_pulse_low, controller clock phases with the guard alone | at least 0 ns | 0.547 / 0.516 | 0.568 / 0.230 | 0.522 / 0.617 | met |
-| rearm_after_timeout, CLK low after a timeout | at least 0.5 ns | 2.140 | 3.222 | 1.795 | met |
-| trip_point_mismatch, ten seeds | within 30 mV | -19.2 to 15.4 | -18.7 to 25.3 | -18.8 to 13.1 | met |
-| balanced_margin_mismatch, ten seeds | at least 50 mV | 87.8 to 155.0 | 37.3 to 133.5 | 182.6 to 246.5 | missed at ss_cold (pending) |
-| decision_time_mismatch, ten seeds | at most 1.2 ns | 0.473 to 0.517 | 1.094 to 1.243 | 0.365 to 0.392 | missed at ss_cold (pending) |
+| ctl_up_setup / ctl_up_hold, UP about the controller clock, steady 2 mA | at least 0 ns | 0.978 / 0.461 | 0.342 / 1.118 | 0.934 / 0.330 | met |
+| ctl_interval, shortest controller clock interval less the register path, steady 2 mA | at least 0 ns | 1.060 | 0.567 | 1.107 | met |
+| ctl_pulse_low / ctl_pulse_high, narrowest phases less 1.3 times the required width, steady 2 mA | at least 0 ns | 0.610 / 0.524 | 0.258 / 0.478 | 0.672 / 0.496 | met |
+| the same five through the three load steps (_step) | at least 0 ns | 0.957 / 0.423, 1.038, 0.610 / 0.502 | 0.335 / 0.832, 0.564, 0.256 / 0.441 | 0.932 / 0.296, 1.087, 0.671 / 0.475 | met |
+| the same five through start-up (_startup) | at least 0 ns | 0.876 / 0.453, 1.037, 0.610 / 0.500 | 0.560 / 0.775, 0.564, 0.256 / 0.446 | 0.967 / 0.314, 1.087, 0.672 / 0.474 | met |
+| integral_latency, shortest period less 0.1 ns less CLK's rise to the moved unit, steady 2 mA | at least 0 ns | 0.603 | 0.268 | 0.638 | met |
+| guard_register_path, the guard alone less the register path | at least 0 ns | 1.061 | 0.613 | 1.107 | met |
+| guard_pulse_high / guard_pulse_low, controller clock phases with the guard alone | at least 0 ns | 0.534 / 0.605 | 0.492 / 0.290 | 0.502 / 0.668 | met |
+| rearm_after_timeout, CLK low after a timeout | at least 0.5 ns | 2.173 | 3.166 | 1.779 | met |
+| trip_point_mismatch, ten seeds | within 30 mV | -19.3 to 15.2 | -18.7 to 25.3 | -18.7 to 13.0 | met |
+| balanced_margin_mismatch, ten seeds | at least 50 mV | 80.4 to 176.6 | 37.6 to 153.8 | 171.4 to 271.5 | missed at ss_cold (pending) |
+| decision_time_mismatch, ten seeds | at most 1.2 ns | 0.491 to 0.537 | 1.121 to 1.270 | 0.375 to 0.405 | missed at ss_cold (pending) |
 | unit_current (schematic) | 0.19 to 0.31 mA | 0.286 | 0.254 | 0.296 | met |
-| vgon_movement, through the step bench | at most 10 mV | 11.3 | 8.3 | 13.9 | missed at tt and ff_hot (pending) |
+| vgon_movement, through the step bench | at most 10 mV | 11.1 | 8.4 | 15.0 | missed at tt and ff_hot (pending) |
 | code_min, 2 mA | at least 1 | 3 | 4 | 3 | met |
 | model_unit_current (model) | 190 to 310 uA | 284.4 | 250.9 | 293.4 | met |
 
@@ -98,8 +100,8 @@ each entry of that row's out_of_reach list as the path of a record file, finds n
 stands in signoff/pending with a reason that starts with 'tool:'; ctl_flow's own figure, -1.154 ns,
 stands in.
 
-The drawn comparator alone (signoff/comparator.toml, timer as schematic) decides in 0.468 / 1.130 /
-0.356 ns at tt / ss_cold / ff_hot, and the drawn timer alone times out in 2.328 / 3.783 / 1.758 ns;
+The drawn comparator alone (signoff/comparator.toml, timer as schematic) decides in 0.464 / 1.123 /
+0.356 ns at tt / ss_cold / ff_hot, and the drawn timer alone times out in 2.333 / 3.787 / 1.762 ns;
 both pass DRC in KLayout and Magic and match in netgen. The five planted faults are caught: the
 swapped comparator inputs and the joined timer clock gates by LVS, the standard-threshold latch by
 the comparator's decision time, the unit bias reference slip by the model's unit current and the
@@ -109,12 +111,12 @@ Other figures of the same run:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model decision time at 1 mV / transistors at 1 mV about VREF, ns | 0.414 / 0.492 | 1.326 / 1.342 | 0.291 / 0.370 |
-| model undershoot / transistor undershoot, worst of three steps, mV | 83.8 / 90.1 | 106.7 / 112.2 | 100.3 / 90.4 |
-| model loop period before the first step, ns | 1.762 | 2.397 | 1.568 |
+| model decision time at 1 mV / transistors at 1 mV about VREF, ns | 0.414 / 0.495 | 1.326 / 1.340 | 0.291 / 0.371 |
+| model undershoot / transistor undershoot, worst of three steps, mV | 96.3 / 99.4 | 98.8 / 105.1 | 89.0 / 86.9 |
+| model loop period before the first step, ns | 1.840 | 2.380 | 1.601 |
 
-At tt and 1 mA the loop period is 1.762 ns, and the 489.2 uA divide into the controller 115.1,
-timer 246.8, comparator 93.7, unit_bias 22.5 and driver row 11.3 uA. The timer's share is the
+At tt and 1 mA the loop period is 1.840 ns, and the 479.0 uA divide into the controller 108.3,
+timer 247.0, comparator 90.2, unit_bias 22.5 and driver row 11.0 uA. The timer's share is the
 period guard's two RC ramps, precharged and discharged every period, and its latches.
 
 ## Blocks
@@ -158,7 +160,7 @@ the project is judged by. Only a last line of `SIGNOFF PASS` from `signoff run` 
 | `make controller-reset` | the controller's reset test in Icarus, on the RTL and on the kit-cell netlist |
 | `make ctl-bench` | the controller's self-checking closed-loop bench around the real-number model |
 | `make ctl-flow` | the controller through the stock OpenROAD flow (sky130hd, 1.0 ns, slow and fast corners, 5 % derate), printing the routed register path and clock to THERM as well |
-| `make model-sim PARAMS=FILE` | the real-number model on the three load steps, measured as the transistor step (with rtl/model_params/ff_hot.params the model still rings when the second step is released, review finding M3, and the command stops with that message) |
+| `make model-sim PARAMS=FILE` | the real-number model on the three load steps, measured as the transistor step |
 | `make model-phase`, `make model-load-sweep` | records on the model: undershoot against the step's phase, and 0.5 to 4 mA (doc/model_records.md; not part of CI) |
 | `make datasheet RUN=... RUN_NAME=...` | the datasheet's results table and plots from a finished `signoff run` folder |
 

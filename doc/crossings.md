@@ -4,7 +4,7 @@ The three corners of the specification pair slow transistors with cold and low s
 ones with hot and high supply. `make crossings` runs the comparator, timer and unit_bias benches,
 and steady at 2 mA, once at six crossings of process, supply, temperature and the resistor and
 capacitor corners. It is not part of CI. Every figure below is from one run of `make crossings`
-on a clean clone of commit 8547c85 (2026-12-26), with the comparator and the timer extracted from their drawn
+on a clean clone of commit 2fe29ae (2026-12-26), with the comparator and the timer extracted from their drawn
 layouts, the other analog blocks on their schematics, and no mismatch. Steady runs each crossing at
 its own temperature.
 
@@ -21,14 +21,14 @@ its own temperature.
 
 | corner | decision, ns | trip point, mV | balanced level, mV | margin below completion, mV |
 |---|---|---|---|---|
-| ss_cold_1v98 | 0.516 | 0.58 | 780 | 129 |
-| ff_hot_1v62 | 0.503 | 0.77 | 635 | 169 |
-| ss_cold_low_rc | 1.195 | 1.90 | 675 | 111 |
-| ff_hot_high_rc | 0.383 | 0.48 | 707 | 230 |
-| sf | 0.500 | 0.61 | 643 | 99 |
-| fs | 0.517 | 0.60 | 777 | 171 |
+| ss_cold_1v98 | 0.514 | 0.46 | 779 | 129 |
+| ff_hot_1v62 | 0.502 | 0.66 | 636 | 168 |
+| ss_cold_low_rc | 1.1997 | 1.87 | 676 | 110 |
+| ff_hot_high_rc | 0.383 | 0.42 | 707 | 230 |
+| sf | 0.500 | 0.54 | 644 | 98 |
+| fs | 0.517 | 0.51 | 777 | 171 |
 
-The decision holds at every crossing; at ss_cold_low_rc it is 1.195 ns against 1.2 ns. The bench
+The decision holds at every crossing; at ss_cold_low_rc it is 1.1997 ns against 1.2 ns. The bench
 clocks the comparator from the timer, so the decision read there changes with the timer: it was
 1.215 ns on the timer of commit f206f8e.
 
@@ -40,12 +40,12 @@ register path at the nearest kit Liberty corner.
 
 | corner | timeout, ns | CLK low after a timeout, ns | guard, ns | controller clock high / low, ns | guard margin, ns |
 |---|---|---|---|---|---|
-| ss_cold_1v98 | 2.390 | 2.095 | 1.722 | 0.878 / 0.844 | 0.451 |
-| ff_hot_1v62 | 2.270 | 2.164 | 1.884 | 0.813 / 1.071 | 1.263 |
-| ss_cold_low_rc | 2.764 | 2.773 | 2.044 | 1.067 / 0.977 | 0.261 |
-| ff_hot_high_rc | 2.632 | 2.019 | 1.869 | 0.835 / 1.034 | 1.376 |
-| sf | 2.571 | 2.309 | 1.937 | 0.946 / 0.991 | 1.160 |
-| fs | 2.151 | 2.007 | 1.689 | 0.781 / 0.908 | 0.912 |
+| ss_cold_1v98 | 2.392 | 2.139 | 1.768 | 0.898 / 0.870 | 0.496 |
+| ff_hot_1v62 | 2.272 | 2.212 | 1.936 | 0.836 / 1.100 | 1.314 |
+| ss_cold_low_rc | 2.766 | 2.815 | 2.088 | 1.086 / 1.001 | 0.305 |
+| ff_hot_high_rc | 2.633 | 2.075 | 1.930 | 0.863 / 1.067 | 1.438 |
+| sf | 2.573 | 2.363 | 1.993 | 0.969 / 1.024 | 1.217 |
+| fs | 2.153 | 2.046 | 1.730 | 0.800 / 0.930 | 0.953 |
 
 The timeout (at most 4 ns), the low time after a timeout (at least 0.5 ns) and the guard against
 the controller's register path hold at every crossing.
@@ -70,25 +70,20 @@ Steady runs 420 ns and is measured over the whole limit cycles from 200 ns, as i
 
 | corner | VOUT - VREF, mV | ripple, mV (first / second half) | period, ns | code min / max | cycles | controller clock interval, high / low, ns | latency, ns (margin) |
 |---|---|---|---|---|---|---|---|
-| ss_cold_1v98 | -0.38 | 7.3 (7.3 / 7.2) | 1.722 | 3 / 5 | 31 | 1.719, 0.867 / 0.848 | 0.92 (+0.70) |
-| ff_hot_1v62 | 1.37 | 11.6 (11.6 / 6.3) | 1.885 | 4 / 8 | 26 | 1.881, 0.804 / 1.075 | 1.79 (-0.005) |
-| ss_cold_low_rc | 1.26 | 19.6 (19.5 / 19.6) | 2.049 | 3 / 8 | 10 | 2.001, 1.039 / 0.951 | 1.99 (-0.09) |
-| ff_hot_high_rc | 0.24 | 10.9 (10.7 / 10.7) | 1.869 | 4 / 8 | 22 | 1.868, 0.827 / 1.041 | 0.87 (+0.90) |
-| sf | 0.26 | 13.2 (13.2 / 13.2) | 1.941 | 3 / 6 | 20 | 1.937, 0.937 / 0.997 | 1.13 (+0.70) |
-| fs | 0.28 | 11.1 (10.1 / 11.1) | 1.687 | 3 / 6 | 23 | 1.684, 0.771 / 0.912 | 1.15 (+0.43) |
+| ss_cold_1v98 | -0.53 | 7.4 (7.4 / 7.4) | 1.768 | 3 / 5 | 30 | 1.766, 0.887 / 0.874 | 0.91 (+0.75) |
+| ff_hot_1v62 | 1.41 | 11.8 (11.8 / 6.4) | 1.937 | 4 / 8 | 26 | 1.934, 0.828 / 1.104 | 1.79 (+0.05) |
+| ss_cold_low_rc | 1.31 | 19.9 (19.9 / 19.7) | 2.076 | 3 / 8 | 10 | 2.045, 1.062 / 0.974 | 1.99 (-0.04) |
+| ff_hot_high_rc | 0.18 | 11.2 (11.1 / 11.1) | 1.930 | 4 / 8 | 20 | 1.929, 0.856 / 1.074 | 0.87 (+0.96) |
+| sf | 0.25 | 13.7 (13.5 / 13.5) | 1.998 | 3 / 6 | 19 | 1.995, 0.964 / 1.029 | 1.13 (+0.76) |
+| fs | 0.03 | 16.8 (16.8 / 11.3) | 1.730 | 2 / 7 | 18 | 1.726, 0.790 / 0.934 | 1.15 (+0.48) |
 
 Regulation, the ripple, the loop period, the code's minimum and every controller clocking margin
-(against the nearest kit Liberty corner) hold at every crossing. The integral latency misses at two:
-
-- At ss_cold_low_rc it is 0.09 ns over its margin. The low resistor corner shortens the guard to
-  2.04 ns (2.05 ns of period) while the integral path still takes 1.99 ns from CLK's rise to the
-  moved unit; the guard runs 1.15 times longer at the high resistor corner than at the low one.
-  The limit cycle spans five codes there and the ripple is 19.6 mV. It is listed in
-  signoff/pending.
-- At ff_hot_1v62 it is 0.005 ns over its margin. The cosimulated controller takes its delays by
-  supply, so at 1.62 V it uses the ss_n40C_1v60 clock to THERM (1.66 ns) with fast transistors
-  around it; the figure is pessimistic there, and the ripple is 11.6 mV in the first half of the
-  window and 6.3 mV in the second. It is listed too.
+(against the nearest kit Liberty corner) hold at every crossing, and the integral latency at all
+but one: at ss_cold_low_rc it is 0.04 ns over its margin. The low resistor corner shortens the
+guard to 2.09 ns (2.08 ns of period) while the integral path still takes 1.99 ns from CLK's rise
+to the moved unit; the guard runs 1.15 times longer at the high resistor corner than at the low
+one. The limit cycle spans five codes there and the ripple is 19.9 mV. It is listed in
+signoff/pending.
 
 ## Timeout sweep
 
@@ -98,13 +93,13 @@ held 1 mV from VREF, the drawn timer extracted and the controller as the routed 
 transistors. Each step is judged on the controller clock's narrowest phases, the code at each
 later controller clock (at most one unit a clock, none moving without a clock, no THERM bit left
 between 10 % and 90 % of VIN) and whether CLK rises again. Figures from one run on a clean clone
-of commit 8547c85 (2026-12-26), schematic of the other analog blocks, no mismatch:
+of commit 2fe29ae (2026-12-26), schematic of the other analog blocks, no mismatch:
 
 | corner | controller clock high / low, narrowest, ns | largest code change at one controller clock | bad steps | steps with no later CLK |
 |---|---|---|---|---|
-| tt | 0.811 / 0.977 | no later controller clock in the run; code held at 4 | 0 of 31 | 0 |
-| ss_cold | 1.167 / 1.166 | no later controller clock in the run; code held at 4 | 0 of 31 | 0 |
-| ff_hot | 0.651 / 0.893 | 1 | 0 of 31 | 0 |
+| tt | 0.832 / 1.004 | no later controller clock in the run; code held at 4 | 0 of 31 | 0 |
+| ss_cold | 1.193 / 1.196 | no later controller clock in the run; code held at 4 | 0 of 31 | 0 |
+| ff_hot | 0.670 / 0.919 | 1 | 0 of 31 | 0 |
 
 At tt and ss_cold each run ends before the controller clock that follows the timeout, so the code
 change at that clock is not measured there; the code held still from the swept clock's settling to
