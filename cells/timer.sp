@@ -157,9 +157,9 @@ xhc VSS ramp_h VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 p
 xhn hr gok_n hm VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=0.84
 xho hm to_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=0.84 ps=2.26
 * Low-threshold taps, the PMOS twice the NMOS's width at the PMOS's least
-* length: the threshold sits near 0.51 of VIN at every corner and rises
-* about 27 mV from -40 to 125 C at ss and 1.62 V, where a tap led by its
-* NMOS falls 29 mV
+* length: the threshold sits at 0.46 to 0.53 of VIN over the corners and
+* rises about 27 mV from -40 to 125 C at ss and 1.62 V, where a tap led by
+* its NMOS falls 29 mV
 xhtp mid ramp_h VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xhtn mid ramp_h VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmi mid mid_n VIN VSS timer_inv
@@ -170,7 +170,7 @@ xgt ramp_g to_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xgr ramp_g gr VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xgc VSS ramp_g VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
 * starts when the first ramp's tap fires, and stops when the precharge
-* clears it; twice the minimum as the first ramp's switches
+* clears it; twice the minimum, as the first ramp's switches
 xgn gr mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xrp ready ramp_g VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xrn ready ramp_g VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
