@@ -26,7 +26,8 @@ cells:
 # Run the whole circuit at tt, at tt's own temperature (loop_period_hot
 # would add a run at 125 C)
 main: cells controller layout
-	signoff sim signoff/ldo.toml steady --corner tt --at iload=2m --at temp=27 --samples 0
+	signoff sim signoff/ldo.toml steady --corner tt --at iload=2m \
+	  --at temp=$$(python3 scripts/corner_temp.py signoff/ldo.limits.toml tt) --samples 0
 
 # Test the project's own measurement code
 measure-test:

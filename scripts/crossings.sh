@@ -71,7 +71,7 @@ for bench in $benches; do
     # a run at 125 C to each; the crossings run side by side
     pids=()
     for corner in $corners; do
-      temp=$(python3 -c 'import sys, tomllib; print(next(c["temp"] for c in tomllib.load(open(sys.argv[1], "rb"))["corner"] if c["name"] == sys.argv[2]))' "$config" "$corner")
+      temp=$(python3 scripts/corner_temp.py "$config" "$corner")
       signoff sim "$config" "$bench" --corner "$corner" --samples 0 --at iload=2m --at "temp=$temp" \
         --out "$out/$bench-$corner" > "$out/$bench-$corner.log" 2>&1 &
       pids+=($!)

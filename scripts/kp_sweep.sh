@@ -12,7 +12,7 @@ mkdir -p "$out"
 # Four to seven units by default: with one to three the limit cycle is too slow
 # for steady's ten whole cycles (doc/attempts.md)
 counts=${KP_COUNTS:-4 5 6 7}
-temp=$(python3 -c 'import sys, tomllib; print(next(c["temp"] for c in tomllib.load(open(sys.argv[1], "rb"))["corner"] if c["name"] == sys.argv[2]))' signoff/ldo.limits.toml "$corner")
+temp=$(python3 scripts/corner_temp.py signoff/ldo.limits.toml "$corner")
 
 # Run one copy of the project for each count of proportional units
 for kp in $counts; do
