@@ -60,7 +60,7 @@ sources is in doc/datasheet.md.
 | input_current, 1 mA | at most 400 uA | 479.0 | | | missed (pending) |
 | undershoot, 1 to 4 mA in 1 ns, worst of three | at most 220 mV | 99.4 | 105.1 | 86.9 | met |
 | undershoot_stretch | at most 160 mV | 99.4 | 105.1 | 86.9 | met (stretch) |
-| recovery_stretch | at most 60 ns | 60.7 | 47.3 | 58.4 | missed at tt (stretch, gates nothing) |
+| recovery_stretch, worst of the step bench's three step times | at most 60 ns | 60.7 | 47.3 | 58.4 | missed at tt; at ss_cold and ff_hot met at those three step times; a step landing elsewhere in the limit cycle can take longer than 60 ns (not met); stretch, gates nothing |
 | startup, 1 mA, from VOUT = 0 | at most 1000 ns | 185.0 | 160.0 | 191.1 | met |
 | model_agreement, undershoot of the model against the transistors | at most 25 mV | 3.1 | 6.3 | 2.1 | met |
 | ctl_bench, failed checks (logic) | 0 | 0 | | | met |
