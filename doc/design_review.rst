@@ -425,4 +425,6 @@ the last column names the ``make test`` run.
      - ss, 1.62 V, 125 C, high R and C: guard 2.60 ns against 2.5.
      - blocks loop_period
      - NMOS gate capacitors; taps led by their PMOS, whose threshold rises hot.
-     - row loop_period_hot; ``timer`` at 125 C
+     - row loop_period_hot in ``make test``; the guard alone at ss, 1.62 V and 125 C (2.412 ns) was
+       run once with ``signoff sim`` on commit 2fe29ae and is in no ``make test`` run, whose
+       ``timer`` bench meets 125 C only at ff_hot

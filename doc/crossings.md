@@ -79,9 +79,10 @@ Steady runs 420 ns and is measured over the whole limit cycles from 200 ns, as i
 
 Regulation, the ripple, the loop period, the code's minimum and every controller clocking margin
 (against the nearest kit Liberty corner) hold at every crossing, and the integral latency at all
-but one: at ss_cold_low_rc it is 0.04 ns over its margin. The low resistor corner shortens the
-guard to 2.09 ns (2.08 ns of period) while the integral path still takes 1.99 ns from CLK's rise
-to the moved unit; the guard runs 1.15 times longer at the high resistor corner than at the low
+but one: at ss_cold_low_rc it is 0.04 ns over its margin. The row keeps 0.1 ns between the
+integral path's time from CLK's rise to the moved unit and the shortest steady period. The low
+resistor corner shortens the guard to 2.09 ns (2.08 ns of mean period) while the integral path
+still takes 1.99 ns, which leaves less than that; the guard runs 1.15 times longer at the high resistor corner than at the low
 one. The limit cycle spans five codes there and the ripple is 19.9 mV. It is listed in
 signoff/pending.
 
