@@ -3,9 +3,28 @@
 set -euo pipefail
 out=build/crossings
 config=$out/ldo_crossings.toml
-benches=${CROSSINGS_BENCHES:-comparator timer unit_bias steady}
+benches=${CROSSINGS_BENCHES:-comparator timer unit_bias steady steady_10ps steady_low_rin}
 rm -rf "$out"
 mkdir -p "$out"
+
+# Type out two longer steady runs for ss_cold_low_rc, where a limit cycle can land near the
+# comparator's trip point and one slow decision stretches its period; which runs do hangs on
+# the time step, the source resistance and the starting voltage: the bench with a 10 ps largest
+# step to 600 ns, and the bench to 600 ns with VIN through 0.1 Ohm and VOUT from 1.4 V
+edit() {  # FILE SED-EXPRESSION EXPECTED-LINE: apply one edit and check that it took
+  sed -i "$2" "$1"
+  grep -qxF "$3" "$1" || { echo "crossings: $1 lacks '$3' after '$2'"; exit 1; }
+}
+cp benches/steady.sp "$out/steady_10ps.sp"
+edit "$out/steady_10ps.sp" 's/^tran 20p 420n$/tran 10p 600n/' 'tran 10p 600n'
+cp benches/harness.inc "$out/harness_low_rin.inc"
+edit "$out/harness_low_rin.inc" 's/^rin vin_src VIN 0.5$/rin vin_src VIN 0.1/' 'rin vin_src VIN 0.1'
+edit "$out/harness_low_rin.inc" 's/ through the 0.5 Ohm of the supply grid;/ through 0.1 Ohm;/' '* VIN comes from {vdd} through 0.1 Ohm; VREF from a'
+cp benches/steady.sp "$out/steady_low_rin.sp"
+edit "$out/steady_low_rin.sp" 's/^tran 20p 420n$/tran 20p 600n/' 'tran 20p 600n'
+edit "$out/steady_low_rin.sp" "s|^.include benches/harness.inc$|.include $out/harness_low_rin.inc|" ".include $out/harness_low_rin.inc"
+edit "$out/steady_low_rin.sp" 's/^.ic v(VOUT)=1.35$/.ic v(VOUT)=1.4/' '.ic v(VOUT)=1.4'
+edit "$out/steady_low_rin.sp" 's/VOUT starts 50 mV below VREF\./VOUT starts at VREF./' '* The load starts at its final value; VOUT starts at VREF.'
 
 # Write the configuration: the project's own with the crossing corners added
 cat > "$config" <<'EOF'
@@ -57,16 +76,50 @@ name = "fs"
 process = "fs"
 vdd = 1.8
 temp = 27
+
+# Steady to 600 ns at a 10 ps largest step, and with VIN through 0.1 Ohm and VOUT from 1.4 V,
+# run at ss_cold_low_rc alone
+[[bench]]
+name = "steady_10ps"
+deck = "build/crossings/steady_10ps.sp"
+post = "python3 benches/measure.py steady --start 200e-9 && python3 benches/measure.py clocking --start 200e-9 && python3 benches/measure.py latency --start 200e-9"
+minutes = 180
+
+[[bench]]
+name = "steady_low_rin"
+deck = "build/crossings/steady_low_rin.sp"
+post = "python3 benches/measure.py steady --start 200e-9 && python3 benches/measure.py clocking --start 200e-9 && python3 benches/measure.py latency --start 200e-9"
+minutes = 180
+
+[[spec]]
+name = "ripple_10ps"
+figure = "steady_10ps.ripple_mv"
+max = 20
+unit = "mV"
+at = {iload = "2m"}
+about = "VOUT ripple peak to peak at a steady 2 mA, 10 ps largest step, from 200 to 600 ns"
+corners = ["ss_cold_low_rc"]
+reason = "the case is this crossing's limit cycle near the comparator's trip point"
+
+[[spec]]
+name = "ripple_low_rin"
+figure = "steady_low_rin.ripple_mv"
+max = 20
+unit = "mV"
+at = {iload = "2m"}
+about = "VOUT ripple peak to peak at a steady 2 mA, VIN through 0.1 Ohm, VOUT from 1.4 V, from 200 to 600 ns"
+corners = ["ss_cold_low_rc"]
+reason = "the case is this crossing's limit cycle near the comparator's trip point"
 EOF
 signoff validate "$config"
-corners=$(sed -n 's/^name = "\(.*\)"$/\1/p' "$config" | grep -v '^ldo_crossings$')
+corners=$(sed -n '/^\[\[corner\]\]$/{n;s/^name = "\(.*\)"$/\1/p}' "$config")
 
 # Run each bench once at every crossing and print its figures and rows
 status=0
 list=$(echo $corners | tr ' ' ',')
 for bench in $benches; do
-  echo "crossings: $bench at $list"
   if [ "$bench" = steady ]; then
+    echo "crossings: $bench at $list"
     # Each crossing at its own temperature, since loop_period_hot would add
     # a run at 125 C to each; the crossings run side by side
     pids=()
@@ -78,7 +131,14 @@ for bench in $benches; do
     done
     for pid in "${pids[@]}"; do wait "$pid" || status=1; done
     for corner in $corners; do cat "$out/$bench-$corner.log"; done > "$out/$bench.log"
+  elif [ "$bench" = steady_10ps ] || [ "$bench" = steady_low_rin ]; then
+    corner=ss_cold_low_rc
+    echo "crossings: $bench at $corner alone"
+    temp=$(python3 scripts/corner_temp.py "$config" "$corner")
+    signoff sim "$config" "$bench" --corner "$corner" --samples 0 --at iload=2m --at "temp=$temp" \
+      --out "$out/$bench-$corner" > "$out/$bench.log" 2>&1 || status=1
   else
+    echo "crossings: $bench at $list"
     signoff sim "$config" "$bench" --corner "$list" --samples 0 > "$out/$bench.log" 2>&1 || status=1
   fi
   grep -E "^$bench |^row " "$out/$bench.log" || { tail -5 "$out/$bench.log"; status=1; }
