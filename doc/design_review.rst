@@ -428,3 +428,9 @@ the last column names the ``make test`` run.
      - row loop_period_hot in ``make test``; the guard alone at ss, 1.62 V and 125 C (2.412 ns) was
        run once with ``signoff sim`` on commit 2fe29ae and is in no ``make test`` run, whose
        ``timer`` bench meets 125 C only at ff_hot
+   * - N2
+     - ss_cold_low_rc, 2 mA, VIN through 0.1 Ohm, VOUT from 1.4 V, 600 ns: a limit cycle near the
+       comparator's trip point stretches periods; ripple 32.4 mV.
+     - blocks ripple at that crossing
+     - None yet; listed in signoff/pending.
+     - ``make crossings`` (steady_low_rin, steady_10ps)

@@ -142,7 +142,7 @@ runs each gate's poly across both devices, so that needs a separate column for t
 | 2 | comparator and timer drawn and extracted, floor resistor 75 um | 2.318 ns | 29.4 mV (24.3 / 29.4) |
 | 3 | floor resistor back to 98 um (kept) | 2.577 ns | 12.0 mV (12.0 / 12.0) |
 | 4 | period guard in place of the floor (`make crossings`, clean clone of commit f206f8e) | 2.162 ns | 21.9 mV (21.5 / 20.5) |
-| 5 | guard with NMOS gate capacitors and PMOS-led taps, for 125 C (`make crossings`, commit 2fe29ae; met) | 2.076 ns | 19.9 mV (19.9 / 19.7) |
+| 5 | guard with NMOS gate capacitors and PMOS-led taps, for 125 C (`make crossings`, commit 2fe29ae; not met: 32.4 mV in steady_low_rin, commit 95718b6) | 2.076 ns | 19.9 mV (19.9 / 19.7) |
 
 The floor is an RC delay, so the low resistor and capacitor corner shortens the period while the
 controller's logic stays at its slowest. Once the period nears the controller's clock-to-THERM
@@ -154,8 +154,9 @@ and the ripple is 12.0 mV, at the cost of 0.15 ns of period at ss_cold (2.83 ns)
 at tt and 14.0 mV at ff_hot; step recovery 45.5 ns at tt and 49.3 ns at ss_cold. A floor that
 tracks the controller's own logic, such as a chain of the kit's gates in place of part of the
 RC ramp, would hold the latency at one period at every corner without the longer period; it
-is not built yet. On the guard of attempt 5 the ripple holds at this crossing, but the integral
-latency misses there by 0.04 ns (doc/crossings.md).
+is not built yet. On the guard of attempt 5 the ripple at this crossing is not met: 32.4 mV in
+the 600 ns run with VIN through 0.1 Ohm and VOUT from 1.4 V, where the limit cycle lands near the
+comparator's trip point; the integral latency misses there by 0.04 ns (doc/crossings.md).
 
 ## Controller setup slack at the slow corner (specification: 0 ns at a 1.0 ns period)
 

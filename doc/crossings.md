@@ -6,7 +6,9 @@ and steady at 2 mA, once at six crossings of process, supply, temperature and th
 capacitor corners. It is not part of CI. Every figure below is from one run of `make crossings`
 on a clean clone of commit 2fe29ae (2026-12-26), with the comparator and the timer extracted from their drawn
 layouts, the other analog blocks on their schematics, and no mismatch. Steady runs each crossing at
-its own temperature.
+its own temperature. The two longer steady runs at ss_cold_low_rc alone are from one run of
+`CROSSINGS_BENCHES="steady_10ps steady_low_rin" make crossings` on a clean clone of commit 95718b6
+(2026-12-27), with the same netlists.
 
 | corner | process | VIN | temperature | R and C | why |
 |---|---|---|---|---|---|
@@ -77,14 +79,27 @@ Steady runs 420 ns and is measured over the whole limit cycles from 200 ns, as i
 | sf | 0.25 | 13.7 (13.5 / 13.5) | 1.998 | 3 / 6 | 19 | 1.995, 0.964 / 1.029 | 1.13 (+0.76) |
 | fs | 0.03 | 16.8 (16.8 / 11.3) | 1.730 | 2 / 7 | 18 | 1.726, 0.790 / 0.934 | 1.15 (+0.48) |
 
-Regulation, the ripple, the loop period, the code's minimum and every controller clocking margin
-(against the nearest kit Liberty corner) hold at every crossing, and the integral latency at all
-but one: at ss_cold_low_rc it is 0.04 ns over its margin. The row keeps 0.1 ns between the
-integral path's time from CLK's rise to the moved unit and the shortest steady period. The low
-resistor corner shortens the guard to 2.09 ns (2.08 ns of mean period) while the integral path
-still takes 1.99 ns, which leaves less than that; the guard runs 1.15 times longer at the high resistor corner than at the low
-one. The limit cycle spans five codes there and the ripple is 19.9 mV. It is listed in
-signoff/pending.
+Two longer runs at ss_cold_low_rc, each to 600 ns and measured from 200 ns: steady_10ps is the
+bench at a 10 ps largest step; steady_low_rin is the bench at its own 20 ps step with VIN through
+0.1 Ohm and VOUT from 1.4 V.
+
+| case | VOUT - VREF, mV | ripple, mV (first / second half) | period, ns | code min / max | cycles | controller clock interval, high / low, ns | latency, ns (margin) |
+|---|---|---|---|---|---|---|---|
+| steady_10ps | 1.24 | 19.99 (19.98 / 19.70) | 2.076 | 3 / 8 | 18 | 2.044, 1.059 / 0.974 | 1.98 (-0.04) |
+| steady_low_rin | 2.37 | 32.44 (22.38 / 32.44) | 2.113 | 2 / 9 | 17 | 2.014, 1.029 / 0.973 | 2.00 (-0.07) |
+
+Regulation, the mean loop period, the code's minimum and every controller clocking margin
+(against the nearest kit Liberty corner) hold at every crossing and in both longer runs. The
+ripple holds at every crossing except at ss_cold_low_rc, where a limit cycle that lands near the
+comparator's trip point reaches 32.4 mV (not met, listed): there the decision is slow and
+stretches its period, and VOUT falls for longer. Whether a run's limit cycle visits such points
+hangs on the time step, the source resistance and the starting voltage. The integral latency
+holds at every crossing but one: at ss_cold_low_rc it is 0.04 ns over its margin (0.07 ns in
+steady_low_rin). The row keeps 0.1 ns between the integral path's time from CLK's rise to the
+moved unit and the shortest steady period. The low resistor corner shortens the guard to 2.09 ns
+(2.08 ns of mean period) while the integral path still takes 1.99 ns, which leaves less than
+that; the guard runs 1.15 times longer at the high resistor corner than at the low one. The limit
+cycle spans five codes there. Both misses are listed in signoff/pending.
 
 ## Timeout sweep
 

@@ -466,3 +466,25 @@ drawn and extracted timer: 1.838 / 2.396 / 1.599 ns at tt / ss_cold / ff_hot and
 ss_cold and 125 C (`signoff sim`, commit 2fe29ae). The guard runs about 1.15 times longer at high
 than at low resistors, against 1.11 before, so at the ss_cold_low_rc crossing the integral latency
 misses (doc/crossings.md).
+
+## Ripple at the ss_cold_low_rc crossing: 32.4 mV in a longer run
+The crossing's ripple had been taken as met on one 420 ns steady run at a 20 ps step (19.9 mV,
+`make crossings`, commit 2fe29ae). Longer runs at that crossing and 2 mA, measured from 200 to
+600 ns with the comparator and timer extracted (`signoff sim` of typed-out copies of the steady
+bench, the circuit of commit 681aa52), gave:
+
+| largest step | VIN source, VOUT start | ripple, mV |
+|---|---|---|
+| 10 ps | 0.5 Ohm, 1.35 V | 19.987 |
+| 5 ps | 0.5 Ohm, 1.35 V | 19.985 |
+| 10 ps | 0.1 Ohm, 1.4 V | 19.932 |
+| 5 ps | 0.1 Ohm, 1.4 V | 19.903 |
+| 20 ps | 0.1 Ohm, 1.4 V | 32.441 |
+
+Cause: where the limit cycle puts VOUT near the comparator's trip point at CLK's rise, the
+decision is slow and CLK stays high longer, so that period stretches while 2 mA drains the 300 pF
+at about 6.7 mV a ns; in the 32.4 mV run such stretched periods recur from about 350 ns on. Which
+runs visit those points hangs on the time step, the source resistance and the starting voltage,
+so one run that stays clear proves little. Fix: none yet in the circuit. `make crossings` keeps
+the 10 ps case (steady_10ps) and the 20 ps case with VIN through 0.1 Ohm (steady_low_rin), and
+the ripple at this crossing is listed in signoff/pending with 32.4 mV.
