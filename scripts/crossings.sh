@@ -76,41 +76,35 @@ name = "fs"
 process = "fs"
 vdd = 1.8
 temp = 27
+EOF
 
-# Steady to 600 ns at a 10 ps largest step, and with VIN through 0.1 Ohm and VOUT from 1.4 V,
-# run at ss_cold_low_rc alone
-[[bench]]
-name = "steady_10ps"
-deck = "build/crossings/steady_10ps.sp"
-post = "python3 benches/measure.py steady --start 200e-9 && python3 benches/measure.py clocking --start 200e-9 && python3 benches/measure.py latency --start 200e-9"
-minutes = 180
+# Add the two longer steady runs, run at ss_cold_low_rc alone, each with the steady bench's own
+# measurement and a ripple row of its own
+post=$(sed -n '/^name = "steady"$/,/^\[\[/s/^post = //p' signoff/ldo.toml)
+[ -n "$post" ] || { echo "crossings: no post line for steady in signoff/ldo.toml"; exit 1; }
+while IFS='|' read -r case about; do
+  cat >> "$config" <<EOF
 
 [[bench]]
-name = "steady_low_rin"
-deck = "build/crossings/steady_low_rin.sp"
-post = "python3 benches/measure.py steady --start 200e-9 && python3 benches/measure.py clocking --start 200e-9 && python3 benches/measure.py latency --start 200e-9"
+name = "$case"
+deck = "$out/$case.sp"
+post = $post
 minutes = 180
 
 [[spec]]
-name = "ripple_10ps"
-figure = "steady_10ps.ripple_mv"
+name = "ripple_${case#steady_}"
+figure = "$case.ripple_mv"
 max = 20
 unit = "mV"
 at = {iload = "2m"}
-about = "VOUT ripple peak to peak at a steady 2 mA, 10 ps largest step, from 200 to 600 ns"
-corners = ["ss_cold_low_rc"]
-reason = "the case is this crossing's limit cycle near the comparator's trip point"
-
-[[spec]]
-name = "ripple_low_rin"
-figure = "steady_low_rin.ripple_mv"
-max = 20
-unit = "mV"
-at = {iload = "2m"}
-about = "VOUT ripple peak to peak at a steady 2 mA, VIN through 0.1 Ohm, VOUT from 1.4 V, from 200 to 600 ns"
+about = "VOUT ripple peak to peak at a steady 2 mA, $about, from 200 to 600 ns"
 corners = ["ss_cold_low_rc"]
 reason = "the case is this crossing's limit cycle near the comparator's trip point"
 EOF
+done <<'CASES'
+steady_10ps|10 ps largest step
+steady_low_rin|VIN through 0.1 Ohm, VOUT from 1.4 V
+CASES
 signoff validate "$config"
 corners=$(sed -n '/^\[\[corner\]\]$/{n;s/^name = "\(.*\)"$/\1/p}' "$config")
 
