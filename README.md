@@ -154,7 +154,7 @@ the project is judged by. Only a last line of `SIGNOFF PASS` from `signoff run` 
 | `make test` | builds everything, runs the controller bench and the measurement tests, and `signoff run` on signoff/comparator.toml, signoff/timer.toml and signoff/ldo.toml |
 | `make layout`, `make layout-plot` | draws the comparator and the timer into build/layout with klayout.db, and plots them into doc/plots |
 | `make kp-sweep` | the proportional-path sweep, four to seven units by default (KP_BENCH, KP_CORNER and KP_COUNTS select the bench, corner and counts; a count that gives no figures fails it; not part of CI) |
-| `make crossings` | the comparator, timer and unit_bias benches and steady at 2 mA at six crossing corners, and two steady runs to 600 ns at ss_cold_low_rc (one at a 10 ps largest step, one with VIN through 0.1 Ohm and VOUT from 1.4 V), on the drawn comparator and timer; CROSSINGS_BENCHES selects the benches, and a missed row makes it exit 1 (not part of CI; doc/crossings.md) |
+| `make crossings` | the comparator, timer and unit_bias benches and steady at 2 mA at six crossing corners, and two steady runs to 600 ns at ss_cold_low_rc (one at a 10 ps largest step, one with VIN through 0.1 Ohm and VOUT from 1.4 V), on the drawn comparator and timer; CROSSINGS_BENCHES selects the benches, and a missed row makes it fail (not part of CI; doc/crossings.md) |
 | `make timeout-sweep` | a decision stepped across the timer's timeout at tt, ss_cold and ff_hot, on the drawn timer with the controller as the routed layout's cell transistors (TIMEOUT_CORNERS selects the corners; not part of CI; doc/crossings.md) |
 | `make controller-test`, `make cosim-smoke` | the controller's own bench and a cosimulation smoke run |
 | `make controller-reset` | the controller's reset test in Icarus, on the RTL and on the kit-cell netlist |
