@@ -3,7 +3,8 @@
 set -euo pipefail
 out=build/crossings
 config=$out/ldo_crossings.toml
-benches=${CROSSINGS_BENCHES:-comparator timer unit_bias steady steady_10ps steady_low_rin}
+longer="steady_10ps steady_low_rin"  # the longer steady runs, at ss_cold_low_rc alone
+benches=${CROSSINGS_BENCHES:-comparator timer unit_bias steady $longer}
 rm -rf "$out"
 mkdir -p "$out"
 
@@ -108,29 +109,32 @@ CASES
 signoff validate "$config"
 corners=$(sed -n '/^\[\[corner\]\]$/{n;s/^name = "\(.*\)"$/\1/p}' "$config")
 
+# Run a steady bench at 2 mA at one crossing, at that crossing's own temperature, since
+# loop_period_hot would add a run at 125 C
+steady_at() {  # BENCH CORNER LOG
+  local temp
+  temp=$(python3 scripts/corner_temp.py "$config" "$2") || return 1
+  signoff sim "$config" "$1" --corner "$2" --samples 0 --at iload=2m --at "temp=$temp" \
+    --out "$out/$1-$2" > "$3" 2>&1
+}
+
 # Run each bench once at every crossing and print its figures and rows
 status=0
 list=$(echo $corners | tr ' ' ',')
 for bench in $benches; do
   if [ "$bench" = steady ]; then
     echo "crossings: $bench at $list"
-    # Each crossing at its own temperature, since loop_period_hot would add
-    # a run at 125 C to each; the crossings run side by side
+    # The crossings run side by side
     pids=()
     for corner in $corners; do
-      temp=$(python3 scripts/corner_temp.py "$config" "$corner")
-      signoff sim "$config" "$bench" --corner "$corner" --samples 0 --at iload=2m --at "temp=$temp" \
-        --out "$out/$bench-$corner" > "$out/$bench-$corner.log" 2>&1 &
+      steady_at "$bench" "$corner" "$out/$bench-$corner.log" &
       pids+=($!)
     done
     for pid in "${pids[@]}"; do wait "$pid" || status=1; done
     for corner in $corners; do cat "$out/$bench-$corner.log"; done > "$out/$bench.log"
-  elif [ "$bench" = steady_10ps ] || [ "$bench" = steady_low_rin ]; then
-    corner=ss_cold_low_rc
-    echo "crossings: $bench at $corner alone"
-    temp=$(python3 scripts/corner_temp.py "$config" "$corner")
-    signoff sim "$config" "$bench" --corner "$corner" --samples 0 --at iload=2m --at "temp=$temp" \
-      --out "$out/$bench-$corner" > "$out/$bench.log" 2>&1 || status=1
+  elif [[ " $longer " == *" $bench "* ]]; then
+    echo "crossings: $bench at ss_cold_low_rc alone"
+    steady_at "$bench" ss_cold_low_rc "$out/$bench.log" || status=1
   else
     echo "crossings: $bench at $list"
     signoff sim "$config" "$bench" --corner "$list" --samples 0 > "$out/$bench.log" 2>&1 || status=1
