@@ -11,7 +11,7 @@ include rtl/model.mk
 
 PYTHON_EXE ?= python3
 
-.PHONY: all cells main test measure-test datasheet ctl-flow kp-sweep ss-cells-step timeout-sweep crossings layout layout-plot clean
+.PHONY: all cells main test measure-test datasheet ctl-flow kp-sweep ss-cells-step timeout-sweep crossings layout layout-check layout-plot clean
 
 all: main
 
@@ -36,11 +36,12 @@ measure-test:
 	python3 tests/test_ctl_flow.py
 	python3 tests/test_model.py
 	python3 tests/test_datasheet.py
+	$(PYTHON_EXE) tests/test_implant_enclosure.py
 
 # Build everything, run the own tests, then sign off every configuration
 SIGNOFF_CONFIGS := signoff/comparator.toml signoff/timer.toml signoff/ldo.toml
 
-test: cells controller layout controller-test controller-equivalence controller-cosim-check measure-test
+test: cells controller layout layout-check controller-test controller-equivalence controller-cosim-check measure-test
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 # Run the controller through the OpenROAD flow and time it at both corners
@@ -65,6 +66,11 @@ layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/comparator.py build/layout/comparator.gds
 	$(PYTHON_EXE) layout/timer.py build/layout/timer.gds
+
+# The kit's implant enclosure of diffusion and tap (n/psd.5a and 5b), which
+# the kit's KLayout deck does not check, on every laid-out block
+layout-check: layout
+	$(PYTHON_EXE) scripts/implant_enclosure.py build/layout/comparator.gds build/layout/timer.gds
 
 # Write the datasheet's results and plots from a finished signoff run (not in CI)
 RUN ?= build/signoff/ldo

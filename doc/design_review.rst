@@ -434,3 +434,9 @@ the last column names the ``make test`` run.
      - blocks ripple at that crossing
      - None yet; listed in signoff/pending.
      - ``make crossings`` (steady_low_rin, steady_10ps)
+   * - N3
+     - Comparator layout, latch rows: nsdm and psdm enclosed the right-hand islands by 0.115 um,
+       under the kit's 0.125 um (n/psd.5a), at four places; signoff's drc passed it.
+     - breaks a kit design rule
+     - Implants and threshold layer drawn from the islands' own far edge.
+     - ``make layout-check`` (in ``make test``); its test plants the shortfall

@@ -124,12 +124,14 @@ def half(drawing):
     # Latch rows: dummy, B | A, dummy in two islands, NMOS and PMOS sharing
     # their gates. The drains are only as wide as their contacts need, to
     # keep the outputs' junctions small.
-    x1, x2 = LATCH_X - 1430, LATCH_X + 1430
     left, right = [SD, SD, DRAIN], [DRAIN, SD, SD]
+    right_x = LATCH_X + 200
+    # The rows' outer edges, from which the implants and the threshold layer are drawn
+    x1, x2 = LATCH_X - 1430, right_x + sum(right) + 2 * 150
     ln_left, ln_left_gates, (ln_low, ln_high) = island(drawing, x1, LN_Y, LN_W, 150, 2, left)
-    ln_right, ln_right_gates, _ = island(drawing, LATCH_X + 200, LN_Y, LN_W, 150, 2, right)
+    ln_right, ln_right_gates, _ = island(drawing, right_x, LN_Y, LN_W, 150, 2, right)
     island(drawing, x1, LP_Y, LP_W, 150, 2, left)
-    _, _, (lp_low, lp_high) = island(drawing, LATCH_X + 200, LP_Y, LP_W, 150, 2, right)
+    _, _, (lp_low, lp_high) = island(drawing, right_x, LP_Y, LP_W, 150, 2, right)
     sources = [ln_left[0], ln_left[1], ln_right[1], ln_right[2]]
     dummies = [ln_left_gates[0], ln_right_gates[1]]
     gate_b, gate_a = ln_left_gates[1], ln_right_gates[0]

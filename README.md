@@ -103,10 +103,13 @@ stands in.
 
 The drawn comparator alone (signoff/comparator.toml, timer as schematic) decides in 0.464 / 1.123 /
 0.356 ns at tt / ss_cold / ff_hot, and the drawn timer alone times out in 2.333 / 3.787 / 1.762 ns;
-both pass DRC in KLayout and Magic and match in netgen. The five planted faults are caught: the
+both pass DRC in KLayout and Magic and match in netgen. signoff's drc runs the kit's KLayout deck,
+which holds no rule for the implants' enclosure of diffusion and tap (n/psd.5a and 5b), so
+`make layout-check` checks those on both drawn blocks: none short. The five planted faults are caught: the
 swapped comparator inputs and the joined timer clock gates by LVS, the standard-threshold latch by
 the comparator's decision time, the unit bias reference slip by the model's unit current and the
-synchronous controller reset by the reset test.
+synchronous controller reset by the reset test; a sixth, an implant drawn short in the comparator's
+latch, is caught by the test of `make layout-check` (tests/test_implant_enclosure.py).
 
 Other figures of the same run:
 
@@ -152,8 +155,9 @@ the project is judged by. Only a last line of `SIGNOFF PASS` from `signoff run` 
 | command | what it does |
 |---|---|
 | `make` | builds the controller (its flow included) and the layouts, and runs the whole circuit at tt, 2 mA, printing its figures and judging each row against tt's own bounds |
-| `make test` | builds everything, runs the controller bench and the measurement tests, and `signoff run` on signoff/comparator.toml, signoff/timer.toml and signoff/ldo.toml |
+| `make test` | builds everything, checks the drawn blocks' implant enclosure, runs the controller bench and the measurement tests, and `signoff run` on signoff/comparator.toml, signoff/timer.toml and signoff/ldo.toml |
 | `make layout`, `make layout-plot` | draws the comparator and the timer into build/layout with klayout.db, and plots them into doc/plots |
+| `make layout-check` | draws the layouts and checks the kit's implant enclosure of diffusion and tap, 0.125 um (n/psd.5a and 5b, except butting edges), in each; it prints each shortfall with its figure and place, and fails on any |
 | `make kp-sweep` | the proportional-path sweep, four to seven units by default (KP_BENCH, KP_CORNER and KP_COUNTS select the bench, corner and counts; a count that gives no figures fails it; not part of CI) |
 | `make crossings` | the comparator, timer and unit_bias benches and steady at 2 mA at six crossing corners, and two steady runs to 600 ns at ss_cold_low_rc (one at a 10 ps largest step, one with VIN through 0.1 Ohm and VOUT from 1.4 V), on the drawn comparator and timer; CROSSINGS_BENCHES selects the benches, and a missed row makes it fail (not part of CI; doc/crossings.md) |
 | `make timeout-sweep` | a decision stepped across the timer's timeout at tt, ss_cold and ff_hot, on the drawn timer with the controller as the routed layout's cell transistors (TIMEOUT_CORNERS selects the corners; not part of CI; doc/crossings.md) |

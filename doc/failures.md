@@ -488,3 +488,12 @@ runs visit those points hangs on the time step, the source resistance and the st
 so one run that stays clear proves little. Fix: none yet in the circuit. `make crossings` keeps
 the 10 ps case (steady_10ps) and the 20 ps case with VIN through 0.1 Ohm (steady_low_rin), and
 the ripple at this crossing is listed in signoff/pending with 32.4 mV.
+
+## Comparator layout: implant 0.115 um from the latch's diffusion
+The latch rows' nsdm and psdm were drawn to a fixed half-width of 1.43 um about the latch's
+centre, while the right-hand islands reach 1.44 um, so both implants enclosed those islands by
+0.115 um against the kit's 0.125 um (n/psd.5a) at four places. signoff's drc, which runs the kit's
+KLayout deck and Magic, passed it; the kit's KLayout deck holds no such rule. Fix: the implants
+and the threshold layer are drawn from the islands' own far edge, and `make layout-check`
+(scripts/implant_enclosure.py, in `make test`) checks n/psd.5a and 5b on both drawn blocks. The
+extracted comparator netlist is unchanged.
