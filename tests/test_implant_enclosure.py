@@ -45,6 +45,15 @@ def run(*paths):
     return result.returncode, result.stdout, result.stderr
 
 
+def one_short(name, path, expected, x):
+    """One shortfall (rule, what, implant, nm) on the box's vertical edge at x (nm), midway up."""
+    result = found(path)
+    check(f"{name}: one {expected[0]} at {expected[3] / 1000:.3f} um",
+          [r[:4] for r in result] == [expected], result)
+    check(f"{name}: placed on its edge, midway up",
+          len(result) == 1 and abs(result[0][4] - x) <= 1 and abs(result[0][5] - 250) <= 130, result)
+
+
 def refused(path, words):
     code, out, err = run(path)
     return code == 2 and words in err, f"status {code}: {out}{err}"
@@ -60,11 +69,7 @@ check("0.250 um all round: none", found(wide) == [], found(wide))
 
 print("one short side")
 short = draw("short", enclosed("diff", "nsdm", 125, 125, 115, 125))
-result = found(short)
-check("0.115 um on the right: one nsd.5a at 0.115 um",
-      [(r[0], r[1], r[2], r[3]) for r in result] == [("nsd.5a", "diffusion", "nsdm", 115)], result)
-check("0.115 um on the right: placed on the right edge, midway up",
-      len(result) == 1 and abs(result[0][4] - 1057) <= 1 and abs(result[0][5] - 250) <= 130, result)
+one_short("0.115 um on the right", short, ("nsd.5a", "diffusion", "nsdm", 115), 1057)
 code, out, _ = run(short)
 check("0.115 um on the right: exit 1, the rule and the figure printed",
       code == 1 and "nsd.5a: enclosure of diffusion by nsdm 0.115 um" in out
@@ -76,11 +81,7 @@ check("0.060 um at the top: caught at 0.060 um", [r[3] for r in found(half)] == 
 
 print("tap and the other implant")
 tap = draw("tap", enclosed("tap", "psdm", 100, 125, 125, 125))
-result = found(tap)
-check("tap 0.100 um short on the left under psdm: one psd.5b at 0.100 um",
-      [(r[0], r[1], r[2], r[3]) for r in result] == [("psd.5b", "tap", "psdm", 100)], result)
-check("tap 0.100 um short on the left: placed on the left edge",
-      len(result) == 1 and abs(result[0][4] - (-50)) <= 1, result)
+one_short("tap 0.100 um short on the left under psdm", tap, ("psd.5b", "tap", "psdm", 100), -50)
 pdiff = draw("pdiff", enclosed("diff", "psdm", 125, 125, 125, 125) + enclosed("tap", "nsdm", 125, 125, 90, 125,
                                                                               0, 2000, 1000, 2500))
 result = found(pdiff)
