@@ -35,12 +35,12 @@ rearm when a decision near the reference takes too long.
 
 ## Results
 
-Every figure below is from one `make test` run on a clean clone of commit 772b12b (2026-12-27,
-26 min on 8 cores and 165.6 core-minutes of user time, over the 150 allowed; the same `make test`
+Every figure below is from one `make test` run on a clean clone of commit 505546e (2026-12-27,
+38 min on 8 cores and 246.0 core-minutes of user time, over the 150 allowed; the same benches
 took 137.7 core-minutes in the run of commit 44ad56c on 2026-12-26; `SIGNOFF PASS` for the
 comparator and the timer, `SIGNOFF OPEN` for the whole circuit, because every row that fails
-there is listed in signoff/pending). Its circuit is that of commit 2fe29ae, whose CI run the
-pending reasons name, and its figures equal that run's row for row. The whole-circuit rows are extracted: the comparator and the timer are simulated
+there is listed in signoff/pending). Its extracted circuit is that of commit 2fe29ae, whose CI
+run the pending reasons name, and its figures equal that run's row for row. The whole-circuit rows are extracted: the comparator and the timer are simulated
 from their drawn and extracted layouts, the unit bias, driver row, pass array and output capacitor
 from their schematics. The controller is cosimulated, except in the input-current row, where it
 runs as the routed layout's kit-cell transistors with the routed wiring. The per-row table with its
