@@ -88,7 +88,7 @@ def main(argv):
         found = shortfalls(regions)
         for rule, what, implant, distance, x, y in found:
             print(f"{path}: {rule}: enclosure of {what} by {implant} {distance / 1000:.3f} um "
-                  f"(0.125 um) at ({x / 1000:.3f}, {y / 1000:.3f})")
+                  f"({ENCLOSURE / 1000:.3f} um) at ({x / 1000:.3f}, {y / 1000:.3f})")
         print(f"{path}: {len(found)} implant enclosure shortfalls")
         if found and status == 0:
             status = 1

@@ -61,11 +61,13 @@ def refused(path, words):
 
 print("enclosure held")
 clean = draw("clean", enclosed("diff", "nsdm", 125, 125, 125, 125))
-check("0.125 um all round: none", found(clean) == [], found(clean))
+result = found(clean)
+check("0.125 um all round: none", result == [], result)
 code, out, _ = run(clean)
 check("0.125 um all round: exit 0 and a count of 0", code == 0 and "0 implant enclosure shortfalls" in out, out)
 wide = draw("wide", enclosed("diff", "nsdm", 250, 250, 250, 250))
-check("0.250 um all round: none", found(wide) == [], found(wide))
+result = found(wide)
+check("0.250 um all round: none", result == [], result)
 
 print("one short side")
 short = draw("short", enclosed("diff", "nsdm", 125, 125, 115, 125))
@@ -75,9 +77,11 @@ check("0.115 um on the right: exit 1, the rule and the figure printed",
       code == 1 and "nsd.5a: enclosure of diffusion by nsdm 0.115 um" in out
       and "1 implant enclosure shortfalls" in out, out)
 just = draw("just", enclosed("diff", "nsdm", 125, 120, 125, 125))
-check("0.120 um at the bottom: caught at 0.120 um", [r[3] for r in found(just)] == [120], found(just))
+result = found(just)
+check("0.120 um at the bottom: caught at 0.120 um", [r[3] for r in result] == [120], result)
 half = draw("half", enclosed("diff", "nsdm", 125, 125, 125, 60))
-check("0.060 um at the top: caught at 0.060 um", [r[3] for r in found(half)] == [60], found(half))
+result = found(half)
+check("0.060 um at the top: caught at 0.060 um", [r[3] for r in result] == [60], result)
 
 print("tap and the other implant")
 tap = draw("tap", enclosed("tap", "psdm", 100, 125, 125, 125))
